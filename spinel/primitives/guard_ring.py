@@ -1,0 +1,93 @@
+# ======================================================================
+# guard_ring.py   substrate and n-well tap rings
+# ======================================================================
+
+from spinel import tech
+from spinel.primitives.cell import Box, Cell
+
+R = tech.RULES
+
+KINDS = {
+    "substrate": {"implant": "psdm", "nwell": False},
+    "nwell":     {"implant": "nsdm", "nwell": True},
+}
+
+# licon with a 0.06 um side margin; licon.7 is met along the ring
+MIN_WIDTH = tech.snap(R["licon.1"] + 2 * R["licon.5c"])
+
+
+def ring_sides(inner, width):
+    """Four rectangles that merge into one closed ring around inner."""
+    outer = inner.grow(width)
+    return [
+        Box(outer.x0, outer.y0, outer.x1, inner.y0),
+        Box(outer.x0, inner.y1, outer.x1, outer.y1),
+        Box(outer.x0, inner.y0, inner.x0, inner.y1),
+        Box(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+
+
+def guard_ring(kind, inner, width=MIN_WIDTH, name=None):
+    """A closed tap ring around the box inner (its hole), contacted up to met1 (port B)."""
+    if not isinstance(kind, str) or kind not in KINDS:
+        raise ValueError(f"kind: expected one of {', '.join(KINDS)}, got {kind!r}")
+    if not isinstance(inner, Box):
+        raise ValueError(f"inner: expected a Box, got {type(inner).__name__}")
+    for side in ("x0", "y0", "x1", "y1"):
+        tech.length(f"inner.{side}", getattr(inner, side))
+    width = tech.length("width", width, MIN_WIDTH)
+    smallest = R["difftap.1"]
+    if inner.width < smallest or inner.height < smallest:
+        raise ValueError(f"inner: {inner.width} x {inner.height} um hole is below {smallest} um")
+    if name is not None and (not isinstance(name, str) or not name.isidentifier()):
+        raise ValueError(f"name: {name!r} is not a plain cell name")
+    spec = KINDS[kind]
+    cell = Cell(name or f"ring_{kind}", ports=["B"])
+    outer = inner.grow(width)
+
+    # tap, implant, well
+    for box in ring_sides(inner, width):
+        cell.rect("tap", box)
+    implant_inner = inner.grow(-R["nsd.5a"])
+    for box in ring_sides(implant_inner, width + 2 * R["nsd.5a"]):
+        cell.rect(spec["implant"], box)
+    if spec["nwell"]:
+        cell.rect("nwell", outer.grow(R["difftap.10"]))
+
+    # li and met1 rings
+    for box in ring_sides(inner, width):
+        cell.rect("li1", box)
+        cell.rect("met1", box)
+
+    # licon: along the long sides past the corners, then the short sides between
+    margin = (width - R["licon.1"]) / 2
+    along = R["licon.7"]
+    cut = R["licon.1"]
+    bottom = Box(outer.x0 + along, outer.y0 + margin, outer.x1 - along, inner.y0 - margin)
+    top = Box(outer.x0 + along, inner.y1 + margin, outer.x1 - along, outer.y1 - margin)
+    end = inner.y0 - margin + R["licon.2"]
+    left = Box(outer.x0 + margin, end, inner.x0 - margin, inner.y1 + margin - R["licon.2"])
+    right = Box(inner.x1 + margin, end, outer.x1 - margin, inner.y1 + margin - R["licon.2"])
+    for box in (bottom, top):
+        cell.cuts("licon1", box.snapped(), cut, R["licon.2"])
+    if left.height >= cut:
+        for box in (left, right):
+            cell.cuts("licon1", box.snapped(), cut, R["licon.2"])
+
+    # mcon the same way
+    margin = (width - R["ct.1"]) / 2
+    cut = R["ct.1"]
+    bottom = Box(outer.x0 + R["m1.5"], outer.y0 + margin, outer.x1 - R["m1.5"], inner.y0 - margin)
+    top = Box(outer.x0 + R["m1.5"], inner.y1 + margin, outer.x1 - R["m1.5"], outer.y1 - margin)
+    end = inner.y0 - margin + R["ct.2"]
+    left = Box(outer.x0 + margin, end, inner.x0 - margin, inner.y1 + margin - R["ct.2"])
+    right = Box(inner.x1 + margin, end, outer.x1 - margin, inner.y1 + margin - R["ct.2"])
+    for box in (bottom, top):
+        cell.cuts("mcon", box.snapped(), cut, R["ct.2"])
+    if left.height >= cut:
+        for box in (left, right):
+            cell.cuts("mcon", box.snapped(), cut, R["ct.2"])
+
+    cell.add_port("B", "met1", Box(inner.x0, outer.y0, inner.x1, inner.y0))
+    cell.geometry = {"kind": kind, "inner": inner, "width": width}
+    return cell

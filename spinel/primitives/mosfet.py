@@ -1,0 +1,179 @@
+# ======================================================================
+# mosfet.py   multi-finger MOSFET with shared source and drain
+# ======================================================================
+
+from spinel import tech
+from spinel.primitives.cell import Box, Cell
+
+R = tech.RULES
+
+# ----------------------------------------------------------------------
+# Fixed dimensions of the finger stack
+# ----------------------------------------------------------------------
+
+CONTACT = R["licon.1"]
+END_DIFF = max(R["poly.7"], R["licon.11"] + CONTACT + R["licon.5c"])
+INNER_DIFF = 2 * R["licon.11"] + CONTACT
+SD_METAL = max(R["ct.1"] + 2 * R["m1.4"], R["via.1a"] + 2 * R["via.4a"])
+# poly contacts sit high enough that the gate strap clears the S/D metal
+GATE_CONTACT_GAP = 0.27
+SOURCE_BUS_GAP = 0.25
+SOURCE_BUS_HEIGHT = 0.30
+
+
+def _fmt(value):
+    return f"{value:.6g}"
+
+
+def cell_name(device, w, l, nf):
+    def text(value):
+        return _fmt(value).replace(".", "p")
+    return f"{device}_w{text(w)}_l{text(l)}_nf{nf}"
+
+
+def mosfet(device, w, l, nf=1, name=None):
+    """Multi-finger MOSFET: gates strapped on poly above the diffusion and contacted
+    to met1 (G), sources strapped on met1 below (S), drains strapped on met2 across
+    the fingers (D). The body (B) is a subcircuit port only and comes from a ring."""
+    kind = tech.device(device)
+    w = tech.length("w", w, kind.min_w)
+    l = tech.length("l", l, kind.min_l)
+    nf = tech.count("nf", nf, 1)
+    if name is not None and (not isinstance(name, str) or not name.isidentifier()):
+        raise ValueError(f"name: {name!r} is not a plain cell name")
+    cell = Cell(name or cell_name(device, w, l, nf), ports=["D", "G", "S", "B"])
+
+    # ---------------------------------------------------------------
+    # Diffusion, implant and markers
+    # ---------------------------------------------------------------
+    gates = [END_DIFF + i * (l + INNER_DIFF) for i in range(nf)]
+    diff = Box(0, 0, gates[-1] + l + END_DIFF, w)
+    cell.rect("diff", diff)
+    cell.rect(kind.implant, diff.grow(R["nsd.5a"]))
+    for marker in kind.markers:
+        cell.rect(marker, diff.grow(R["lvtn.4b"] if marker == "lvtn" else R["hvtp.4"]))
+    if kind.in_nwell:
+        cell.rect("nwell", diff.grow(R["difftap.8"]))
+
+    # ---------------------------------------------------------------
+    # Source and drain columns
+    # ---------------------------------------------------------------
+    regions = []
+    for k in range(nf + 1):
+        left = 0.0 if k == 0 else gates[k - 1] + l
+        right = diff.x1 if k == nf else gates[k]
+        if k == 0:
+            center = gates[0] - R["licon.11"] - CONTACT / 2
+        elif k == nf:
+            center = gates[-1] + l + R["licon.11"] + CONTACT / 2
+        else:
+            center = (left + right) / 2
+        regions.append((tech.snap(left), tech.snap(right), tech.snap(center)))
+
+    via_y = tech.snap(w / 2 - R["via.1a"] / 2)
+    via_box_y = (via_y, via_y + R["via.1a"])
+    drain_vias = []
+    source_columns = []
+    for k, (left, right, center) in enumerate(regions):
+        half = CONTACT / 2
+        contacts = cell.cuts("licon1", Box(center - half, R["licon.5c"], center + half, w - R["licon.5c"]),
+                             CONTACT, R["licon.2"])
+        low = min(box.y0 for box in contacts) - R["li.5"]
+        high = max(box.y1 for box in contacts) + R["li.5"]
+        if high - low < R["li.6"] / R["li.1"]:
+            middle = (low + high) / 2
+            low, high = middle - 0.17, middle + 0.17
+        strip = cell.rect("li1", Box(center - half, tech.snap_down(low), center + half, tech.snap_up(high)))
+        mcons = cell.cuts("mcon", strip, R["ct.1"], R["ct.2"])
+        low = min(box.y0 for box in mcons) - R["m1.5"]
+        high = max(box.y1 for box in mcons) + R["m1.5"]
+        metal_half = SD_METAL / 2
+        if k % 2:
+            via = cell.rect("via", Box(center - R["via.1a"] / 2, via_box_y[0], center + R["via.1a"] / 2, via_box_y[1]))
+            low = min(low, via.y0 - R["via.5a"])
+            high = max(high, via.y1 + R["via.5a"])
+            if (high - low) * SD_METAL < R["m1.6"]:
+                extra = R["m1.6"] / SD_METAL - (high - low)
+                low, high = low - extra / 2, high + extra / 2
+            cell.rect("met1", Box(center - metal_half, tech.snap_down(low), center + metal_half, tech.snap_up(high)))
+            drain_vias.append(via)
+        else:
+            source_columns.append((center, tech.snap_up(high)))
+
+    # ---------------------------------------------------------------
+    # Source bus on met1 below the diffusion
+    # ---------------------------------------------------------------
+    bus_top = -SOURCE_BUS_GAP
+    bus = Box(source_columns[0][0] - SD_METAL / 2, bus_top - SOURCE_BUS_HEIGHT,
+              source_columns[-1][0] + SD_METAL / 2, bus_top)
+    cell.rect("met1", bus)
+    for center, top in source_columns:
+        cell.rect("met1", Box(center - SD_METAL / 2, bus_top - SOURCE_BUS_HEIGHT, center + SD_METAL / 2, top))
+
+    # ---------------------------------------------------------------
+    # Drain bus on met2 across the fingers
+    # ---------------------------------------------------------------
+    drain_bus = None
+    if drain_vias:
+        drain_bus = Box(drain_vias[0].x0 - R["m2.5"], via_box_y[0] - R["m2.4"],
+                        drain_vias[-1].x1 + R["m2.5"], via_box_y[1] + R["m2.4"])
+        cell.rect("met2", drain_bus)
+
+    # ---------------------------------------------------------------
+    # Gates and poly strap
+    # ---------------------------------------------------------------
+    contact_y = tech.snap(w + GATE_CONTACT_GAP)
+    strap_low = contact_y - R["licon.8"]
+    strap_high = contact_y + CONTACT + R["licon.8"]
+    for x in gates:
+        cell.rect("poly", Box(x, -R["poly.8"], x + l, strap_high))
+    strap_x0, strap_x1 = gates[0], gates[-1] + l
+    shortest = CONTACT + 2 * R["licon.8a"]
+    if strap_x1 - strap_x0 < shortest:
+        middle = (strap_x0 + strap_x1) / 2
+        strap_x0 = tech.snap_down(middle - shortest / 2)
+        strap_x1 = tech.snap_up(middle + shortest / 2)
+    cell.rect("poly", Box(strap_x0, strap_low, strap_x1, strap_high))
+    poly_contacts = cell.cuts("licon1", Box(strap_x0 + R["licon.8a"], contact_y,
+                                            strap_x1 - R["licon.8a"], contact_y + CONTACT),
+                              CONTACT, R["licon.2"])
+    span = Box(poly_contacts[0].x0, contact_y, poly_contacts[-1].x1, contact_y + CONTACT)
+    cell.rect("npc", span.grow(R["npc.4"]))
+    gate_li = cell.rect("li1", Box(span.x0 - R["li.5"], span.y0, span.x1 + R["li.5"], span.y1))
+    gate_mcons = cell.cuts("mcon", gate_li, R["ct.1"], R["ct.2"])
+    gate_metal = Box(gate_mcons[0].x0 - R["m1.5"], contact_y - R["m1.4"],
+                     gate_mcons[-1].x1 + R["m1.5"], contact_y + CONTACT + R["m1.4"])
+    shortest = R["m1.6"] / gate_metal.height
+    if gate_metal.width < shortest:
+        grow = tech.snap_up((shortest - gate_metal.width) / 2)
+        gate_metal = gate_metal.grow(grow, 0)
+    cell.rect("met1", gate_metal)
+
+    # ---------------------------------------------------------------
+    # Ports and netlist
+    # ---------------------------------------------------------------
+    cell.add_port("G", "met1", gate_metal)
+    cell.add_port("S", "met1", bus)
+    if drain_bus is not None:
+        cell.add_port("D", "met2", drain_bus)
+
+    drain_area = drain_perimeter = source_area = source_perimeter = 0.0
+    for k, (left, right, _) in enumerate(regions):
+        length = right - left
+        if k % 2:
+            drain_area += length * w
+            drain_perimeter += 2 * (length + w)
+        else:
+            source_area += length * w
+            source_perimeter += 2 * (length + w)
+    cell.geometry = {
+        "device": device, "w": w, "l": l, "nf": nf,
+        "ad": round(drain_area, 6), "as": round(source_area, 6),
+        "pd": round(drain_perimeter, 6), "ps": round(source_perimeter, 6),
+        "gates": [(tech.snap(x), tech.snap(x + l)) for x in gates],
+    }
+    g = cell.geometry
+    cell.devices.append(
+        f"X0 D G S B {kind.model} w={_fmt(w * nf)} l={_fmt(l)} nf={nf} "
+        f"ad={_fmt(g['ad'])} as={_fmt(g['as'])} pd={_fmt(g['pd'])} ps={_fmt(g['ps'])}")
+    return cell

@@ -1,0 +1,255 @@
+# ======================================================================
+# tech.py   SKY130 layer map, grid and design rules
+# ======================================================================
+
+import math
+from numbers import Real
+
+# ----------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------
+
+GRID = 0.005
+GRID_NM = 5
+
+
+def snap(value):
+    """Nearest grid point, in um."""
+    return round(round(value / GRID) * GRID, 4)
+
+
+def snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
+
+
+def snap_down(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 4)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+# ----------------------------------------------------------------------
+# Layer map: name -> (layer, datatype) by purpose
+# ----------------------------------------------------------------------
+
+DRAWING = {
+    "nwell":  (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon1": (66, 44),
+    "npc":    (95, 20),
+    "li1":    (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via":    (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "capm":   (89, 44),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+    "lvtn":   (125, 44),
+    "hvtp":   (78, 44),
+}
+
+LABEL = {
+    "nwell": (64, 5),
+    "poly":  (66, 5),
+    "li1":   (67, 5),
+    "met1":  (68, 5),
+    "met2":  (69, 5),
+    "met3":  (70, 5),
+    "met4":  (71, 5),
+}
+
+PIN = {
+    "nwell": (64, 16),
+    "poly":  (66, 16),
+    "li1":   (67, 16),
+    "met1":  (68, 16),
+    "met2":  (69, 16),
+    "met3":  (70, 16),
+    "met4":  (71, 16),
+}
+
+METALS = ("li1", "met1", "met2", "met3", "met4")
+
+# ----------------------------------------------------------------------
+# Design rules (um, um2), under the kit's rule names
+# ----------------------------------------------------------------------
+
+RULES = {
+    # wells and implants
+    "nwell.1":     0.84,    # width
+    "nwell.2a":    1.27,    # spacing
+    "difftap.8":   0.18,    # nwell enclosure of p+ diff
+    "difftap.9":   0.34,    # n+ diff to nwell
+    "difftap.10":  0.18,    # nwell enclosure of n+ tap
+    "difftap.11":  0.13,    # p+ tap to nwell
+    "nsd.5a":      0.125,   # implant enclosure of diff
+    "nsdm.2":      0.38,    # implant width
+    "nsdm.1":      0.38,    # implant spacing
+    "lvtn.1a":     0.38,
+    "lvtn.4b":     0.18,    # lvtn enclosure of gate
+    "hvtp.1":      0.38,
+    "hvtp.4":      0.18,    # hvtp enclosure of gate
+    # diffusion
+    "difftap.1":   0.15,    # diff or tap width
+    "difftap.2":   0.42,    # transistor width
+    "difftap.3":   0.27,    # diff or tap spacing
+    # poly
+    "poly.1a":     0.15,    # width
+    "poly.2":      0.21,    # spacing
+    "poly.4":      0.075,   # poly to diff
+    "poly.7":      0.25,    # diff extension past gate
+    "poly.8":      0.13,    # poly endcap past diff
+    # licon
+    "licon.1":     0.17,    # size
+    "licon.2":     0.17,    # spacing
+    "licon.5a":    0.04,    # diff enclosure
+    "licon.5c":    0.06,    # diff enclosure, one direction
+    "licon.7":     0.12,    # tap enclosure, one direction
+    "licon.8":     0.05,    # poly enclosure
+    "licon.8a":    0.08,    # poly enclosure, one direction
+    "licon.11":    0.055,   # diff licon to gate
+    "licon.14":    0.19,    # poly licon to diff
+    "licon.9":     0.235,   # poly licon to p+ diff (with psdm.5a)
+    "licon.4":     0.09,    # diff licon to npc
+    "npc.1":       0.27,
+    "npc.4":       0.10,    # npc enclosure of poly licon
+    # local interconnect
+    "li.1":        0.17,
+    "li.3":        0.17,
+    "li.5":        0.08,    # li enclosure of licon, one direction
+    "li.6":        0.0561,  # area
+    # mcon and met1
+    "ct.1":        0.17,
+    "ct.2":        0.19,
+    "m1.1":        0.14,
+    "m1.2":        0.14,
+    "m1.4":        0.03,    # met1 enclosure of mcon
+    "m1.5":        0.06,    # met1 enclosure of mcon, one direction
+    "m1.6":        0.083,   # area
+    # via and met2
+    "via.1a":      0.15,
+    "via.2":       0.17,
+    "via.4a":      0.055,   # met1 enclosure of via
+    "via.5a":      0.085,   # met1 enclosure of via, one direction
+    "m2.1":        0.14,
+    "m2.2":        0.14,
+    "m2.4":        0.055,   # met2 enclosure of via
+    "m2.5":        0.085,   # met2 enclosure of via, one direction
+    "m2.6":        0.0676,  # area
+    # via2 and met3
+    "via2.1a":     0.20,
+    "via2.2":      0.20,
+    "via2.4":      0.04,    # met2 enclosure of via2
+    "via2.5":      0.085,   # met3 enclosure of via2, one direction
+    "m3.1":        0.30,
+    "m3.2":        0.30,
+    "m3.4":        0.065,   # met3 enclosure of via2
+    "m3.6":        0.24,    # area
+    # via3 and met4
+    "via3.1":      0.20,
+    "via3.2":      0.20,
+    "via3.4":      0.06,    # met3 enclosure of via3
+    "via3.5":      0.09,    # met3 enclosure of via3, one direction
+    "m4.1":        0.30,
+    "m4.2":        0.30,
+    "m4.3":        0.065,   # met4 enclosure of via3
+    "m4.4a":       0.24,    # area
+    # MIM capacitor
+    "capm.1":      1.00,
+    "capm.2a":     0.84,
+    "capm.3":      0.14,    # met3 enclosure of capm
+    "capm.4":      0.14,    # capm enclosure of via3
+    "capm.5":      0.14,    # capm to via3
+}
+
+
+def rule(name):
+    try:
+        return RULES[name]
+    except KeyError:
+        raise KeyError(f"no rule named {name!r} in spinel.tech") from None
+
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+
+class Device:
+    def __init__(self, name, polarity, min_l, markers=()):
+        self.name = name
+        self.polarity = polarity
+        self.min_l = min_l
+        self.min_w = RULES["difftap.2"]
+        self.markers = tuple(markers)
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.name}"
+
+    @property
+    def implant(self):
+        return "nsdm" if self.polarity == "n" else "psdm"
+
+    @property
+    def in_nwell(self):
+        return self.polarity == "p"
+
+
+# pfet_01v8_lvt is binned from L = 0.35 um in the kit's models
+DEVICES = {
+    "nfet_01v8":     Device("nfet_01v8",     "n", 0.15),
+    "pfet_01v8":     Device("pfet_01v8",     "p", 0.15),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", 0.15, ["lvtn"]),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", 0.35, ["lvtn"]),
+    "pfet_01v8_hvt": Device("pfet_01v8_hvt", "p", 0.15, ["hvtp"]),
+}
+
+
+def device(name):
+    if not isinstance(name, str):
+        raise ValueError(f"device: expected a device name, got {type(name).__name__}")
+    if name not in DEVICES:
+        raise ValueError(f"device: unknown device {name!r}; known: {', '.join(DEVICES)}")
+    return DEVICES[name]
+
+
+# ----------------------------------------------------------------------
+# Parameter checks shared by the primitives
+# ----------------------------------------------------------------------
+
+def length(name, value, minimum=None):
+    """A length in um: a real number on the grid, at least minimum."""
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise ValueError(f"{name}: expected a length in um, got {type(value).__name__}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name}: {value} is not a finite length")
+    if not on_grid(value):
+        raise ValueError(f"{name}: {value} um is off the {GRID} um grid")
+    if minimum is not None and value < minimum - 1e-9:
+        raise ValueError(f"{name}: {value} um is below the minimum of {minimum} um")
+    return snap(value)
+
+
+def count(name, value, minimum=1):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name}: expected a whole number, got {type(value).__name__}")
+    if value < minimum:
+        raise ValueError(f"{name}: {value} is below the minimum of {minimum}")
+    return value
+
+
+def cut_count(span, size, space):
+    """How many cuts of a size and spacing fit in a span."""
+    if span < size - 1e-9:
+        return 0
+    return int(math.floor((span - size) / (size + space) + 1e-6)) + 1
