@@ -14,8 +14,8 @@ GRID_NM = 5
 
 
 def snap(value):
-    """Nearest grid point, in um."""
-    return round(round(value / GRID) * GRID, 4)
+    """Nearest grid point, in um; a point halfway goes up."""
+    return round(math.floor(value / GRID + 0.5 + 1e-9) * GRID, 4)
 
 
 def snap_up(value):
@@ -97,7 +97,7 @@ RULES = {
     "lvtn.1a":     0.38,
     "lvtn.4b":     0.18,    # lvtn enclosure of gate
     "hvtp.1":      0.38,
-    "hvtp.4":      0.18,    # hvtp enclosure of gate
+    "hvtp.grow":   0.18,    # hvtp enclosure of gate
     # diffusion
     "difftap.1":   0.15,    # diff or tap width
     "difftap.2":   0.42,    # transistor width
@@ -118,25 +118,25 @@ RULES = {
     "licon.8a":    0.08,    # poly enclosure, one direction
     "licon.11":    0.055,   # diff licon to gate
     "licon.14":    0.19,    # poly licon to diff
-    "licon.9":     0.235,   # poly licon to p+ diff (with psdm.5a)
+    "licon.9 + psdm.5a": 0.235,   # poly licon to p+ diff
     "licon.4":     0.09,    # diff licon to npc
     "npc.1":       0.27,
-    "npc.4":       0.10,    # npc enclosure of poly licon
+    "npc.grow":    0.10,    # npc enclosure of poly licon
     # local interconnect
     "li.1":        0.17,
     "li.3":        0.17,
     "li.5":        0.08,    # li enclosure of licon, one direction
     "li.6":        0.0561,  # area
     # mcon and met1
-    "ct.1":        0.17,
+    "ct.1_a":      0.17,
     "ct.2":        0.19,
     "m1.1":        0.14,
     "m1.2":        0.14,
-    "m1.4":        0.03,    # met1 enclosure of mcon
+    "791_m1.4":    0.03,    # met1 enclosure of mcon
     "m1.5":        0.06,    # met1 enclosure of mcon, one direction
     "m1.6":        0.083,   # area
     # via and met2
-    "via.1a":      0.15,
+    "via.1a_a":    0.15,
     "via.2":       0.17,
     "via.4a":      0.055,   # met1 enclosure of via
     "via.5a":      0.085,   # met1 enclosure of via, one direction
@@ -146,7 +146,7 @@ RULES = {
     "m2.5":        0.085,   # met2 enclosure of via, one direction
     "m2.6":        0.0676,  # area
     # via2 and met3
-    "via2.1a":     0.20,
+    "via2.1a_a":   0.20,
     "via2.2":      0.20,
     "via2.4":      0.04,    # met2 enclosure of via2
     "via2.5":      0.085,   # met3 enclosure of via2, one direction
@@ -155,7 +155,7 @@ RULES = {
     "m3.4":        0.065,   # met3 enclosure of via2
     "m3.6":        0.24,    # area
     # via3 and met4
-    "via3.1":      0.20,
+    "via3.1_a":    0.20,
     "via3.2":      0.20,
     "via3.4":      0.06,    # met3 enclosure of via3
     "via3.5":      0.09,    # met3 enclosure of via3, one direction
@@ -169,6 +169,15 @@ RULES = {
     "capm.3":      0.14,    # met3 enclosure of capm
     "capm.4":      0.14,    # capm enclosure of via3
     "capm.5":      0.14,    # capm to via3
+}
+
+# Values that the kit's decks and Magic rules do not state under this name
+NOT_STATED = {
+    "difftap.2": "the decks state difftap.2 only inside SRAM cores (0.14 um); "
+                 "0.42 um is the smallest transistor width the plan and the kit's lvt models allow",
+    "lvtn.4b":   "Magic's GDS output grows LVTN by this much around an lvt device",
+    "hvtp.grow": "Magic's GDS output grows HVTP by this much around a pfet_01v8_hvt",
+    "npc.grow":  "Magic's GDS output grows NPC by this much around a poly contact",
 }
 
 

@@ -75,8 +75,8 @@ def guard_ring(kind, inner, width=MIN_WIDTH, name=None):
             cell.cuts("licon1", box.snapped(), cut, R["licon.2"])
 
     # mcon the same way
-    margin = (width - R["ct.1"]) / 2
-    cut = R["ct.1"]
+    margin = (width - R["ct.1_a"]) / 2
+    cut = R["ct.1_a"]
     bottom = Box(outer.x0 + R["m1.5"], outer.y0 + margin, outer.x1 - R["m1.5"], inner.y0 - margin)
     top = Box(outer.x0 + R["m1.5"], inner.y1 + margin, outer.x1 - R["m1.5"], outer.y1 - margin)
     end = inner.y0 - margin + R["ct.2"]

@@ -14,7 +14,7 @@ R = tech.RULES
 CONTACT = R["licon.1"]
 END_DIFF = max(R["poly.7"], R["licon.11"] + CONTACT + R["licon.5c"])
 INNER_DIFF = 2 * R["licon.11"] + CONTACT
-SD_METAL = max(R["ct.1"] + 2 * R["m1.4"], R["via.1a"] + 2 * R["via.4a"])
+SD_METAL = max(R["ct.1_a"] + 2 * R["791_m1.4"], R["via.1a_a"] + 2 * R["via.4a"])
 # poly contacts sit high enough that the gate strap clears the S/D metal
 GATE_CONTACT_GAP = 0.27
 SOURCE_BUS_GAP = 0.25
@@ -51,7 +51,7 @@ def mosfet(device, w, l, nf=1, name=None):
     cell.rect("diff", diff)
     cell.rect(kind.implant, diff.grow(R["nsd.5a"]))
     for marker in kind.markers:
-        cell.rect(marker, diff.grow(R["lvtn.4b"] if marker == "lvtn" else R["hvtp.4"]))
+        cell.rect(marker, diff.grow(R["lvtn.4b"] if marker == "lvtn" else R["hvtp.grow"]))
     if kind.in_nwell:
         cell.rect("nwell", diff.grow(R["difftap.8"]))
 
@@ -70,8 +70,8 @@ def mosfet(device, w, l, nf=1, name=None):
             center = (left + right) / 2
         regions.append((tech.snap(left), tech.snap(right), tech.snap(center)))
 
-    via_y = tech.snap(w / 2 - R["via.1a"] / 2)
-    via_box_y = (via_y, via_y + R["via.1a"])
+    via_y = tech.snap(w / 2 - R["via.1a_a"] / 2)
+    via_box_y = (via_y, via_y + R["via.1a_a"])
     drain_vias = []
     source_columns = []
     for k, (left, right, center) in enumerate(regions):
@@ -84,12 +84,12 @@ def mosfet(device, w, l, nf=1, name=None):
             middle = (low + high) / 2
             low, high = middle - 0.17, middle + 0.17
         strip = cell.rect("li1", Box(center - half, tech.snap_down(low), center + half, tech.snap_up(high)))
-        mcons = cell.cuts("mcon", strip, R["ct.1"], R["ct.2"])
+        mcons = cell.cuts("mcon", strip, R["ct.1_a"], R["ct.2"])
         low = min(box.y0 for box in mcons) - R["m1.5"]
         high = max(box.y1 for box in mcons) + R["m1.5"]
         metal_half = SD_METAL / 2
         if k % 2:
-            via = cell.rect("via", Box(center - R["via.1a"] / 2, via_box_y[0], center + R["via.1a"] / 2, via_box_y[1]))
+            via = cell.rect("via", Box(center - R["via.1a_a"] / 2, via_box_y[0], center + R["via.1a_a"] / 2, via_box_y[1]))
             low = min(low, via.y0 - R["via.5a"])
             high = max(high, via.y1 + R["via.5a"])
             if (high - low) * SD_METAL < R["m1.6"]:
@@ -138,11 +138,11 @@ def mosfet(device, w, l, nf=1, name=None):
                                             strap_x1 - R["licon.8a"], contact_y + CONTACT),
                               CONTACT, R["licon.2"])
     span = Box(poly_contacts[0].x0, contact_y, poly_contacts[-1].x1, contact_y + CONTACT)
-    cell.rect("npc", span.grow(R["npc.4"]))
+    cell.rect("npc", span.grow(R["npc.grow"]))
     gate_li = cell.rect("li1", Box(span.x0 - R["li.5"], span.y0, span.x1 + R["li.5"], span.y1))
-    gate_mcons = cell.cuts("mcon", gate_li, R["ct.1"], R["ct.2"])
-    gate_metal = Box(gate_mcons[0].x0 - R["m1.5"], contact_y - R["m1.4"],
-                     gate_mcons[-1].x1 + R["m1.5"], contact_y + CONTACT + R["m1.4"])
+    gate_mcons = cell.cuts("mcon", gate_li, R["ct.1_a"], R["ct.2"])
+    gate_metal = Box(gate_mcons[0].x0 - R["m1.5"], contact_y - R["791_m1.4"],
+                     gate_mcons[-1].x1 + R["m1.5"], contact_y + CONTACT + R["791_m1.4"])
     shortest = R["m1.6"] / gate_metal.height
     if gate_metal.width < shortest:
         grow = tech.snap_up((shortest - gate_metal.width) / 2)

@@ -1,0 +1,83 @@
+=============================
+Design review: findings table
+=============================
+
+1. Findings
+===========
+
+The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1.1
+     - PMOS switches of L = 0.35 um and about 20 um width need driver currents that take the supply to 161 to 214 uA against the 150 uA row.
+     - serious
+     - Switches of L = 0.15 um and 8 to 10 um width; drivers budgeted from simulated gate charge (123 uA in all).
+     - Not covered yet. The charge pump is not built (``charge_pump:spec:supply_current`` and ``charge_pump:spec:leakage`` are pending).
+   * - 1.2
+     - A 10 uA buffer lets DUM swing 116 to 214 mV on every steering edge, giving 8 to 19 ps of timing error at OUT = 1.35 V, and cannot carry the 55 uA of the UP-only and DN-only states.
+     - serious
+     - About 1 pF of MIM on DUM, a two-stage buffer with a class-AB output, tracking measured in all four states.
+     - Not covered yet. ``charge_pump:spec:tracking``, ``dum_step``, ``skew_error`` and ``timing_error`` are pending.
+   * - 1.3
+     - A complementary input pair of plain devices has a dead band near 0.5 to 0.85 V at ss_cold.
+     - serious
+     - pfet_01v8_lvt input pair (nfet_01v8_lvt allowed).
+     - The lvt devices are in the primitive sweep and pass drc, lvs and pex in ``signoff run signoff/primitives.toml``. The buffer itself is not built, so the tracking row is not covered yet.
+   * - 1.4
+     - The geometry check fails a clean ring-only cell on "no devices" and loses a diode-connected mirror reference.
+     - serious
+     - Declarations of devices, groups and rings; fingers assigned by nets; "no devices" only where a matched group is declared.
+     - Not covered yet: the geometry check is not built (``geometry:check`` is pending). The ring closure check of ``spinel/checks/rings.py`` passes both ring-only sweep cells and fails a ring with a one-grid-step gap (``tests/test_guard_ring.py``), but it is not the geometry check.
+   * - 1.5
+     - Halving "the UP source width" in a mirror with one W halves the reference too, and a two-row ABAB patch is still common-centroid.
+     - serious
+     - ``up_source_half_width`` halves the output device alone; ``abab_mirror`` places every row ABAB.
+     - Not covered yet. Both faults are pending.
+   * - 1.6
+     - Against W L 2 fF/um2, a 10 um MIM unit is +17% at cap high and -10% at cap low, so a 5% row fails at 4 of 11 corners.
+     - serious
+     - Compare with the kit's ca (W + dw) (L + dw) at the run's corner, in the MIM row and in the ``slope`` bench.
+     - Not covered yet. ``library:spec:mim_capacitance`` is pending.
+   * - 1.7
+     - At the row's 4% mismatch the static term alone is 8 ps of the 10 ps timing budget.
+     - serious
+     - Design target of 1.5% mismatch at every voltage and corner; the row is unchanged.
+     - Not covered yet. The charge pump is not built.
+   * - 1.8
+     - Mirrors at L = 0.5 um give a 3 sigma mismatch of about 24%, far over the 6% stretch rows.
+     - serious
+     - Mirror areas set by the sizing code from the Pelgrom budget.
+     - Not covered yet. The three Monte Carlo rows are pending.
+   * - 1.9
+     - The first estimate of CI time is 105 to 120 core-minutes, over 60 minutes on 2 cores.
+     - serious risk
+     - Short ``tran`` form, ``slope`` with its own step, C-only parasitics, run times printed by CI.
+     - Partly: CI prints the wall time of ``make`` and of each configuration. The short-form comparison is not built yet.
+   * - 1.10
+     - A Monte Carlo row at 0.9 V alone misses the range ends, where the mismatch is spent.
+     - minor
+     - The locked stretch rows sample 0.45, 0.9 and 1.35 V.
+     - Not covered yet. The three rows are pending.
+   * - R2.1
+     - The buffer's random offset is in no budget. With the plan's 5.86 mV um over 4 um2, 3 sigma is 8.8 mV, which shares 0.57 fC through 65 fF per cycle, 11.4 ps on its own. The corners carry no mismatch and the Monte Carlo rows read only the DC currents.
+     - serious
+     - Budget systematic plus 3 sigma random offset together, size the input pairs for it, and add a Monte Carlo row on signed V(DUM) - V(OUT) at 0.45, 0.9 and 1.35 V.
+     - Not covered yet: the buffer is not built. The rule is in the charge pump design note and ``charge_pump:spec:buffer_offset_mc`` is pending.
+   * - R2.2
+     - A two-stage buffer unstable near 15 MHz at OUT = 0.9 V passes every bench, because the operating-point benches find its equilibrium, the transient benches end after a quarter of its period, and ``slope`` reads only OUT.
+     - serious
+     - A step bench that watches DUM for several hundred ns in all four UP/DN states, at every corner and across the OUT range, with limits on overshoot and remaining ringing.
+     - Not covered yet: the buffer is not built. The rule is in the charge pump design note, and ``charge_pump:bench:buffer_step`` and ``charge_pump:spec:buffer_settling`` are pending.
+
+2. Extracted netlist
+====================
+
+No finding above is covered on an extracted charge pump netlist yet, because the charge pump has no layout. The primitive sweep is extracted by ``signoff run signoff/primitives.toml`` (pex passes on all 22 cells) but carries no specification row yet.

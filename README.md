@@ -1,0 +1,48 @@
+# Spinel
+
+Spinel is a Python library of SKY130 analog layout primitives, drawn with gdstk from its own layer map and design rules. Each primitive writes its layout and its SPICE subcircuit from the same parameters, and bad parameters raise `ValueError` naming the parameter before anything is drawn. The library serves the clock generator of a time-gated SPAD imager TDC, 1.8 V devices only, starting with the DLL charge pump.
+
+## 1. Set-up
+
+On a fresh machine, from the project's root:
+
+    make          # installs the package, draws every sweep cell into build/gds and build/spice
+    make test     # pytest, then signoff run on every configuration in signoff/
+
+CI runs `.ci/run`, which installs the Python packages, runs the same two commands and prints `signoff/pending`.
+
+## 2. Tools
+
+The tools the project needs are listed in the following table.
+
+| tool | from | used for |
+|---|---|---|
+| gdstk | PyPI | drawing the layouts |
+| klayout (Python module) | PyPI | reading GDS in the checks and tests |
+| numpy, pytest | PyPI | tests |
+| Magic, netgen | the machine | extraction, DRC and LVS inside `signoff` |
+| ngspice | the machine | benches |
+| OpenVAF | the machine | Verilog-A models (not used yet) |
+| `signoff` | the machine | the project's sign-off: DRC, LVS, extraction, specification rows, faults |
+| sky130A | `$PDK_ROOT` | models and rule decks |
+
+## 3. Sign-off
+
+`signoff run signoff/NAME.toml` judges what `make` has built. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, one row each with its reason, and nothing is released while that list holds a row.
+
+| configuration | contents |
+|---|---|
+| `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py`, at tt, ss_cold and ff_hot |
+| `signoff/charge_pump.limits.toml` | the locked specification of the charge pump, copied unchanged |
+
+## 4. Layout
+
+| path | contents |
+|---|---|
+| `spinel/tech.py` | layer map, 5 nm grid, rule values under the kit's rule names |
+| `spinel/primitives/` | `mosfet`, `guard_ring` and the `Cell` they return |
+| `spinel/sweep.py` | the fixed sweep signed off in every CI run |
+| `spinel/checks/rings.py` | guard ring closure check |
+| `signoff/` | configurations, the locked limits copy, the pending list |
+| `doc/` | design review table |
+| `tests/` | pytest files, `cases/` for inputs written here |
