@@ -14,7 +14,8 @@ all: draw
 # ----------------------------------------------------------------------
 
 build/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet --no-build-isolation -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check setuptools wheel
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-build-isolation -e '.[test]'
 	mkdir -p build
 	touch $@
 
