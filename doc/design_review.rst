@@ -80,4 +80,4 @@ The plan of the charge pump and its library had two reviews before any design wo
 2. Extracted netlist
 ====================
 
-No finding above is covered on an extracted charge pump netlist yet, because the charge pump has no layout. The primitive sweep is extracted by ``signoff run signoff/primitives.toml`` (pex passes on all 22 cells) but carries no specification row yet.
+No finding above is covered on an extracted charge pump netlist yet, because the charge pump has no layout. The primitive sweep is extracted by ``signoff run signoff/primitives.toml`` (signoff 1.6c, run of 2026-12-20 with verdict OPEN: drc and pex pass on all 22 cells, lvs on the 20 MOSFET cells), but the sweep carries no specification row yet.

@@ -59,35 +59,27 @@ def guard_ring(kind, inner, width=MIN_WIDTH, name=None):
         cell.rect("li1", box)
         cell.rect("met1", box)
 
-    # licon: along the long sides past the corners, then the short sides between
-    margin = (width - R["licon.1"]) / 2
-    along = R["licon.7"]
-    cut = R["licon.1"]
-    bottom = Box(outer.x0 + along, outer.y0 + margin, outer.x1 - along, inner.y0 - margin)
-    top = Box(outer.x0 + along, inner.y1 + margin, outer.x1 - along, outer.y1 - margin)
-    end = inner.y0 - margin + R["licon.2"]
-    left = Box(outer.x0 + margin, end, inner.x0 - margin, inner.y1 + margin - R["licon.2"])
-    right = Box(inner.x1 + margin, end, outer.x1 - margin, inner.y1 + margin - R["licon.2"])
-    for box in (bottom, top):
-        cell.cuts("licon1", box.snapped(), cut, R["licon.2"])
-    if left.height >= cut:
-        for box in (left, right):
-            cell.cuts("licon1", box.snapped(), cut, R["licon.2"])
-
-    # mcon the same way
-    margin = (width - R["ct.1_a"]) / 2
-    cut = R["ct.1_a"]
-    bottom = Box(outer.x0 + R["m1.5"], outer.y0 + margin, outer.x1 - R["m1.5"], inner.y0 - margin)
-    top = Box(outer.x0 + R["m1.5"], inner.y1 + margin, outer.x1 - R["m1.5"], outer.y1 - margin)
-    end = inner.y0 - margin + R["ct.2"]
-    left = Box(outer.x0 + margin, end, inner.x0 - margin, inner.y1 + margin - R["ct.2"])
-    right = Box(inner.x1 + margin, end, outer.x1 - margin, inner.y1 + margin - R["ct.2"])
-    for box in (bottom, top):
-        cell.cuts("mcon", box.snapped(), cut, R["ct.2"])
-    if left.height >= cut:
-        for box in (left, right):
-            cell.cuts("mcon", box.snapped(), cut, R["ct.2"])
+    # contacts: along the bottom and top past the corners, then the sides between
+    _cut_ring(cell, "licon1", inner, width, R["licon.1"], R["licon.2"], R["licon.7"])
+    _cut_ring(cell, "mcon", inner, width, R["ct.1_a"], R["ct.2"], R["m1.5"])
 
     cell.add_port("B", "met1", Box(inner.x0, outer.y0, inner.x1, inner.y0))
     cell.geometry = {"kind": kind, "inner": inner, "width": width}
     return cell
+
+
+def _cut_ring(cell, layer, inner, width, size, space, end):
+    """Cuts centred across the ring; end is the enclosure kept at the outer corners."""
+    outer = inner.grow(width)
+    margin = (width - size) / 2
+    rows = [
+        Box(outer.x0 + end, outer.y0 + margin, outer.x1 - end, inner.y0 - margin),
+        Box(outer.x0 + end, inner.y1 + margin, outer.x1 - end, outer.y1 - margin),
+    ]
+    low = inner.y0 - margin + space
+    high = inner.y1 + margin - space
+    if high - low >= size:
+        rows.append(Box(outer.x0 + margin, low, inner.x0 - margin, high))
+        rows.append(Box(inner.x1 + margin, low, outer.x1 - margin, high))
+    for box in rows:
+        cell.cuts(layer, box.snapped(), size, space)
