@@ -19,6 +19,8 @@ SD_METAL = max(R["ct.1_a"] + 2 * R["791_m1.4"], R["via.1a_a"] + 2 * R["via.4a"])
 GATE_CONTACT_GAP = 0.27
 SOURCE_BUS_GAP = 0.25
 SOURCE_BUS_HEIGHT = 0.30
+# a lone S/D li strip is kept 0.01 um over the li.6 area at li.1 width
+LI_SHORTEST = 0.34
 
 
 def _fmt(value):
@@ -80,9 +82,9 @@ def mosfet(device, w, l, nf=1, name=None):
                              CONTACT, R["licon.2"])
         low = min(box.y0 for box in contacts) - R["li.5"]
         high = max(box.y1 for box in contacts) + R["li.5"]
-        if high - low < R["li.6"] / R["li.1"]:
+        if high - low < LI_SHORTEST:
             middle = (low + high) / 2
-            low, high = middle - 0.17, middle + 0.17
+            low, high = middle - LI_SHORTEST / 2, middle + LI_SHORTEST / 2
         strip = cell.rect("li1", Box(center - half, tech.snap_down(low), center + half, tech.snap_up(high)))
         mcons = cell.cuts("mcon", strip, R["ct.1_a"], R["ct.2"])
         low = min(box.y0 for box in mcons) - R["m1.5"]
