@@ -115,11 +115,9 @@ def mosfet(device, w, l, nf=1, name=None):
     # ---------------------------------------------------------------
     # Drain bus on met2 across the fingers
     # ---------------------------------------------------------------
-    drain_bus = None
-    if drain_vias:
-        drain_bus = Box(drain_vias[0].x0 - R["m2.5"], via_box_y[0] - R["m2.4"],
-                        drain_vias[-1].x1 + R["m2.5"], via_box_y[1] + R["m2.4"])
-        cell.rect("met2", drain_bus)
+    drain_bus = Box(drain_vias[0].x0 - R["m2.5"], via_box_y[0] - R["m2.4"],
+                    drain_vias[-1].x1 + R["m2.5"], via_box_y[1] + R["m2.4"])
+    cell.rect("met2", drain_bus)
 
     # ---------------------------------------------------------------
     # Gates and poly strap
@@ -156,8 +154,7 @@ def mosfet(device, w, l, nf=1, name=None):
     # ---------------------------------------------------------------
     cell.add_port("G", "met1", gate_metal)
     cell.add_port("S", "met1", bus)
-    if drain_bus is not None:
-        cell.add_port("D", "met2", drain_bus)
+    cell.add_port("D", "met2", drain_bus)
 
     drain_area = drain_perimeter = source_area = source_perimeter = 0.0
     for k, (left, right, _) in enumerate(regions):
