@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all draw test pytest signoff clean
+.PHONY: all draw test pytest check-rings signoff clean
 
 all: draw
 
@@ -26,10 +26,13 @@ draw: build/.installed
 # Tests, then every sign-off configuration
 # ----------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest check-rings signoff
 
 pytest: draw
 	$(PYTHON) -m pytest -q
+
+check-rings: draw
+	$(PYTHON) -m spinel.checks.rings --sweep build/gds
 
 signoff: draw
 	@status=0; \

@@ -77,7 +77,62 @@ The plan of the charge pump and its library had two reviews before any design wo
      - A step bench that watches DUM for several hundred ns in all four UP/DN states, at every corner and across the OUT range, with limits on overshoot and remaining ringing.
      - Not covered yet: the buffer is not built. The rule is in the charge pump design note, and ``charge_pump:bench:buffer_step`` and ``charge_pump:spec:buffer_settling`` are pending.
 
-2. Extracted netlist
+2. Review of the landed primitives
+==================================
+
+The MOSFET and guard ring primitives were reviewed after they landed, with signoff runs and short ngspice runs, before the matched rows are built on them. Each case below was run, and each is kept as a test or a sweep cell. The table gives the failing case, its severity, the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The ring check merged the device's own li1 and met1 with the ring, so it failed ``sweep_nfet_01v8_w4_l2_nf1`` ("li1: ring open (4 polygons, 1 holes)"). It passed a lone ring with every mcon removed, and substrate rings under nsdm or with no implant.
+     - serious
+     - The check judges the ring's own shapes: the one tap polygon with a hole, li1 and met1 over that tap only, the implant over every tap, every diffusion inside the hole, and the B label connected to every tap through licon, li1, mcon and met1 (``klayout.db`` connectivity).
+     - The cases of ``tests/cases/rings.json`` (device in its ring passes, no mcon fails "not connected", wrong or missing implant fails, a one-grid-step gap fails "ring open", a loose tap column fails) and the garbled and missing GDS tests. ``make check-rings`` passes on all 29 sweep cells.
+   * - P2
+     - ``in_ring(mosfet("nfet_01v8", 32, 2, 16))`` failed Magic's latch-up rule LU.2 three times, because the middle of a row over about 29.7 um in both directions is 15 um or more from every tap contact.
+     - serious
+     - Rows whose half height and ring distance exceed the reach are split into segments of at most 27 um by tap columns, each contacted on li1 and taken under the source bus to a met1 body rail (port B). The reach is 14.5 um against Magic's 14.915 um grow. No width is refused, because a column spans the full finger height and so serves every width.
+     - Sweep cells ``sweep_nfet_01v8_w32_l2_nf16`` and ``sweep_pfet_01v8_w32_l2_nf16`` (one column each) and the 38 um rows ``sweep_nfet_01v8_w4_l2_nf16`` and ``sweep_pfet_01v8_w4_l2_nf16`` (served by the ring alone), clean in signoff drc. ``tests/test_mosfet.py`` checks the reach from every tap contact on seven rows up to 60 um wide.
+   * - P3
+     - ``guard_ring`` accepted a 0.15 um hole but drew illegal rings below about 0.63 um: the implant hole broke psdm.1 or nsdm.1, and near 0.25 um the taps broke difftap.3 or the box raised "negative size".
+     - moderate
+     - A hole below difftap.3 (0.27 um) is refused naming ``inner``. Where the implant hole would be narrower than 0.38 um the implant fills the hole.
+     - ``test_small_hole_fills_the_implant``, ``test_implant_hole_at_its_minimum`` and ``test_hole_below_tap_spacing_is_refused``.
+   * - P4
+     - Two ``guard_ring("substrate", box)`` calls with different boxes both took the name ``ring_substrate``. The GDS kept one definition, ring A was drawn with ring B's hole, and signoff drc and lvs both passed.
+     - serious
+     - Default ring names are built from every parameter, and ``Cell.write_gds`` raises when two different drawings share a name (equal drawings are written once).
+     - ``test_default_names_differ_with_every_parameter``, ``test_two_rings_keep_their_own_holes``, ``test_one_name_for_two_drawings_is_refused``.
+   * - P5
+     - ``mosfet(..., nf=numpy.int64(3))`` raised "expected a whole number".
+     - minor
+     - Every ``numbers.Integral`` is accepted, bool and float still refused.
+     - ``test_numpy_integer_finger_count``.
+   * - P6
+     - Without ``ngbehavior=hsa`` the kit loads another model bin: at tt with Vgs = Vds = 0.9 V an nfet_01v8 of W = 32, L = 0.5, nf = 8 gave 660.7 uA instead of 621.7 uA.
+     - serious
+     - ``benches/.spiceinit`` holds the kit's behaviour and one thread, and ``spinel.spice.run`` copies it into every run folder of the project.
+     - ``tests/test_spice.py`` runs ngspice once: nf = 8 and eight devices of nf = 1 both give 621.7 uA, and nf = 4 at the same total W gives 668.1 uA (7.5% more).
+   * - P7
+     - signoff's lvs does not compare nf and drops shorted dummies. A schematic of nf = 4 matched eight drawn 4 um fingers, and a schematic with an extra shorted device passed.
+     - serious
+     - The geometry check will count the fingers and dummies of every declared device.
+     - Not covered yet: ``geometry:finger_count`` and ``geometry:dummy_count`` are pending. Both lvs results were seen in a scratch signoff run outside the repository.
+   * - P8
+     - Three lone rings of a random draw failed signoff drc (substrate 0.505 x 0.705 um hole, width 1.975 um; n-well 36.655 x 0.52, width 1.33; n-well 3.955 x 0.515, width 0.685).
+     - serious
+     - The fix of P3.
+     - Sweep cells ``ring_draw_*``, clean in signoff drc, and ``test_small_hole_fills_the_implant``.
+
+3. Extracted netlist
 ====================
 
-No finding above is covered on an extracted charge pump netlist yet, because the charge pump has no layout. The primitive sweep is extracted by ``signoff run signoff/primitives.toml`` (signoff 1.6c, run of 2026-12-20 with verdict OPEN: drc and pex pass on all 22 cells, lvs on the 20 MOSFET cells), but the sweep carries no specification row yet.
+No finding above is covered on an extracted charge pump netlist yet, because the charge pump has no layout. The primitive sweep is extracted by ``signoff run signoff/primitives.toml`` (signoff 1.6c, run of 2026-12-20 on the clean clone of the primitive repairs, with verdict OPEN: drc and pex pass on all 29 cells, lvs on the 24 MOSFET cells), but the sweep carries no specification row yet.

@@ -3,7 +3,7 @@
 # ======================================================================
 
 import math
-from numbers import Real
+from numbers import Integral, Real
 
 # ----------------------------------------------------------------------
 # Grid
@@ -24,6 +24,11 @@ def snap_up(value):
 
 def snap_down(value):
     return round(math.floor(value / GRID + 1e-6) * GRID, 4)
+
+
+def name_text(value):
+    """A length as it appears in a cell name: 0.42 -> 0p42, -1.5 -> m1p5."""
+    return f"{value + 0.0:.6g}".replace("-", "m").replace(".", "p")
 
 
 def on_grid(value):
@@ -169,6 +174,9 @@ RULES = {
     "capm.3":      0.14,    # met3 enclosure of capm
     "capm.4":      0.14,    # capm enclosure of via3
     "capm.5":      0.14,    # capm to via3
+    # latch-up
+    "LU.2":        15.0,    # n-diff to a contacted p-tap
+    "LU.3":        15.0,    # p-diff to a contacted n-tap
 }
 
 # Values that the kit's decks and Magic rules do not state under this name
@@ -178,6 +186,10 @@ NOT_STATED = {
     "lvtn.4b":   "Magic's GDS output grows LVTN by this much around an lvt device",
     "hvtp.grow": "Magic's GDS output grows HVTP by this much around a pfet_01v8_hvt",
     "npc.grow":  "Magic's GDS output grows NPC by this much around a poly contact",
+    "LU.2":      "Magic's full rules state 15 um only in the message; the check grows every "
+                 "tap contact by 14.915 um in 0.84 um steps",
+    "LU.3":      "Magic's full rules state 15 um only in the message; the check grows every "
+                 "tap contact by 14.915 um in 1.27 um steps",
 }
 
 
@@ -250,8 +262,9 @@ def length(name, value, minimum=None):
 
 
 def count(name, value, minimum=1):
-    if isinstance(value, bool) or not isinstance(value, int):
+    if isinstance(value, bool) or not isinstance(value, Integral):
         raise ValueError(f"{name}: expected a whole number, got {type(value).__name__}")
+    value = int(value)
     if value < minimum:
         raise ValueError(f"{name}: {value} is below the minimum of {minimum}")
     return value

@@ -9,9 +9,9 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
-from spinel import sweep, tech
+from spinel import build, sweep, tech
 from spinel.checks import rings
-from spinel.primitives import Box, guard_ring
+from spinel.primitives import Box, Cell, guard_ring
 from spinel.primitives.guard_ring import MIN_WIDTH
 
 CASES = json.loads((Path(__file__).parent / "cases" / "rings.json").read_text())["cases"]
@@ -40,6 +40,89 @@ def test_minimum_width_passes():
     guard_ring("substrate", HOLE, width=MIN_WIDTH)
 
 
+# ----------------------------------------------------------------------
+# Small holes: drawn legal from difftap.3 up, refused below naming inner
+# ----------------------------------------------------------------------
+
+def _implant_holes(ring, layer):
+    number, datatype = tech.DRAWING[layer]
+    shapes = [p for p in ring.gds.polygons if (p.layer, p.datatype) == (number, datatype)]
+    merged = gdstk.boolean(shapes, [], "or")
+    region = kdb.Region()
+    for polygon in merged:
+        region.insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in polygon.points]).to_itype(0.001))
+    return [hole for polygon in region.merged().each() for hole in range(polygon.holes())], region
+
+
+@pytest.mark.parametrize("kind,inner,width", [
+    ("substrate", Box(0, 0, 0.27, 0.27), MIN_WIDTH),
+    ("nwell", Box(0, 0, 0.27, 5.0), MIN_WIDTH),
+    ("substrate", Box(0, 0, 0.625, 0.625), MIN_WIDTH),
+    ("substrate", Box(0, 0, 0.505, 0.705), 1.975),
+    ("nwell", Box(0, 0, 36.655, 0.52), 1.33),
+    ("nwell", Box(0, 0, 3.955, 0.515), 0.685),
+])
+def test_small_hole_fills_the_implant(kind, inner, width):
+    ring = guard_ring(kind, inner, width)
+    implant = "psdm" if kind == "substrate" else "nsdm"
+    holes, _ = _implant_holes(ring, implant)
+    assert holes == []
+
+
+def test_implant_hole_at_its_minimum():
+    ring = guard_ring("substrate", Box(0, 0, 0.63, 0.63))
+    _, region = _implant_holes(ring, "psdm")
+    polygon = list(region.merged().each())[0]
+    assert polygon.holes() == 1
+    hole = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
+    assert hole.width() == hole.height() == round(tech.RULES["nsdm.1"] / 0.001)
+
+
+@pytest.mark.parametrize("inner", [Box(0, 0, 0.265, 2.0), Box(0, 0, 2.0, 0.265), Box(0, 0, 0.15, 0.15),
+                                   Box(0, 0, 0.25, 0.25)])
+def test_hole_below_tap_spacing_is_refused(inner):
+    with pytest.raises(ValueError, match=r"^inner\b"):
+        guard_ring("nwell", inner)
+
+
+# ----------------------------------------------------------------------
+# Names: from every parameter, and never two drawings under one name
+# ----------------------------------------------------------------------
+
+def test_default_names_differ_with_every_parameter():
+    names = {guard_ring("substrate", HOLE).name, guard_ring("nwell", HOLE).name,
+             guard_ring("substrate", Box(0, 0, 2.0, 2.5)).name,
+             guard_ring("substrate", Box(-1.0, 0, 2.0, 2.0)).name,
+             guard_ring("substrate", HOLE, width=0.5).name}
+    assert len(names) == 5
+    assert guard_ring("substrate", Box(-1.5, 0, 2.0, 2.0)).name == "ring_substrate_m1p5_0_2_2_w0p29"
+
+
+def test_two_rings_keep_their_own_holes(tmp_path):
+    top = Cell("two_rings")
+    top.place(guard_ring("substrate", HOLE))
+    top.place(guard_ring("substrate", Box(0, 0, 3.0, 2.0)), 10.0, 0)
+    path = top.write_gds(tmp_path / "two.gds")
+    library = gdstk.read_gds(str(path))
+    assert len(library.cells) == 3
+
+
+def test_one_name_for_two_drawings_is_refused(tmp_path):
+    top = Cell("clash")
+    top.place(guard_ring("substrate", HOLE, name="ring_a"))
+    top.place(guard_ring("substrate", Box(0, 0, 3.0, 2.0), name="ring_a"), 10.0, 0)
+    with pytest.raises(ValueError, match="two different cells are named ring_a"):
+        top.write_gds(tmp_path / "clash.gds")
+
+
+def test_one_name_for_equal_drawings_is_kept(tmp_path):
+    top = Cell("twice")
+    top.place(guard_ring("substrate", HOLE))
+    top.place(guard_ring("substrate", HOLE), 10.0, 0)
+    library = gdstk.read_gds(str(top.write_gds(tmp_path / "twice.gds")))
+    assert len(library.cells) == 2
+
+
 def test_missing_parameter_fails():
     with pytest.raises(TypeError):
         guard_ring("substrate")
@@ -49,24 +132,47 @@ def test_missing_parameter_fails():
 # Closure check on drawn cases
 # ----------------------------------------------------------------------
 
+def _layer_polygons(flat, layer):
+    number, datatype = tech.DRAWING[layer]
+    return [p for p in flat.polygons if (p.layer, p.datatype) == (number, datatype)]
+
+
 def draw_case(case, path):
-    ring = guard_ring(case["kind"], HOLE)
-    flat = ring.gds.copy("case").flatten()
+    if "cell" in case:
+        cell = dict(sweep.entries())[case["cell"]]()
+        flat = cell.gds.copy("case").flatten()
+        flat.remove(*flat.labels)
+        port_box = cell.ports["B"].box
+    else:
+        ring = guard_ring(case["kind"], HOLE)
+        flat = ring.gds.copy("case").flatten()
+        port_box = ring.ports["B"].box
     cut = case.get("cut")
     if cut:
         x0, y0, x1, y1 = cut["box"]
         hole = gdstk.rectangle((x0, y0), (x1, y1))
         for layer in cut["layers"]:
             number, datatype = tech.DRAWING[layer]
-            kept = [p for p in flat.polygons if (p.layer, p.datatype) == (number, datatype)]
+            kept = _layer_polygons(flat, layer)
             flat.remove(*kept)
             flat.add(*gdstk.boolean(kept, hole, "not", layer=number, datatype=datatype))
+    for layer in case.get("drop", []):
+        flat.remove(*_layer_polygons(flat, layer))
+    if case.get("swap"):
+        old, new = case["swap"]
+        number, datatype = tech.DRAWING[new]
+        for polygon in _layer_polygons(flat, old):
+            polygon.layer, polygon.datatype = number, datatype
+    if case.get("add"):
+        number, datatype = tech.DRAWING[case["add"]["layer"]]
+        x0, y0, x1, y1 = case["add"]["box"]
+        flat.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
     if case.get("nwell_shrink"):
         number, datatype = tech.DRAWING["nwell"]
-        wells = [p for p in flat.polygons if (p.layer, p.datatype) == (number, datatype)]
+        wells = _layer_polygons(flat, "nwell")
         flat.remove(*wells)
         flat.add(*gdstk.offset(wells, -case["nwell_shrink"], join="miter", layer=number, datatype=datatype))
-    spot = case.get("label_at", ring.ports["B"].box.center)
+    spot = case.get("label_at", port_box.center)
     if spot is not None:
         number, datatype = tech.LABEL["met1"]
         flat.add(gdstk.Label("B", tuple(spot), layer=number, texttype=datatype))
@@ -78,7 +184,7 @@ def draw_case(case, path):
 
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
 def test_ring_case(tmp_path, case):
-    lines, passed = rings.check(draw_case(case, tmp_path / "case.gds"), case["kind"])
+    lines, passed = rings.check(draw_case(case, tmp_path / "case.gds"), case.get("judge_as", case["kind"]))
     if case["expect"] == "PASS":
         assert passed, lines
     else:
@@ -110,33 +216,31 @@ def test_cell_without_ring_fails(tmp_path):
 def test_command_exit_codes(tmp_path, capsys):
     good = draw_case(CASES[0], tmp_path / "good.gds")
     assert rings.main([str(good), "--kind", "substrate"]) == 0
-    bad = draw_case(CASES[2], tmp_path / "bad.gds")
+    bad = draw_case(next(case for case in CASES if case["name"] == "gap_one_grid_step"), tmp_path / "bad.gds")
     assert rings.main([str(bad), "--kind", "substrate"]) == 1
     assert rings.main([str(tmp_path / "absent.gds"), "--kind", "substrate"]) == 2
     assert "ring open" in capsys.readouterr().out
 
 
 # ----------------------------------------------------------------------
-# The sweep's rings alone: the stand-in for their LVS
+# Every sweep cell, lone rings included: the stand-in for their LVS
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("kind", ["substrate", "nwell"])
-def test_sweep_ring_alone_is_closed(tmp_path, kind):
-    path = sweep.ring_alone(kind).write_gds(tmp_path / f"ring_{kind}.gds")
+@pytest.mark.parametrize("name,kind", sweep.ring_kinds())
+def test_sweep_cell_ring(tmp_path, name, kind):
+    path = dict(sweep.entries())[name]().write_gds(tmp_path / f"{name}.gds")
     lines, passed = rings.check(path, kind)
     assert passed, lines
+    assert "tap: closed" in lines and "diffusion: inside the ring" in lines
 
 
-@pytest.mark.parametrize("name", [name for name in sweep.names() if name.startswith("sweep_")])
-def test_sweep_device_sits_in_its_ring_hole(tmp_path, name):
-    cell = dict(sweep.entries())[name]()
-    path = cell.write_gds(tmp_path / f"{name}.gds")
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()[0]
-    tap = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.DRAWING["tap"]))).merged()
-    diffusion = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.DRAWING["diff"]))).merged()
-    assert tap.count() == 1 and list(tap.each())[0].holes() == 1
-    ring = list(tap.each())[0]
-    hole = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
-    assert (diffusion - hole).is_empty()
+def test_sweep_command(tmp_path, capsys):
+    assert build.main(["--out", str(tmp_path)]) == 0
+    assert rings.main(["--sweep", str(tmp_path / "gds")]) == 0
+    (tmp_path / "gds" / "ring_nwell.gds").unlink()
+    assert rings.main(["--sweep", str(tmp_path / "gds")]) == 2
+    assert "ring_nwell: error" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        rings.main(["--sweep", "build/gds", "--kind", "nwell"])
+    with pytest.raises(SystemExit):
+        rings.main([])

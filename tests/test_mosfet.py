@@ -14,6 +14,21 @@ from spinel.primitives.mosfet import mosfet
 # the package exports the function under the module's own name
 mosfet_module = importlib.import_module("spinel.primitives.mosfet")
 
+DBU = 0.001
+
+
+def _drawn(cell):
+    """layer name -> merged klayout region of what the cell draws, in nm."""
+    def region(layer):
+        shapes = kdb.Region()
+        number, datatype = tech.DRAWING[layer]
+        for polygon in cell.gds.get_polygons():
+            if (polygon.layer, polygon.datatype) == (number, datatype):
+                shapes.insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in polygon.points]).to_itype(DBU))
+        return shapes.merged()
+    return region
+
+
 # ----------------------------------------------------------------------
 # Bad parameters
 # ----------------------------------------------------------------------
@@ -124,22 +139,97 @@ def test_subcircuit_ports():
 
 @pytest.mark.parametrize("device,w,l,nf", [("nfet_01v8", 1.0, 0.15, 2), ("pfet_01v8_lvt", 4.0, 0.35, 8),
                                            ("nfet_01v8_lvt", 0.42, 2.0, 1)])
-def test_drawn_diffusion_matches_netlist(tmp_path, device, w, l, nf):
+def test_drawn_diffusion_matches_netlist(device, w, l, nf):
     cell = mosfet(device, w, l, nf)
-    path = cell.write_gds(tmp_path / "device.gds")
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()[0]
-
-    def region(layer):
-        return kdb.Region(top.begin_shapes_rec(layout.layer(*tech.DRAWING[layer]))).merged()
-
+    region = _drawn(cell)
     diffusion = region("diff")
     gate = diffusion & region("poly")
     source_drain = diffusion - gate
-    area = source_drain.area() * layout.dbu ** 2
+    area = source_drain.area() * DBU ** 2
     values = _values(cell.devices[0])
     assert area == pytest.approx(values["ad"] + values["as"], abs=1e-6)
-    assert gate.area() * layout.dbu ** 2 == pytest.approx(w * l * nf, abs=1e-6)
+    assert gate.area() * DBU ** 2 == pytest.approx(w * l * nf, abs=1e-6)
     assert gate.count() == nf
     assert source_drain.count() == nf + 1
+
+
+# ----------------------------------------------------------------------
+# Whole numbers from sizing code
+# ----------------------------------------------------------------------
+
+def test_numpy_integer_finger_count():
+    numpy = pytest.importorskip("numpy")
+    cell = mosfet("nfet_01v8", 1.0, 0.15, numpy.int64(3))
+    assert " nf=3 " in cell.devices[0]
+    assert mosfet("nfet_01v8", numpy.float64(1.0), 0.15, numpy.int32(2)).geometry["nf"] == 2
+    for bad in (numpy.float64(3.0), numpy.bool_(True), 3.0):
+        with pytest.raises(ValueError, match="^nf"):
+            mosfet("nfet_01v8", 1.0, 0.15, bad)
+
+
+# ----------------------------------------------------------------------
+# Latch-up: tap columns wherever the ring alone leaves diffusion out of reach
+# ----------------------------------------------------------------------
+
+def _served(cell, with_columns=True):
+    """Diffusion left further than the latch-up reach from every tap contact, in um2."""
+    region = _drawn(cell)
+    reach = round(mosfet_module.LATCHUP_REACH / DBU)
+    ring_reach = round((mosfet_module.LATCHUP_REACH - mosfet_module.RING_DISTANCE) / DBU)
+    box = region("diff").bbox() + region("met1").bbox() + region("poly").bbox()
+    served = kdb.Region(box) - kdb.Region(box).sized(-ring_reach)
+    if with_columns:
+        tap_contacts = region("licon1") & region("tap")
+        served += tap_contacts.sized(reach)
+    left = (region("diff") - region("poly")) - served
+    return left.area() * DBU ** 2
+
+
+@pytest.mark.parametrize("device,w,l,nf,columns", [
+    ("nfet_01v8", 4.0, 2.0, 16, 0),
+    ("nfet_01v8", 32.0, 2.0, 16, 1),
+    ("pfet_01v8", 32.0, 2.0, 16, 1),
+    ("nfet_01v8", 25.0, 0.5, 40, 0),
+    ("nfet_01v8", 30.0, 0.15, 120, 1),
+    ("nfet_01v8", 30.0, 0.15, 180, 2),
+    ("pfet_01v8_lvt", 60.0, 30.0, 1, 0),
+    ("nfet_01v8_lvt", 60.0, 0.5, 60, 1),
+])
+def test_every_diffusion_is_in_latchup_reach(device, w, l, nf, columns):
+    cell = mosfet(device, w, l, nf)
+    assert len(cell.geometry["tap_columns"]) == columns
+    left = _served(cell)
+    assert left == 0.0
+
+
+def test_reach_probe_sees_a_row_without_columns():
+    left = _served(mosfet("nfet_01v8", 32.0, 2.0, 16), with_columns=False)
+    assert left > 10.0
+
+
+def test_tap_columns_keep_the_netlist():
+    # the split source region keeps its net, so two end pieces replace one inner
+    values = _values(mosfet("nfet_01v8", 32.0, 2.0, 16).devices[0])
+    unsplit = _values(mosfet("nfet_01v8", 4.0, 2.0, 16).devices[0])
+    assert values["w"] == pytest.approx(512.0)
+    assert values["nf"] == 16
+    assert values["ad"] / 32.0 == pytest.approx(unsplit["ad"] / 4.0)
+    assert values["as"] / 32.0 == pytest.approx(unsplit["as"] / 4.0 - 0.28 + 2 * 0.285)
+
+
+def test_body_rail_only_with_tap_columns():
+    assert "B" not in mosfet("nfet_01v8", 4.0, 2.0, 16).ports
+    rail = mosfet("nfet_01v8", 32.0, 2.0, 16).ports["B"]
+    assert rail.layer == "met1"
+
+
+@pytest.mark.parametrize("device,w,l,nf", [("nfet_01v8", 32.0, 2.0, 16), ("pfet_01v8_hvt", 30.0, 0.15, 120)])
+def test_tap_column_implant_abuts_the_row(device, w, l, nf):
+    region = _drawn(mosfet(device, w, l, nf))
+    row_implant = tech.DEVICES[device].implant
+    tap_implant = "psdm" if row_implant == "nsdm" else "nsdm"
+    assert (region(row_implant) & region(tap_implant)).is_empty()
+    assert (region("tap") - region(tap_implant)).is_empty()
+    assert (region("diff") - region(row_implant)).is_empty()
+    both = (region(row_implant) + region(tap_implant)).merged()
+    assert both.count() == 1 and list(both.each())[0].holes() == 0

@@ -1,5 +1,5 @@
 # ======================================================================
-# rings.py   guard ring closure check on a drawn GDS
+# rings.py   guard ring check on a drawn GDS
 # ======================================================================
 
 import argparse
@@ -10,35 +10,18 @@ import klayout.db as kdb
 
 from spinel import tech
 
-RING_LAYERS = ("tap", "li1", "met1")
+KINDS = {
+    "substrate": {"implant": "psdm", "other": "nsdm"},
+    "nwell":     {"implant": "nsdm", "other": "psdm"},
+}
+
+# conductors from the tap up to met2, each with the cut above it
+STACK = [("li1", "mcon"), ("met1", "via"), ("met2", None)]
+LABELLED = ("li1", "met1", "met2")
 
 
 class RingError(Exception):
     """The GDS cannot be judged: unreadable, no top cell, or no ring drawn."""
-
-
-def _region(layout, top, layer):
-    number, datatype = tech.DRAWING[layer]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(top.begin_shapes_rec(index)).merged()
-
-
-def _labels(layout, top, layer):
-    number, datatype = tech.LABEL[layer]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return []
-    found = []
-    shapes = top.begin_shapes_rec(index)
-    while not shapes.at_end():
-        shape = shapes.shape()
-        if shape.is_text():
-            text = shape.text.transformed(shapes.trans())
-            found.append((text.string, text.x, text.y))
-        shapes.next()
-    return found
 
 
 def load(path):
@@ -56,51 +39,184 @@ def load(path):
     return layout, tops[0]
 
 
+def region(layout, top, layer):
+    index = layout.find_layer(*tech.DRAWING[layer])
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(top.begin_shapes_rec(index)).merged()
+
+
+def labels(layout, top, port):
+    """(layer, point) of every label named port on a metal label purpose."""
+    found = []
+    for layer in LABELLED:
+        index = layout.find_layer(*tech.LABEL[layer])
+        if index is None:
+            continue
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text() and shape.text.string == port:
+                text = shape.text.transformed(shapes.trans())
+                found.append((layer, kdb.Point(text.x, text.y)))
+            shapes.next()
+    return found
+
+
+# ----------------------------------------------------------------------
+# Connectivity: taps, S/D and poly through licon, li1, mcon, met1, via, met2
+# ----------------------------------------------------------------------
+
+class Nets:
+    """Flat nets of the conducting layers, with the named labels attached."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+        self.layers = {}
+
+        def make(name, shapes=None):
+            if shapes is None:
+                index = layout.find_layer(*tech.DRAWING[name])
+                index = layout.layer(*tech.DRAWING[name]) if index is None else index
+                shapes = self.l2n.make_layer(index, name)
+            else:
+                self.l2n.register(shapes, name)
+            self.layers[name] = shapes
+            self.l2n.connect(shapes)
+            return shapes
+
+        diff = self.l2n.make_layer(layout.layer(*tech.DRAWING["diff"]), "diff_drawn")
+        poly = make("poly")
+        make("sd", diff - poly)
+        make("tap")
+        licon = make("licon1")
+        for lower in ("sd", "tap", "poly"):
+            self.l2n.connect(self.layers[lower], licon)
+        below = licon
+        for metal, cut in STACK:
+            shapes = make(metal)
+            self.l2n.connect(below, shapes)
+            if cut is not None:
+                below = make(cut)
+                self.l2n.connect(shapes, below)
+        for metal in LABELLED:
+            text = self.l2n.make_text_layer(layout.layer(*tech.LABEL[metal]), f"{metal}_label")
+            self.l2n.connect(self.layers[metal], text)
+        self.l2n.extract_netlist()
+
+    def probe(self, layer, point):
+        return self.l2n.probe_net(self.layers[layer], point)
+
+    def names(self, net):
+        if net is None:
+            return set()
+        return {name.strip() for name in (net.name or "").split(",") if name.strip()}
+
+
+# ----------------------------------------------------------------------
+# The check
+# ----------------------------------------------------------------------
+
+def inside_point(polygon):
+    """A point inside a polygon, away from its edges where the polygon allows."""
+    for box in kdb.Region(polygon).decompose_trapezoids_to_region().each():
+        bbox = box.bbox()
+        if bbox.width() > 2 and bbox.height() > 2:
+            return bbox.center()
+    return polygon.bbox().center()
+
+
 def check(path, kind, port="B"):
     """Lines of the report and whether the ring passed."""
-    if kind not in ("substrate", "nwell"):
+    if kind not in KINDS:
         raise RingError(f"kind: expected substrate or nwell, got {kind!r}")
     layout, top = load(path)
+    dbu = layout.dbu
     lines = []
     passed = True
 
-    # each ring layer is one polygon with one hole
-    rings = {}
-    for layer in RING_LAYERS:
-        region = _region(layout, top, layer)
-        if region.is_empty():
-            raise RingError(f"{path}: no {layer} drawn, so there is no ring to judge")
-        polygons = list(region.each())
-        holes = sum(polygon.holes() for polygon in polygons)
-        if len(polygons) == 1 and holes == 1:
-            lines.append(f"{layer}: closed")
-        else:
-            passed = False
-            lines.append(f"{layer}: ring open ({len(polygons)} polygons, {holes} holes)")
-        rings[layer] = region
-
-    # the port label lies on the met1 ring
-    labels = [label for label in _labels(layout, top, "met1") if label[0] == port]
-    if not labels:
+    def fail(line):
+        nonlocal passed
         passed = False
-        lines.append(f"port {port}: no met1 label")
+        lines.append(line)
+
+    # the ring is the one tap polygon with a hole; any other tap lies in that hole
+    tap = region(layout, top, "tap")
+    if tap.is_empty():
+        raise RingError(f"{path}: no tap drawn, so there is no ring to judge")
+    polygons = list(tap.each())
+    rings = [polygon for polygon in polygons if polygon.holes() > 0]
+    hole = None
+    if len(rings) == 1 and rings[0].holes() == 1:
+        ring = rings[0]
+        hole = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
+        band = kdb.Region(ring)
+        lines.append("tap: closed")
     else:
-        for name, x, y in labels:
-            probe = kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))
-            if (probe & rings["met1"]).is_empty():
-                passed = False
-                lines.append(f"port {port}: label at ({x * layout.dbu:.3f}, {y * layout.dbu:.3f}) is off the met1 ring")
+        holes = sum(polygon.holes() for polygon in polygons)
+        fail(f"tap: ring open ({len(polygons)} polygons, {holes} holes)")
+
+    # the ring's own li1 and met1, over its tap
+    if hole is not None:
+        for layer in ("li1", "met1"):
+            own = (region(layout, top, layer) & band).merged()
+            own_polygons = list(own.each())
+            own_holes = sum(polygon.holes() for polygon in own_polygons)
+            if len(own_polygons) == 1 and own_holes == 1:
+                lines.append(f"{layer}: closed")
             else:
-                lines.append(f"port {port}: on the met1 ring")
+                fail(f"{layer}: ring open ({len(own_polygons)} polygons, {own_holes} holes)")
+
+        # everything guarded lies in the hole
+        outside = region(layout, top, "diff") - hole
+        if outside.is_empty():
+            lines.append("diffusion: inside the ring")
+        else:
+            box = outside.bbox()
+            fail(f"diffusion: outside the ring at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f})")
+        columns = tap - band
+        if not (columns - hole).is_empty():
+            fail("tap: a tap lies outside the ring")
+
+    # implant
+    implant = KINDS[kind]["implant"]
+    other = KINDS[kind]["other"]
+    uncovered = tap - region(layout, top, implant)
+    crossed = tap & region(layout, top, other)
+    if uncovered.is_empty() and crossed.is_empty():
+        lines.append(f"implant: {implant} over every tap")
+    else:
+        fail(f"implant: wrong implant, a {kind} tap needs {implant} "
+             f"({uncovered.area() * dbu * dbu:.3f} um2 without it, "
+             f"{crossed.area() * dbu * dbu:.3f} um2 under {other})")
+
+    # every tap reaches the port through licon, li1, mcon and met1
+    found = labels(layout, top, port)
+    if not found:
+        fail(f"port {port}: no label")
+    else:
+        nets = Nets(layout, top)
+        label_nets = {id(nets.probe(layer, point)) for layer, point in found if nets.probe(layer, point)}
+        if not label_nets:
+            fail(f"port {port}: not connected, its label lies on no metal")
+        loose = 0
+        for polygon in polygons:
+            net = nets.probe("tap", inside_point(polygon))
+            if port not in nets.names(net):
+                loose += 1
+        if loose:
+            fail(f"port {port}: not connected to {loose} of {len(polygons)} tap shapes")
+        elif label_nets:
+            lines.append(f"port {port}: connected to every tap")
 
     # an n-well ring lies inside its n-well with the kit's enclosure
     if kind == "nwell":
-        nwell = _region(layout, top, "nwell")
-        enclosure = round(tech.RULES["difftap.10"] / layout.dbu)
-        outside = rings["tap"].sized(enclosure) - nwell
+        nwell = region(layout, top, "nwell")
+        enclosure = round(tech.RULES["difftap.10"] / dbu)
+        outside = tap.sized(enclosure) - nwell
         if nwell.is_empty() or not outside.is_empty():
-            passed = False
-            lines.append(f"nwell: tap not enclosed by {tech.RULES['difftap.10']} um of n-well")
+            fail(f"nwell: tap not enclosed by {tech.RULES['difftap.10']} um of n-well")
         else:
             lines.append("nwell: encloses the ring")
     return lines, passed
@@ -108,18 +224,35 @@ def check(path, kind, port="B"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spinel.checks.rings")
-    parser.add_argument("gds")
-    parser.add_argument("--kind", required=True, choices=["substrate", "nwell"])
+    parser.add_argument("gds", nargs="?")
+    parser.add_argument("--kind", choices=sorted(KINDS))
+    parser.add_argument("--sweep", metavar="FOLDER",
+                        help="judge every sweep cell in FOLDER/CELL.gds, each with its own ring kind")
     args = parser.parse_args(argv)
-    try:
-        lines, passed = check(args.gds, args.kind)
-    except RingError as error:
-        print(f"error: {error}")
-        return 2
-    for line in lines:
-        print(line)
-    print("PASS" if passed else "FAIL")
-    return 0 if passed else 1
+    if args.sweep:
+        if args.gds or args.kind:
+            parser.error("--sweep takes no GDS and no --kind")
+        from spinel import sweep
+        jobs = [(Path(args.sweep) / f"{name}.gds", kind) for name, kind in sweep.ring_kinds()]
+    elif args.gds and args.kind:
+        jobs = [(Path(args.gds), args.kind)]
+    else:
+        parser.error("give a GDS with --kind, or --sweep FOLDER")
+
+    status = 0
+    for path, kind in jobs:
+        try:
+            lines, passed = check(path, kind)
+        except RingError as error:
+            print(f"{path.stem}: error: {error}")
+            status = 2
+            continue
+        for line in lines:
+            print(f"{path.stem}: {line}")
+        print(f"{path.stem}: {'PASS' if passed else 'FAIL'}")
+        if not passed:
+            status = max(status, 1)
+    return status
 
 
 if __name__ == "__main__":

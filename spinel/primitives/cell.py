@@ -10,6 +10,17 @@ import gdstk
 from spinel import tech
 
 
+def _content(cell):
+    """What a gdstk cell draws, in a form that compares equal for equal drawings."""
+    polygons = sorted((p.layer, p.datatype, tuple(tuple(round(v, 4) for v in point) for point in p.points))
+                      for p in cell.polygons)
+    labels = sorted((t.layer, t.texttype, t.text, tuple(round(v, 4) for v in t.origin)) for t in cell.labels)
+    references = sorted((r.cell.name if isinstance(r.cell, gdstk.Cell) else str(r.cell),
+                         tuple(round(v, 4) for v in r.origin), r.rotation, r.x_reflection, r.magnification)
+                        for r in cell.references)
+    return polygons, labels, references
+
+
 @dataclass(frozen=True)
 class Box:
     x0: float
@@ -164,10 +175,20 @@ class Cell:
 
     # output
     def write_gds(self, path):
+        # gdstk keeps one cell of each name, so a second drawing under a name would be lost
+        cells = {}
+        waiting = [self.gds]
+        while waiting:
+            cell = waiting.pop()
+            seen = cells.setdefault(cell.name, cell)
+            if seen is cell:
+                waiting.extend(r.cell for r in cell.references if isinstance(r.cell, gdstk.Cell))
+            elif _content(seen) != _content(cell):
+                raise ValueError(f"{self.name}: two different cells are named {cell.name}")
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.gds, *self.gds.dependencies(True))
+        library.add(*cells.values())
         library.write_gds(str(path))
         return path
 

@@ -14,6 +14,12 @@ KINDS = {
 
 # licon with a 0.06 um side margin; licon.7 is met along the ring
 MIN_WIDTH = tech.snap(R["licon.1"] + 2 * R["licon.5c"])
+MIN_HOLE = R["difftap.3"]
+
+
+def cell_name(kind, inner, width):
+    corners = "_".join(tech.name_text(value) for value in (inner.x0, inner.y0, inner.x1, inner.y1))
+    return f"ring_{kind}_{corners}_w{tech.name_text(width)}"
 
 
 def ring_sides(inner, width):
@@ -36,21 +42,25 @@ def guard_ring(kind, inner, width=MIN_WIDTH, name=None):
     for side in ("x0", "y0", "x1", "y1"):
         tech.length(f"inner.{side}", getattr(inner, side))
     width = tech.length("width", width, MIN_WIDTH)
-    smallest = R["difftap.1"]
-    if inner.width < smallest or inner.height < smallest:
-        raise ValueError(f"inner: {inner.width} x {inner.height} um hole is below {smallest} um")
+    if inner.width < MIN_HOLE or inner.height < MIN_HOLE:
+        raise ValueError(f"inner: {inner.width} x {inner.height} um hole is below the "
+                         f"{MIN_HOLE} um tap spacing across it (difftap.3)")
     if name is not None and (not isinstance(name, str) or not name.isidentifier()):
         raise ValueError(f"name: {name!r} is not a plain cell name")
     spec = KINDS[kind]
-    cell = Cell(name or f"ring_{kind}", ports=["B"])
+    cell = Cell(name or cell_name(kind, inner, width), ports=["B"])
     outer = inner.grow(width)
 
     # tap, implant, well
     for box in ring_sides(inner, width):
         cell.rect("tap", box)
     implant_inner = inner.grow(-R["nsd.5a"])
-    for box in ring_sides(implant_inner, width + 2 * R["nsd.5a"]):
-        cell.rect(spec["implant"], box)
+    if min(implant_inner.width, implant_inner.height) < R["nsdm.1"]:
+        # an implant hole this narrow breaks nsdm.1 or psdm.1, so the implant fills it
+        cell.rect(spec["implant"], outer.grow(R["nsd.5a"]))
+    else:
+        for box in ring_sides(implant_inner, width + 2 * R["nsd.5a"]):
+            cell.rect(spec["implant"], box)
     if spec["nwell"]:
         cell.rect("nwell", outer.grow(R["difftap.10"]))
 

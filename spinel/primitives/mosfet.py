@@ -22,21 +22,47 @@ SOURCE_BUS_HEIGHT = 0.30
 # a lone S/D li strip is kept 0.01 um over the li.6 area at li.1 width
 LI_SHORTEST = 0.34
 
+# Magic's full rules grow each tap contact by 14.915 um (LU.2, LU.3); the margin is kept
+LATCHUP_REACH = 14.5
+# the body ring's tap contacts lie at most this far outside the cell's box
+RING_DISTANCE = 1.0
+# from the diffusion's edge to the box's edge below and above, at most
+VERTICAL_REACH_USED = RING_DISTANCE + 0.6
+TAP_WIDTH = tech.snap(R["licon.1"] + 2 * R["licon.5c"])
+BODY_RAIL_GAP = 0.25
+BODY_RAIL_HEIGHT = 0.30
+
 
 def _fmt(value):
     return f"{value:.6g}"
 
 
 def cell_name(device, w, l, nf):
-    def text(value):
-        return _fmt(value).replace(".", "p")
-    return f"{device}_w{text(w)}_l{text(l)}_nf{nf}"
+    return f"{device}_w{tech.name_text(w)}_l{tech.name_text(l)}_nf{nf}"
+
+
+def segments(w, l, nf):
+    """Finger counts of the diffusion segments, split by tap columns where the body
+    ring alone would leave diffusion out of latch-up reach."""
+    if w / 2 + VERTICAL_REACH_USED <= LATCHUP_REACH:
+        return [nf]
+    longest = 2 * (LATCHUP_REACH - RING_DISTANCE)
+    most = max(1, int((longest - 2 * END_DIFF + INNER_DIFF) // (l + INNER_DIFF)))
+    count = -(-nf // most)
+    base, extra = divmod(nf, count)
+    # the larger segments go to the middle so the row stays symmetric where it can
+    sizes = [base] * count
+    order = sorted(range(count), key=lambda i: abs(i - (count - 1) / 2))
+    for i in order[:extra]:
+        sizes[i] += 1
+    return sizes
 
 
 def mosfet(device, w, l, nf=1, name=None):
     """Multi-finger MOSFET: gates strapped on poly above the diffusion and contacted
     to met1 (G), sources strapped on met1 below (S), drains strapped on met2 across
-    the fingers (D). The body (B) is a subcircuit port only and comes from a ring."""
+    the fingers (D). The body (B) comes from a ring within RING_DISTANCE of the cell's
+    box, and from tap columns on a met1 rail (port B) where the row is too tall for it."""
     kind = tech.device(device)
     w = tech.length("w", w, kind.min_w)
     l = tech.length("l", l, kind.min_l)
@@ -46,37 +72,61 @@ def mosfet(device, w, l, nf=1, name=None):
     cell = Cell(name or cell_name(device, w, l, nf), ports=["D", "G", "S", "B"])
 
     # ---------------------------------------------------------------
-    # Diffusion, implant and markers
+    # Fingers, S/D pieces and tap columns along the row
     # ---------------------------------------------------------------
-    gates = [END_DIFF + i * (l + INNER_DIFF) for i in range(nf)]
-    diff = Box(0, 0, gates[-1] + l + END_DIFF, w)
-    cell.rect("diff", diff)
-    cell.rect(kind.implant, diff.grow(R["nsd.5a"]))
-    for marker in kind.markers:
-        cell.rect(marker, diff.grow(R["lvtn.4b"] if marker == "lvtn" else R["hvtp.grow"]))
-    if kind.in_nwell:
-        cell.rect("nwell", diff.grow(R["difftap.8"]))
+    gates = []
+    pieces = []          # (region index, left, right, contact centre)
+    spans = []           # diffusion segments
+    columns = []         # tap columns between segments
+    x = 0.0
+    finger = 0
+    for size in segments(w, l, nf):
+        start = x
+        for i in range(size):
+            if i == 0:
+                pieces.append((finger, start, x + END_DIFF, x + END_DIFF - R["licon.11"] - CONTACT / 2))
+                x += END_DIFF
+            gates.append(x)
+            x += l
+            finger += 1
+            if i == size - 1:
+                pieces.append((finger, x, x + END_DIFF, x + R["licon.11"] + CONTACT / 2))
+                x += END_DIFF
+            else:
+                pieces.append((finger, x, x + INNER_DIFF, x + INNER_DIFF / 2))
+                x += INNER_DIFF
+        spans.append(Box(start, 0, x, w))
+        if finger < nf:
+            column_x = x + R["difftap.3"]
+            columns.append(Box(column_x, 0, column_x + TAP_WIDTH, w))
+            x = column_x + TAP_WIDTH + R["difftap.3"]
+    pieces = [(k, tech.snap(a), tech.snap(b), tech.snap(c)) for k, a, b, c in pieces]
+    row = Box(0, 0, x, w)
 
     # ---------------------------------------------------------------
-    # Source and drain columns
+    # Diffusion, implants, markers and well
     # ---------------------------------------------------------------
-    regions = []
-    for k in range(nf + 1):
-        left = 0.0 if k == 0 else gates[k - 1] + l
-        right = diff.x1 if k == nf else gates[k]
-        if k == 0:
-            center = gates[0] - R["licon.11"] - CONTACT / 2
-        elif k == nf:
-            center = gates[-1] + l + R["licon.11"] + CONTACT / 2
-        else:
-            center = (left + right) / 2
-        regions.append((tech.snap(left), tech.snap(right), tech.snap(center)))
+    tap_implant = "psdm" if kind.implant == "nsdm" else "nsdm"
+    half_gap = R["difftap.3"] / 2
+    for span in spans:
+        cell.rect("diff", span)
+        left = R["nsd.5a"] if span.x0 == 0 else half_gap
+        right = R["nsd.5a"] if span.x1 == row.x1 else half_gap
+        cell.rect(kind.implant, Box(span.x0 - left, -R["nsd.5a"], span.x1 + right, w + R["nsd.5a"]))
+        for marker in kind.markers:
+            cell.rect(marker, span.grow(R["lvtn.4b"] if marker == "lvtn" else R["hvtp.grow"]))
+    for column in columns:
+        cell.rect("tap", column)
+        # the implants of diffusion and tap abut halfway across the gap
+        cell.rect(tap_implant, Box(column.x0 - half_gap, -R["nsd.5a"], column.x1 + half_gap, w + R["nsd.5a"]))
+    if kind.in_nwell:
+        cell.rect("nwell", row.grow(R["difftap.8"]))
 
     via_y = tech.snap(w / 2 - R["via.1a_a"] / 2)
     via_box_y = (via_y, via_y + R["via.1a_a"])
     drain_vias = []
     source_columns = []
-    for k, (left, right, center) in enumerate(regions):
+    for k, left, right, center in pieces:
         half = CONTACT / 2
         contacts = cell.cuts("licon1", Box(center - half, R["licon.5c"], center + half, w - R["licon.5c"]),
                              CONTACT, R["licon.2"])
@@ -120,6 +170,25 @@ def mosfet(device, w, l, nf=1, name=None):
     cell.rect("met2", drain_bus)
 
     # ---------------------------------------------------------------
+    # Tap columns on li1, down under the source bus to a met1 body rail
+    # ---------------------------------------------------------------
+    if columns:
+        rail_top = bus.y0 - BODY_RAIL_GAP
+        rail = Box(row.x0, rail_top - BODY_RAIL_HEIGHT, row.x1, rail_top)
+        cell.rect("met1", rail)
+        middle = (rail.y0 + rail.y1) / 2
+        for column in columns:
+            center = (column.x0 + column.x1) / 2
+            half = CONTACT / 2
+            contacts = cell.cuts("licon1", Box(column.x0 + R["licon.5c"], R["licon.7"],
+                                               column.x1 - R["licon.5c"], w - R["licon.7"]),
+                                 CONTACT, R["licon.2"])
+            top = max(box.y1 for box in contacts) + R["li.5"]
+            landing = Box(center - half, middle - half, center + half, middle + half)
+            cell.rect("li1", Box(center - half, landing.y0, center + half, tech.snap_up(top)))
+            cell.cuts("mcon", landing.snapped(), R["ct.1_a"], R["ct.2"])
+
+    # ---------------------------------------------------------------
     # Gates and poly strap
     # ---------------------------------------------------------------
     contact_y = tech.snap(w + GATE_CONTACT_GAP)
@@ -155,9 +224,11 @@ def mosfet(device, w, l, nf=1, name=None):
     cell.add_port("G", "met1", gate_metal)
     cell.add_port("S", "met1", bus)
     cell.add_port("D", "met2", drain_bus)
+    if columns:
+        cell.add_port("B", "met1", rail)
 
     drain_area = drain_perimeter = source_area = source_perimeter = 0.0
-    for k, (left, right, _) in enumerate(regions):
+    for k, left, right, _ in pieces:
         length = right - left
         if k % 2:
             drain_area += length * w
@@ -170,6 +241,8 @@ def mosfet(device, w, l, nf=1, name=None):
         "ad": round(drain_area, 6), "as": round(source_area, 6),
         "pd": round(drain_perimeter, 6), "ps": round(source_perimeter, 6),
         "gates": [(tech.snap(x), tech.snap(x + l)) for x in gates],
+        "tap_columns": [column.snapped() for column in columns],
+        "ring_distance": RING_DISTANCE,
     }
     g = cell.geometry
     cell.devices.append(

@@ -1,0 +1,86 @@
+# ======================================================================
+# test_spice.py   the project's ngspice behaviour and finger count
+# ======================================================================
+
+import pytest
+
+from spinel import spice
+
+DEVICE = "sky130_fd_pr__nfet_01v8"
+FINGER_W = 4.0
+LENGTH = 0.5
+
+
+def _deck():
+    parallel = "\n".join(f"Xp{i} dp g 0 0 {DEVICE} w={FINGER_W} l={LENGTH} nf=1" for i in range(8))
+    return f"""* one device of eight fingers against eight devices of one
+.lib {spice.model_library()} tt
+.temp 27
+Vg g 0 0.9
+Vn dn 0 0.9
+Vp dp 0 0.9
+Vh dh 0 0.9
+Xn dn g 0 0 {DEVICE} w={8 * FINGER_W} l={LENGTH} nf=8
+{parallel}
+Xh dh g 0 0 {DEVICE} w={8 * FINGER_W} l={LENGTH} nf=4
+.control
+op
+let eight = -i(Vn)
+let parallel = -i(Vp)
+let four = -i(Vh)
+print eight parallel four
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def currents(tmp_path_factory):
+    output = spice.run(_deck(), tmp_path_factory.mktemp("fingers"))
+    return spice.values(output, ["eight", "parallel", "four"])
+
+
+def test_spiceinit_sets_the_kit_behaviour():
+    lines = [line.split() for line in spice.SPICEINIT.read_text().splitlines()]
+    assert ["set", "ngbehavior=hsa"] in lines
+    assert ["set", "num_threads=1"] in lines
+
+
+def test_eight_fingers_equal_eight_devices(currents):
+    assert 400e-6 < currents["eight"] < 900e-6
+    assert currents["eight"] == pytest.approx(currents["parallel"], rel=1e-3)
+
+
+def test_finger_count_is_not_free(currents):
+    assert abs(currents["four"] / currents["eight"] - 1) > 0.01
+
+
+def test_run_copies_the_spiceinit(tmp_path):
+    spice.run("* one resistor\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nprint v(a)\n.endc\n.end\n", tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == spice.SPICEINIT.read_text()
+
+
+def test_failed_run_raises(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run("* broken\nX1 a b nokit_device\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_missing_value_raises():
+    with pytest.raises(spice.SpiceError, match="found 0"):
+        spice.values("eight = 1.0\n", ["four"])
+    with pytest.raises(spice.SpiceError, match="found 2"):
+        spice.values("four = 1.0\nfour = 2.0\n", ["four"])
+    with pytest.raises(spice.SpiceError, match="found 0"):
+        spice.values("four = 1.0.0\n", ["four"])
+
+
+def test_missing_ngspice_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        spice.run("* none\n.end\n", tmp_path)
+
+
+def test_missing_kit_raises(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.model_library()

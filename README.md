@@ -7,7 +7,7 @@ Spinel is a Python library of SKY130 analog layout primitives, drawn with gdstk 
 On a fresh machine, from the project's root:
 
     make          # installs the package, draws every sweep cell into build/gds and build/spice
-    make test     # pytest, then signoff run on every configuration in signoff/
+    make test     # pytest, the ring check on every sweep cell, then signoff run on every configuration in signoff/
 
 CI runs `.ci/run`, which installs the Python packages, runs the same two commands and prints `signoff/pending`.
 
@@ -42,7 +42,9 @@ The tools the project needs are listed in the following table.
 | `spinel/tech.py` | layer map, 5 nm grid, rule values under the kit's rule names |
 | `spinel/primitives/` | `mosfet`, `guard_ring` and the `Cell` they return |
 | `spinel/sweep.py` | the fixed sweep signed off in every CI run |
-| `spinel/checks/rings.py` | guard ring closure check |
+| `spinel/checks/rings.py` | guard ring check (`make check-rings`): closed tap, implant, connection of port B to every tap |
+| `spinel/spice.py` | ngspice runs of the project, each in its own folder with `benches/.spiceinit` |
+| `benches/.spiceinit` | the kit's ngspice behaviour (`ngbehavior=hsa`) and one thread, for every project run |
 | `signoff/` | configurations, the locked limits copy, the pending list |
 | `doc/` | design review table |
 | `tests/` | pytest files, `cases/` for inputs written here |
