@@ -192,6 +192,18 @@ def test_ring_case(tmp_path, case):
         assert any(case["expect"] in line for line in lines), lines
 
 
+def test_two_rings_side_by_side_are_not_judged_as_one(tmp_path):
+    top = Cell("pair_of_rings", ports=["B"])
+    left = dict(sweep.entries())["sweep_nfet_01v8_w4_l2_nf1"]()
+    top.place(left)
+    top.place(dict(sweep.entries())["sweep_nfet_01v8_w0p42_l2_nf2"](), 10.0, 0)
+    top.add_port("B", "met1", left.ports["B"].box)
+    top.label()
+    lines, passed = rings.check(top.write_gds(tmp_path / "pair.gds"), "substrate")
+    assert not passed
+    assert "tap: 2 rings, where this check judges one ring a cell" in lines
+
+
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(rings.RingError, match="no such GDS"):
         rings.check(tmp_path / "absent.gds", "substrate")

@@ -153,6 +153,8 @@ def check(path, kind, port="B"):
         hole = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
         band = kdb.Region(ring)
         lines.append("tap: closed")
+    elif len(rings) > 1:
+        fail(f"tap: {len(rings)} rings, where this check judges one ring a cell")
     else:
         holes = sum(polygon.holes() for polygon in polygons)
         fail(f"tap: ring open ({len(polygons)} polygons, {holes} holes)")
@@ -197,8 +199,8 @@ def check(path, kind, port="B"):
         fail(f"port {port}: no label")
     else:
         nets = Nets(layout, top)
-        label_nets = {id(nets.probe(layer, point)) for layer, point in found if nets.probe(layer, point)}
-        if not label_nets:
+        on_metal = any(nets.probe(layer, point) is not None for layer, point in found)
+        if not on_metal:
             fail(f"port {port}: not connected, its label lies on no metal")
         loose = 0
         for polygon in polygons:
@@ -207,7 +209,7 @@ def check(path, kind, port="B"):
                 loose += 1
         if loose:
             fail(f"port {port}: not connected to {loose} of {len(polygons)} tap shapes")
-        elif label_nets:
+        elif on_metal:
             lines.append(f"port {port}: connected to every tap")
 
     # an n-well ring lies inside its n-well with the kit's enclosure
