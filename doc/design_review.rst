@@ -80,7 +80,7 @@ The plan of the charge pump and its library had two reviews before any design wo
 2. Review of the landed primitives
 ==================================
 
-The MOSFET and guard ring primitives were reviewed after they landed, with signoff runs and short ngspice runs, before the matched rows are built on them. Each case below was run, and each is kept as a test or a sweep cell. The table gives the failing case, its severity, the fix and what covers it now.
+The cases below were found in the landed MOSFET and guard ring primitives with signoff runs and short ngspice runs, before the matched rows are built on them. Each is kept as a test or a sweep cell. The table gives the failing case, its severity, the fix and what covers it now.
 
 .. list-table::
    :header-rows: 1
