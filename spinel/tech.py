@@ -221,6 +221,11 @@ class Device:
         return "nsdm" if self.polarity == "n" else "psdm"
 
     @property
+    def tap_implant(self):
+        """The implant of the body tap beside this device."""
+        return "psdm" if self.polarity == "n" else "nsdm"
+
+    @property
     def in_nwell(self):
         return self.polarity == "p"
 

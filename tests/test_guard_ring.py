@@ -46,12 +46,12 @@ def test_minimum_width_passes():
 
 def _implant_holes(ring, layer):
     number, datatype = tech.DRAWING[layer]
-    shapes = [p for p in ring.gds.polygons if (p.layer, p.datatype) == (number, datatype)]
-    merged = gdstk.boolean(shapes, [], "or")
     region = kdb.Region()
-    for polygon in merged:
-        region.insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in polygon.points]).to_itype(0.001))
-    return [hole for polygon in region.merged().each() for hole in range(polygon.holes())], region
+    for polygon in ring.gds.polygons:
+        if (polygon.layer, polygon.datatype) == (number, datatype):
+            region.insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in polygon.points]).to_itype(0.001))
+    region.merge()
+    return [hole for polygon in region.each() for hole in range(polygon.holes())], region
 
 
 @pytest.mark.parametrize("kind,inner,width", [

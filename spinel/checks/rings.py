@@ -71,7 +71,6 @@ class Nets:
     """Flat nets of the conducting layers, with the named labels attached."""
 
     def __init__(self, layout, top):
-        self.layout = layout
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
         self.layers = {}
 

@@ -106,7 +106,6 @@ def mosfet(device, w, l, nf=1, name=None):
     # ---------------------------------------------------------------
     # Diffusion, implants, markers and well
     # ---------------------------------------------------------------
-    tap_implant = "psdm" if kind.implant == "nsdm" else "nsdm"
     half_gap = R["difftap.3"] / 2
     for span in spans:
         cell.rect("diff", span)
@@ -118,7 +117,7 @@ def mosfet(device, w, l, nf=1, name=None):
     for column in columns:
         cell.rect("tap", column)
         # the implants of diffusion and tap abut halfway across the gap
-        cell.rect(tap_implant, Box(column.x0 - half_gap, -R["nsd.5a"], column.x1 + half_gap, w + R["nsd.5a"]))
+        cell.rect(kind.tap_implant, Box(column.x0 - half_gap, -R["nsd.5a"], column.x1 + half_gap, w + R["nsd.5a"]))
     if kind.in_nwell:
         cell.rect("nwell", row.grow(R["difftap.8"]))
 
