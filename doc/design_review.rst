@@ -35,7 +35,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - The geometry check fails a clean ring-only cell on "no devices" and loses a diode-connected mirror reference.
      - serious
      - Declarations of devices, groups and rings; fingers assigned by nets; "no devices" only where a matched group is declared.
-     - Not covered yet: the geometry check is not built (``geometry:check`` is pending). The ring closure check of ``spinel/checks/rings.py`` passes both ring-only sweep cells and fails a ring with a one-grid-step gap (``tests/test_guard_ring.py``), but it is not the geometry check.
+     - Partly. Every sweep cell now writes its declaration (``build/geometry/CELL.json``) from its own subcircuit, with each mirror's diode-connected reference a device of its own nets (``tests/test_matched.py``). The geometry check that reads them is not built (``geometry:check`` is pending). The ring closure check of ``spinel/checks/rings.py`` passes both ring-only sweep cells and fails a ring with a one-grid-step gap (``tests/test_guard_ring.py``), but it is not the geometry check.
    * - 1.5
      - Halving "the UP source width" in a mirror with one W halves the reference too, and a two-row ABAB patch is still common-centroid.
      - serious

@@ -24,7 +24,8 @@ def main(argv=None):
         cell = builders[name]()
         cell.write_gds(out / "gds" / f"{name}.gds")
         cell.write_spice(out / "spice" / f"{name}.spice")
-    print(f"drew {len(args.cells or builders)} cells into {out}/gds and {out}/spice")
+        cell.write_declaration(out / "geometry" / f"{name}.json")
+    print(f"drew {len(args.cells or builders)} cells into {out}/gds, {out}/spice and {out}/geometry")
     return 0
 
 

@@ -3,8 +3,11 @@
 # ======================================================================
 
 from spinel import tech
-from spinel.primitives import Box, Cell, guard_ring
+from spinel.primitives import Box, Cell, current_mirror, guard_ring, matched_pair, via_stack
+from spinel.primitives.finger_row import LATCHUP_REACH, ring_reach
 from spinel.primitives.guard_ring import MIN_WIDTH
+from spinel.primitives.matched import mirror_name, pair_name
+from spinel.primitives.via_stack import cell_name as via_stack_name
 from spinel.primitives.mosfet import cell_name, mosfet
 
 # keeps diffusion, implants and threshold markers of the device clear of the ring
@@ -25,13 +28,38 @@ DRAWN_RINGS = [
 ]
 
 
-def in_ring(device_cell, name):
-    """The device cell centred in the ring of its polarity, with its ports labelled on top."""
-    kind = ring_kind(device_cell.geometry["device"])
-    drawn = device_cell.bbox(["diff", "poly", "li1", "met1", "met2"])
+# matched cells: (builder, parameters), each signed off in its ring
+PAIRS = [(device, rows) for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt") for rows in (1, 2)]
+PAIR_SIZE = {"w": 1.0, "l": 0.5, "nf": 4}
+MIRRORS = [(device, ratio, rows) for device in ("nfet_01v8", "pfet_01v8")
+           for ratio, rows in ((1, 2), (4, 1), (10, 1))]
+MIRROR_SIZE = {"w": 1.0, "l": 0.5}
+# the charge pump's 1:10 mirrors: about 48 um (PMOS) and 30 um (NMOS) of output width at L = 0.5 um
+PUMP_MIRRORS = [("pfet_01v8", 1.2), ("nfet_01v8", 0.75)]
+VIA_STACKS = [("li1", "met4", Box(0, 0, 2.0, 2.0)), ("met1", "met3", Box(0, 0, 1.5, 1.5))]
+
+
+def contact_hole(ring):
+    """The box inside the inner edge of a ring's tap contacts."""
+    inner, width = ring.geometry["inner"], ring.geometry["width"]
+    return inner.grow((width - tech.RULES["licon.1"]) / 2)
+
+
+def in_ring(device_cell, name, kind=None):
+    """The cell centred in the ring of its polarity (or of kind), with its ports
+    labelled on top; refused where the ring leaves diffusion out of latch-up reach."""
+    kind = kind or ring_kind(device_cell.geometry["device"])
+    drawn = device_cell.bbox(["diff", "poly", "li1", "met1", "met2", "met3", "met4"])
     inner = Box(tech.snap_down(drawn.x0 - RING_CLEARANCE), tech.snap_down(drawn.y0 - RING_CLEARANCE),
                 tech.snap_up(drawn.x1 + RING_CLEARANCE), tech.snap_up(drawn.y1 + RING_CLEARANCE))
     ring = guard_ring(kind, inner, name=f"{name}_ring")
+    diffusion = [Box(*polygon.bounding_box()[0], *polygon.bounding_box()[1])
+                 for polygon in device_cell.gds.get_polygons()
+                 if (polygon.layer, polygon.datatype) == tech.DRAWING["diff"]]
+    reach = ring_reach(diffusion, contact_hole(ring), device_cell.geometry.get("tap_contacts", ()))
+    if reach > LATCHUP_REACH:
+        raise ValueError(f"{name}: diffusion lies {reach} um from the ring's taps, over the "
+                         f"{LATCHUP_REACH} um latch-up reach")
     top = Cell(name, ports=list(device_cell.port_order))
     top.place(device_cell)
     top.place(ring)
@@ -43,6 +71,8 @@ def in_ring(device_cell, name):
         top.add_port(port.name, port.layer, port.box)
     top.add_port("B", "met1", ring.ports["B"].box)
     top.label()
+    top.rings.append({"name": ring.name, "kind": kind, "net": "B",
+                      "guards": [transistor.name for transistor in top.flat_transistors()]})
     return top
 
 
@@ -53,6 +83,7 @@ def ring_alone(kind, inner=RING_ALONE, width=MIN_WIDTH, name=None):
     top.place(ring)
     top.add_port("B", "met1", ring.ports["B"].box)
     top.label()
+    top.rings.append({"name": ring.name, "kind": kind, "net": "B", "guards": []})
     return top
 
 
@@ -81,6 +112,21 @@ def _cells():
         name = f"sweep_{cell_name(device, w, l, nf)}"
         items.append((name, ring_kind(device), lambda w=w, l=l, nf=nf, device=device, name=name:
                       in_ring(mosfet(device, w, l, nf), name)))
+    for device, rows in PAIRS:
+        name = f"sweep_{pair_name(device, rows=rows, **PAIR_SIZE)}"
+        items.append((name, ring_kind(device), lambda device=device, rows=rows, name=name:
+                      in_ring(matched_pair(device, rows=rows, **PAIR_SIZE), name)))
+    mirrors = [(device, ratio, rows, MIRROR_SIZE["w"], 2 if ratio > 1 else 4)
+               for device, ratio, rows in MIRRORS]
+    mirrors += [(device, 10, 2, w, 4) for device, w in PUMP_MIRRORS]
+    for device, ratio, rows, w, nf in mirrors:
+        name = f"sweep_{mirror_name(device, w, MIRROR_SIZE['l'], ratio, nf, rows)}"
+        items.append((name, ring_kind(device), lambda device=device, ratio=ratio, rows=rows, w=w, nf=nf, name=name:
+                      in_ring(current_mirror(device, w, MIRROR_SIZE["l"], ratio, nf=nf, rows=rows), name)))
+    for bottom, top, box in VIA_STACKS:
+        name = f"sweep_{via_stack_name(bottom, top, box)}"
+        items.append((name, "substrate", lambda bottom=bottom, top=top, box=box, name=name:
+                      in_ring(via_stack(bottom, top, box), name, "substrate")))
     for kind in ("substrate", "nwell"):
         items.append((f"ring_{kind}", kind, lambda kind=kind: ring_alone(kind)))
     for name, kind, inner, width in DRAWN_RINGS:

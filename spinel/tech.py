@@ -154,7 +154,7 @@ RULES = {
     "via2.1a_a":   0.20,
     "via2.2":      0.20,
     "via2.4":      0.04,    # met2 enclosure of via2
-    "via2.5":      0.085,   # met3 enclosure of via2, one direction
+    "via2.5":      0.085,   # met2 enclosure of via2, one direction
     "m3.1":        0.30,
     "m3.2":        0.30,
     "m3.4":        0.065,   # met3 enclosure of via2
@@ -174,6 +174,11 @@ RULES = {
     "capm.3":      0.14,    # met3 enclosure of capm
     "capm.4":      0.14,    # capm enclosure of via3
     "capm.5":      0.14,    # capm to via3
+    # wide metal
+    "met1.3b":     0.28,    # met1 spacing beside met1 over 3 um wide
+    "met2.3b":     0.28,
+    "met3.3d":     0.40,
+    "met4.5b":     0.40,
     # latch-up
     "LU.2":        15.0,    # n-diff to a contacted p-tap
     "LU.3":        15.0,    # p-diff to a contacted n-tap
@@ -191,6 +196,47 @@ NOT_STATED = {
     "LU.3":      "Magic's full rules state 15 um only in the message; the check grows every "
                  "tap contact by 14.915 um in 1.27 um steps",
 }
+
+
+# Spacing rules between shapes of two layers, used for keep-outs; wide-metal
+# spacing is taken for every metal, since a neighbour cannot see a shape's width
+SPACINGS = [
+    ("nwell",  "nwell",  "nwell.2a"),
+    ("diff",   "nwell",  "difftap.9"),
+    ("tap",    "nwell",  "difftap.11"),
+    ("diff",   "diff",   "difftap.3"),
+    ("tap",    "tap",    "difftap.3"),
+    ("diff",   "tap",    "difftap.3"),
+    ("nsdm",   "nsdm",   "nsdm.1"),
+    ("psdm",   "psdm",   "nsdm.1"),
+    ("lvtn",   "lvtn",   "lvtn.1a"),
+    ("hvtp",   "hvtp",   "hvtp.1"),
+    ("npc",    "npc",    "npc.1"),
+    ("poly",   "poly",   "poly.2"),
+    ("poly",   "diff",   "poly.4"),
+    ("licon1", "licon1", "licon.2"),
+    ("licon1", "diff",   "licon.14"),
+    ("li1",    "li1",    "li.3"),
+    ("mcon",   "mcon",   "ct.2"),
+    ("met1",   "met1",   "met1.3b"),
+    ("via",    "via",    "via.2"),
+    ("met2",   "met2",   "met2.3b"),
+    ("via2",   "via2",   "via2.2"),
+    ("met3",   "met3",   "met3.3d"),
+    ("via3",   "via3",   "via3.2"),
+    ("met4",   "met4",   "met4.5b"),
+    ("capm",   "capm",   "capm.2a"),
+]
+
+
+def halo(layers):
+    """Half the largest spacing rule that involves any of these layers."""
+    layers = set(layers)
+    unknown = layers - set(DRAWING)
+    if unknown:
+        raise ValueError(f"layers: unknown layer {sorted(unknown)}")
+    spacings = [RULES[name] for first, second, name in SPACINGS if first in layers or second in layers]
+    return snap_up(max(spacings, default=0.0) / 2)
 
 
 def rule(name):

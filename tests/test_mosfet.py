@@ -13,6 +13,7 @@ from spinel.primitives.mosfet import mosfet
 
 # the package exports the function under the module's own name
 mosfet_module = importlib.import_module("spinel.primitives.mosfet")
+row_module = importlib.import_module("spinel.primitives.finger_row")
 
 DBU = 0.001
 
@@ -65,7 +66,7 @@ def test_bad_parameter_is_named(arguments, parameter):
 def test_bad_parameter_draws_nothing(monkeypatch, arguments, parameter):
     def no_cell(*_args, **_kwargs):
         raise AssertionError("a cell was made before the parameters were checked")
-    monkeypatch.setattr(mosfet_module, "Cell", no_cell)
+    monkeypatch.setattr(row_module, "Cell", no_cell)
     with pytest.raises(ValueError):
         mosfet(**arguments)
 

@@ -2,12 +2,14 @@
 # test_sweep.py   sweep list against its sign-off configuration
 # ======================================================================
 
+import json
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from spinel import build, sweep, tech
+from spinel.primitives import Box, Cell
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -37,6 +39,38 @@ def test_build_writes_every_view(tmp_path):
         assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0
         text = (tmp_path / "spice" / f"{name}.spice").read_text()
         assert f".subckt {name} " in text
+        declared = json.loads((tmp_path / "geometry" / f"{name}.json").read_text())
+        assert declared["cell"] == name
+        assert len(declared["rings"]) == 1
+        devices = {device["name"] for device in declared["devices"]}
+        assert set(declared["rings"][0]["guards"]) == devices
+        assert all(set(group) <= devices for group in declared["groups"])
+
+
+def test_sweep_covers_the_matched_cells():
+    names = sweep.names()
+    for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"):
+        assert {rows for d, rows in sweep.PAIRS if d == device} == {1, 2}
+    for device in ("nfet_01v8", "pfet_01v8"):
+        assert {ratio for d, ratio, _ in sweep.MIRRORS if d == device} == {1, 4, 10}
+    assert sum(name.startswith("sweep_mirror_") and "_x10_" in name and "_l0p5_" in name
+               for name in names) >= 4
+    assert {(bottom, top) for bottom, top, _ in sweep.VIA_STACKS} == {("li1", "met4"), ("met1", "met3")}
+
+
+def _square_diffusion(side):
+    cell = Cell("square")
+    cell.rect("diff", Box(0, 0, side, side))
+    cell.geometry = {"device": "nfet_01v8"}
+    return cell
+
+
+def test_ring_reach_limit_in_the_sweep_ring():
+    # the ring's contacts start 0.3 um clearance plus 0.06 um inside the ring, so a
+    # square of side s reaches s / 2 + 0.36 um: 28.28 um is at 14.5 um, 28.29 um past it
+    sweep.in_ring(_square_diffusion(28.28), "square_in_reach")
+    with pytest.raises(ValueError, match="latch-up reach"):
+        sweep.in_ring(_square_diffusion(28.29), "square_out_of_reach")
 
 
 def test_build_rejects_unknown_cell(tmp_path):

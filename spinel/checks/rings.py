@@ -15,9 +15,9 @@ KINDS = {
     "nwell":     {"implant": "nsdm", "other": "psdm"},
 }
 
-# conductors from the tap up to met2, each with the cut above it
-STACK = [("li1", "mcon"), ("met1", "via"), ("met2", None)]
-LABELLED = ("li1", "met1", "met2")
+# conductors from the tap up to met4, each with the cut above it
+STACK = [("li1", "mcon"), ("met1", "via"), ("met2", "via2"), ("met3", "via3"), ("met4", None)]
+LABELLED = ("li1", "met1", "met2", "met3", "met4")
 
 
 class RingError(Exception):

@@ -2,7 +2,9 @@
 # cell.py   layout cell with ports and SPICE subcircuit
 # ======================================================================
 
-from dataclasses import dataclass
+import json
+import math
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import gdstk
@@ -63,6 +65,73 @@ class Port:
     box: Box
 
 
+@dataclass(frozen=True)
+class Transistor:
+    """One MOS device line of a subcircuit: w is the total width, as the kit's models take it."""
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: float
+    l: float
+    nf: int
+    ad: float
+    as_: float
+    pd: float
+    ps: float
+    dummy: bool = False
+
+    def spice(self):
+        return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
+                f"w={_number(self.w)} l={_number(self.l)} nf={self.nf} ad={_number(self.ad)} "
+                f"as={_number(self.as_)} pd={_number(self.pd)} ps={_number(self.ps)}")
+
+    def renamed(self, name, nets):
+        """This device under another name, with its nets looked up in nets."""
+        def net(value):
+            return nets.get(value, value)
+        return Transistor(name, self.model, net(self.drain), net(self.gate), net(self.source), net(self.body),
+                          self.w, self.l, self.nf, self.ad, self.as_, self.pd, self.ps, self.dummy)
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+# ----------------------------------------------------------------------
+# Placement transforms, as GDS applies them: reflect across x, rotate, move
+# ----------------------------------------------------------------------
+
+ROTATIONS = (0, 90, 180, 270)
+
+
+def transform_point(point, x=0.0, y=0.0, rotation=0, mirror=False):
+    px, py = point
+    if mirror:
+        py = -py
+    cos, sin = {0: (1, 0), 90: (0, 1), 180: (-1, 0), 270: (0, -1)}[rotation]
+    return (px * cos - py * sin + x, px * sin + py * cos + y)
+
+
+def transform_box(box, x=0.0, y=0.0, rotation=0, mirror=False):
+    corners = [transform_point(p, x, y, rotation, mirror) for p in ((box.x0, box.y0), (box.x1, box.y1))]
+    xs = [p[0] for p in corners]
+    ys = [p[1] for p in corners]
+    return Box(round(min(xs), 4), round(min(ys), 4), round(max(xs), 4), round(max(ys), 4))
+
+
+def _placement(x, y, rotation, mirror):
+    x = tech.length("x", x)
+    y = tech.length("y", y)
+    if isinstance(rotation, bool) or rotation not in ROTATIONS:
+        raise ValueError(f"rotation: expected one of {ROTATIONS} degrees, got {rotation!r}")
+    if not isinstance(mirror, bool):
+        raise ValueError(f"mirror: expected True or False, got {mirror!r}")
+    return x, y, int(rotation), mirror
+
+
 class Cell:
     """A gdstk cell with its ports and the SPICE subcircuit it stands for."""
 
@@ -73,7 +142,10 @@ class Cell:
         self.port_order = list(ports)
         self.children = []
         self.instances = []
-        self.devices = []
+        self.transistors = []
+        self.groups = []
+        self.rings = []
+        self.geometry = {}
 
     # drawing
     def rect(self, layer, box):
@@ -103,9 +175,38 @@ class Cell:
                 placed.append(self.rect(layer, Box(cx, cy, cx + size, cy + size)))
         return placed
 
-    def place(self, child, x=0.0, y=0.0):
-        """Layout only: the netlist takes the child through connect()."""
-        self.gds.add(gdstk.Reference(child.gds, (tech.snap(x), tech.snap(y))))
+    def place(self, child, x=0.0, y=0.0, rotation=0, mirror=False):
+        """Layout only: the netlist takes the child through connect(). The child is
+        reflected across x if mirror, rotated counter-clockwise by rotation degrees,
+        then moved to (x, y); its ports come back in this cell's coordinates."""
+        x, y, rotation, mirror = _placement(x, y, rotation, mirror)
+        self.gds.add(gdstk.Reference(child.gds, (x, y), rotation=math.radians(rotation), x_reflection=mirror))
+        return {name: Port(name, port.layer, transform_box(port.box, x, y, rotation, mirror))
+                for name, port in child.ports.items()}
+
+    def place_beside(self, child, fixed, side, rotation=0, mirror=False, align="low"):
+        """Place child so that its keep-out abuts the box fixed on one side (left,
+        right, below, above), aligned to fixed's low edge, centre or high edge."""
+        if side not in ("left", "right", "below", "above"):
+            raise ValueError(f"side: expected left, right, below or above, got {side!r}")
+        if align not in ("low", "centre", "high"):
+            raise ValueError(f"align: expected low, centre or high, got {align!r}")
+        if not isinstance(fixed, Box):
+            raise ValueError(f"fixed: expected a Box, got {type(fixed).__name__}")
+        _placement(0, 0, rotation, mirror)
+        moved = transform_box(child.keepout, 0, 0, rotation, mirror)
+        if side in ("left", "right"):
+            dx = fixed.x1 - moved.x0 if side == "right" else fixed.x0 - moved.x1
+            dy = {"low": fixed.y0 - moved.y0, "high": fixed.y1 - moved.y1,
+                  "centre": fixed.center[1] - moved.center[1]}[align]
+        else:
+            dy = fixed.y1 - moved.y0 if side == "above" else fixed.y0 - moved.y1
+            dx = {"low": fixed.x0 - moved.x0, "high": fixed.x1 - moved.x1,
+                  "centre": fixed.center[0] - moved.center[0]}[align]
+        # rounding outward keeps the keep-outs apart by up to one grid step
+        dx = tech.snap_up(dx) if side == "right" else tech.snap_down(dx) if side == "left" else tech.snap(dx)
+        dy = tech.snap_up(dy) if side == "above" else tech.snap_down(dy) if side == "below" else tech.snap(dy)
+        return self.place(child, dx, dy, rotation, mirror)
 
     def add_port(self, name, layer, box):
         if layer not in tech.PIN:
@@ -142,13 +243,28 @@ class Cell:
             result = result.union(box)
         return result.snapped()
 
+    def layers(self):
+        """Names of the drawn layers, references included."""
+        numbers = {(polygon.layer, polygon.datatype) for polygon in self.gds.get_polygons()}
+        return sorted(name for name, key in tech.DRAWING.items() if key in numbers)
+
+    @property
+    def keepout(self):
+        """The box a neighbour's shapes must stay out of: the drawn box grown by half
+        the largest spacing rule of any layer drawn here, so two cells whose keep-outs
+        do not overlap meet every spacing rule of tech.SPACINGS between them."""
+        drawn = self.bbox()
+        if drawn is None:
+            raise ValueError(f"{self.name}: an empty cell has no keep-out")
+        return drawn.grow(tech.halo(self.layers())).snapped()
+
     # netlist
     def subckt(self):
         lines = [f".subckt {self.name} {' '.join(self.port_order)}"]
         for label, child, nets in self.instances:
             lines.append(f"X{label} {' '.join(nets)} {child.name}")
-        for line in self.devices:
-            lines.append(line)
+        for transistor in self.transistors:
+            lines.append(transistor.spice())
         lines.append(".ends")
         return "\n".join(lines) + "\n"
 
@@ -159,6 +275,63 @@ class Cell:
         self.instances.append((label, child, list(nets)))
         if child not in self.children:
             self.children.append(child)
+
+    @property
+    def devices(self):
+        """The SPICE lines of this cell's own devices."""
+        return [transistor.spice() for transistor in self.transistors]
+
+    def flat_transistors(self):
+        """Every device below this cell, named by instance path (0/A), on this cell's nets."""
+        found = list(self.transistors)
+        for label, child, nets in self.instances:
+            mapping = dict(zip(child.port_order, nets))
+            for transistor in child.flat_transistors():
+                inner = {net: mapping.get(net, f"{label}/{net}") for net in
+                         (transistor.drain, transistor.gate, transistor.source, transistor.body)}
+                found.append(transistor.renamed(f"{label}/{transistor.name}", inner))
+        return found
+
+    def flat_groups(self):
+        found = [list(group) for group in self.groups]
+        for label, child, _ in self.instances:
+            found += [[f"{label}/{name}" for name in group] for group in child.flat_groups()]
+        return found
+
+    def declaration(self):
+        """What the geometry check reads: devices with their nets and finger counts,
+        matched groups, dummies and rings, all from this cell's own subcircuit."""
+        transistors = self.flat_transistors()
+        seen = {}
+        for transistor in transistors:
+            key = (transistor.model, transistor.drain, transistor.gate, transistor.source)
+            if key in seen:
+                raise ValueError(f"{self.name}: devices {seen[key]} and {transistor.name} have the same "
+                                 f"terminal nets, so their fingers could not be told apart")
+            seen[key] = transistor.name
+        names = {transistor.name for transistor in transistors}
+        for group in self.flat_groups():
+            missing = [name for name in group if name not in names]
+            if missing:
+                raise ValueError(f"{self.name}: matched group {group} names no device {missing}")
+        devices = []
+        for transistor in transistors:
+            record = asdict(transistor)
+            record["as"] = record.pop("as_")
+            devices.append(record)
+        return {
+            "cell": self.name,
+            "devices": devices,
+            "groups": self.flat_groups(),
+            "dummies": [transistor.name for transistor in transistors if transistor.dummy],
+            "rings": [dict(ring) for ring in self.rings],
+        }
+
+    def write_declaration(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(self.declaration(), indent=2) + "\n")
+        return path
 
     def netlist(self):
         """This subcircuit after every subcircuit it uses, each once."""

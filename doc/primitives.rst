@@ -1,0 +1,107 @@
+=====================
+Spinel: primitives
+=====================
+
+1. Design
+=========
+
+Every primitive returns a ``Cell``: a gdstk cell, its ports (name, layer and box, labelled on metal in the top cell), its SPICE subcircuit and its declaration for the geometry check. Parameters are checked before any shape is drawn, and a bad value raises ``ValueError`` whose message starts with the parameter's name. Shapes are placed from the rule values of ``spinel/tech.py`` only.
+
+Matched devices are drawn as one shared diffusion, the finger row. A MOSFET is the finger row of one device, and the differential pair and the current mirror are finger rows whose fingers are ordered so that the devices share a centroid.
+
+2. Finger row
+=============
+
+2.1 Structure
+-------------
+
+``finger_row(device, w, l, pattern, devices, rail, ports, name)`` draws one diffusion with a finger for every key of ``pattern``. A key is an upper-case letter or a digit naming a device of ``devices`` (key to drain, gate and source nets), or ``d`` for a dummy. Dummies stand only at the row's ends. Every finger has width ``w`` and length ``l``, and the implant and threshold marker are drawn once over the whole diffusion.
+
+The row is built upwards in the following order.
+
+=====================  ===============================================================
+height                 contents
+=====================  ===============================================================
+below the diffusion    met1 source bus of the rail net (0.25 um gap, 0.30 um high)
+diffusion, 0 to w      S/D contacts on li1 and met1, one strip a region
+over the diffusion     one met2 track (0.26 um, pitch 0.40 um) for every S/D net but the rail
+gate levels            one poly strap level (pitch 0.54 um) for every gate net, each with a met2 track
+right of the row       one met1 join for every net that is both an S/D net and a gate net
+=====================  ===============================================================
+
+Fingers of one gate net next to each other share a poly strap. Neighbouring straps of different gate nets are on different levels, so they clear poly.2 at L = 0.15 um. Dummy gates share the lowest level whose net has no finger beside a dummy, and reach the rail through the met1 strip of the row's end region, which the wiring keeps on the rail.
+
+2.2 Wiring
+----------
+
+Each S/D region carries one net, and each device finger lies between its device's drain and source. Of all wirings the one with the fewest regions off the rail is taken, which keeps the drain area small, and ties go to the wiring with the rail further left. A pattern that no wiring serves is refused by name, for example ``ABAB`` for a pair, where the region between the first B and the second A would have to carry both DB and the common source.
+
+2.3 Body and latch-up
+---------------------
+
+The body (B) comes from a guard ring whose tap contacts lie within 1 um of the cell's box. Where a point of the diffusion would lie more than 14.5 um from every side of that ring (Magic's LU.2 and LU.3 grow each tap contact by 14.915 um), the row is split into segments by tap columns, contacted on li1 and taken to a met1 body rail (port B). ``in_ring`` refuses a cell that leaves diffusion out of that reach.
+
+2.4 Netlist
+-----------
+
+Each device is written once, with W the total width, nf its finger count, and AD, AS, PD and PS from the drawn regions. A region is shared equally by the fingers on its two sides, and its perimeter is counted as 2 (length + w). Dummy fingers of equal terminal nets are one device, written after the devices, with their gate and source on the rail.
+
+3. MOSFET
+=========
+
+``mosfet(device, w, l, nf, dummies, name)`` is the finger row of one device with ports D, G and S, and B where tap columns are drawn. The source is the rail, the drain has one met2 track over the diffusion, and the gate one level. ``dummies`` adds that many dummy fingers at each end.
+
+4. Matched pair and current mirror
+==================================
+
+``matched_pair(device, w, l, nf, rows, dummies, name)`` draws devices A (DA, GA, S) and B (DB, GB, S) of ``nf`` fingers each. ``current_mirror(device, w, l, ratio, nf, rows, dummies, name)`` draws a diode-connected reference R (IN, IN, S) of ``nf`` fingers and an output O (OUT, IN, S) of ``ratio`` times ``nf`` fingers. Every finger of a cell has the same width, so the ratio is set by finger counts only. The patterns are listed in the following table, before the dummies at both ends of every row are added.
+
+=======  ====  ================================  ==========================================
+cell     rows  pattern                           finger counts allowed
+=======  ====  ================================  ==========================================
+pair     1     A^k B^2k A^k                      nf even
+pair     2     A^k B^2k A^k over B^k A^2k B^k    nf a multiple of 4
+mirror   1     O^(Nn/2) R^n O^(Nn/2)             nf even
+mirror   2     as the pair, O outside R          nf and ratio x nf multiples of 4
+mirror   2     R^(n/2) O^(Nn/2) over its reverse other even nf
+=======  ====  ================================  ==========================================
+
+A reference run between output fingers must start and end on the common source, so a mirror with an odd reference finger count cannot be centred and is refused. In two rows the second row is reflected across x and placed above the first, so the gate levels of the rows face each other, and every net is joined by a met1 vertical right of both rows. Both rows' devices are written as one device each.
+
+5. Via stack
+============
+
+``via_stack(bottom, top, box, name)`` draws every conducting layer from ``bottom`` to ``top`` (poly, li1, met1, met2, met3, met4) over the whole box, and between them the largest array of cuts that the box holds with the kit's spacing and the largest enclosure of each cut kept on all four sides. Its one port N lies on the top layer. A diffusion contact is refused, because it needs an implant and belongs to a device or a ring.
+
+6. Composition
+==============
+
+``Cell.place(child, x, y, rotation, mirror)`` reflects the child across the x axis if ``mirror``, rotates it counter-clockwise by 0, 90, 180 or 270 degrees, then moves it to (x, y), as GDS applies a reference. It returns the child's ports in the parent's coordinates.
+
+``Cell.keepout`` is the drawn box grown by half the largest spacing rule of ``tech.SPACINGS`` that involves a layer the cell draws (0.19 um for an NMOS row, 0.635 um once an n-well is drawn). Two cells whose keep-outs do not overlap meet every spacing rule of that table between them. ``Cell.place_beside(child, box, side)`` places a child so that its keep-out abuts a box on one side.
+
+7. Declarations
+===============
+
+``make`` writes ``build/geometry/CELL.json`` for every sweep cell, from the same records that write its subcircuit. Its fields are listed in the following table.
+
+=========  ==================================================================================
+field      contents
+=========  ==================================================================================
+cell       the cell's name
+devices    name (instance path, such as 0/A), model, drain, gate, source, body, w, l, nf, ad, as, pd, ps, dummy
+groups     lists of device names that must share a centroid
+dummies    names of the dummy devices
+rings      name, kind (substrate or nwell), net, and the devices each ring guards
+=========  ==================================================================================
+
+Two devices on the same four nets are refused when the declaration is written, because their fingers could not be told apart.
+
+8. Area
+=======
+
+The matched rows are compared below with the same devices drawn as separate ``mosfet`` cells, one for every run of the pattern and one for every dummy finger, side by side at the least offset that keeps every rule of ``tech.SPACINGS`` between the bounding boxes of each layer. Two NMOS cells are then 0.63 um apart in diffusion (0.74 um in lvt). The wiring that the separate cells would still need between them is not counted. Rows are the length of the diffusion, and areas those of the cells without their rings. All devices are nfet_01v8 of W = 1 um and L = 0.5 um per finger.
+
+.. include:: matched_area.rst
+
+The shared row is 28% (mirror) and 31% (pair) shorter. Its area gains less, because the shared row has two gate levels where each separate cell has one.
