@@ -7,8 +7,8 @@ from spinel.primitives import Box, Cell, current_mirror, guard_ring, matched_pai
 from spinel.primitives.finger_row import LATCHUP_REACH, ring_reach
 from spinel.primitives.guard_ring import MIN_WIDTH
 from spinel.primitives.matched import mirror_name, pair_name
-from spinel.primitives.via_stack import cell_name as via_stack_name
 from spinel.primitives.mosfet import cell_name, mosfet
+from spinel.primitives.via_stack import cell_name as via_stack_name
 
 # keeps diffusion, implants and threshold markers of the device clear of the ring
 RING_CLEARANCE = 0.30
@@ -28,7 +28,7 @@ DRAWN_RINGS = [
 ]
 
 
-# matched cells: (builder, parameters), each signed off in its ring
+# matched cells and via stacks, each signed off in its ring
 PAIRS = [(device, rows) for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt") for rows in (1, 2)]
 PAIR_SIZE = {"w": 1.0, "l": 0.5, "nf": 4}
 MIRRORS = [(device, ratio, rows) for device in ("nfet_01v8", "pfet_01v8")
@@ -53,10 +53,7 @@ def in_ring(device_cell, name, kind=None):
     inner = Box(tech.snap_down(drawn.x0 - RING_CLEARANCE), tech.snap_down(drawn.y0 - RING_CLEARANCE),
                 tech.snap_up(drawn.x1 + RING_CLEARANCE), tech.snap_up(drawn.y1 + RING_CLEARANCE))
     ring = guard_ring(kind, inner, name=f"{name}_ring")
-    diffusion = [Box(*polygon.bounding_box()[0], *polygon.bounding_box()[1])
-                 for polygon in device_cell.gds.get_polygons()
-                 if (polygon.layer, polygon.datatype) == tech.DRAWING["diff"]]
-    reach = ring_reach(diffusion, contact_hole(ring), device_cell.geometry.get("tap_contacts", ()))
+    reach = ring_reach(device_cell.boxes("diff"), contact_hole(ring), device_cell.geometry.get("tap_contacts", ()))
     if reach > LATCHUP_REACH:
         raise ValueError(f"{name}: diffusion lies {reach} um from the ring's taps, over the "
                          f"{LATCHUP_REACH} um latch-up reach")

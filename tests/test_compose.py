@@ -5,6 +5,8 @@
 import klayout.db as kdb
 import pytest
 
+import drawn
+
 from spinel import tech
 from spinel.area import legal_offset, separate
 from spinel.primitives import Box, Cell, matched_pair, mosfet, via_stack
@@ -15,12 +17,7 @@ PLACEMENTS = [(rotation, mirror) for rotation in (0, 90, 180, 270) for mirror in
 
 
 def _flat(cell, layer):
-    """Merged region of one layer of the flattened cell, in nm."""
-    region = kdb.Region()
-    for polygon in cell.gds.get_polygons():
-        if (polygon.layer, polygon.datatype) == tech.DRAWING[layer]:
-            region.insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in polygon.points]).to_itype(DBU))
-    return region.merged()
+    return drawn.regions(cell)(layer)
 
 
 def _box(box):

@@ -7,6 +7,8 @@ import importlib
 import klayout.db as kdb
 import pytest
 
+import drawn
+
 from spinel import sweep, tech
 from spinel.primitives import Cell, current_mirror, finger_row, matched_pair, mosfet
 
@@ -18,16 +20,7 @@ DBU = 0.001
 PAIR = {"A": ("DA", "GA", "S"), "B": ("DB", "GB", "S")}
 
 
-def _drawn(cell):
-    """layer name -> merged klayout region of what the cell draws, in nm."""
-    def region(layer):
-        shapes = kdb.Region()
-        number, datatype = tech.DRAWING[layer]
-        for polygon in cell.gds.get_polygons():
-            if (polygon.layer, polygon.datatype) == (number, datatype):
-                shapes.insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in polygon.points]).to_itype(DBU))
-        return shapes.merged()
-    return region
+_drawn = drawn.regions
 
 
 def _pair(**changes):

@@ -8,6 +8,8 @@ import re
 import klayout.db as kdb
 import pytest
 
+import drawn
+
 from spinel import tech
 from spinel.primitives.mosfet import mosfet
 
@@ -18,16 +20,7 @@ row_module = importlib.import_module("spinel.primitives.finger_row")
 DBU = 0.001
 
 
-def _drawn(cell):
-    """layer name -> merged klayout region of what the cell draws, in nm."""
-    def region(layer):
-        shapes = kdb.Region()
-        number, datatype = tech.DRAWING[layer]
-        for polygon in cell.gds.get_polygons():
-            if (polygon.layer, polygon.datatype) == (number, datatype):
-                shapes.insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in polygon.points]).to_itype(DBU))
-        return shapes.merged()
-    return region
+_drawn = drawn.regions
 
 
 # ----------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import gdstk
@@ -90,10 +90,8 @@ class Transistor:
 
     def renamed(self, name, nets):
         """This device under another name, with its nets looked up in nets."""
-        def net(value):
-            return nets.get(value, value)
-        return Transistor(name, self.model, net(self.drain), net(self.gate), net(self.source), net(self.body),
-                          self.w, self.l, self.nf, self.ad, self.as_, self.pd, self.ps, self.dummy)
+        return replace(self, name=name, drain=nets.get(self.drain, self.drain), gate=nets.get(self.gate, self.gate),
+                       source=nets.get(self.source, self.source), body=nets.get(self.body, self.body))
 
 
 def _number(value):
@@ -242,6 +240,16 @@ class Cell:
         for box in boxes[1:]:
             result = result.union(box)
         return result.snapped()
+
+    def boxes(self, layer):
+        """The bounding box of every shape drawn on one layer, references included."""
+        wanted = tech.DRAWING[layer]
+        found = []
+        for polygon in self.gds.get_polygons():
+            if (polygon.layer, polygon.datatype) == wanted:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                found.append(Box(x0, y0, x1, y1))
+        return found
 
     def layers(self):
         """Names of the drawn layers, references included."""

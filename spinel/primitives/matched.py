@@ -137,12 +137,7 @@ def two_rows(device, w, l, patterns, devices, ports, name):
     for net in ports:
         cell.add_port(net, lower[net].layer, lower[net].box)
 
-    diffusion = []
-    for polygon in cell.gds.get_polygons():
-        if (polygon.layer, polygon.datatype) == tech.DRAWING["diff"]:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            diffusion.append(Box(x0, y0, x1, y1))
-    reach = ring_reach(diffusion, cell.bbox().grow(RING_DISTANCE))
+    reach = ring_reach(cell.boxes("diff"), cell.bbox().grow(RING_DISTANCE))
     if reach > LATCHUP_REACH:
         raise ValueError(f"w: {w} um fingers leave diffusion {reach} um from a ring around both rows, "
                          f"over the {LATCHUP_REACH} um latch-up reach; use narrower fingers")
