@@ -122,14 +122,16 @@ def _check_count(cell, devices, dummies):
 # regions of 0.28 um (0.28 um2, 2.56 um), an inner region split between the two
 # fingers beside it (0.14 um2 and 1.28 um each)
 
+# the two end dummies of one row: a whole end region and half an inner one each, all on S
+END_DUMMIES = {"w": 2 * 1.0, "l": 0.5, "nf": 2, "ad": 0.0, "as": 2 * (0.285 + 0.14), "pd": 0.0,
+               "ps": 2 * (2.57 + 1.28)}
+
+
 def test_pair_one_row_count():
     # dAABBBBAAd: every device finger has half a drain and half a source
     device = {"w": 4 * 1.0, "l": 0.5, "nf": 4, "ad": 4 * 0.14, "as": 4 * 0.14, "pd": 4 * 1.28, "ps": 4 * 1.28}
-    # each end dummy: a whole end region and half an inner one, all on S
-    dummy = {"w": 2 * 1.0, "l": 0.5, "nf": 2, "ad": 0.0, "as": 2 * (0.285 + 0.14), "pd": 0.0,
-             "ps": 2 * (2.57 + 1.28)}
     _check_count(_pair(), {"A": (("DA", "GA", "S", "B"), device), "B": (("DB", "GB", "S", "B"), device)},
-                 {("S", "S", "S", "B"): dummy})
+                 {("S", "S", "S", "B"): END_DUMMIES})
 
 
 def test_mirror_one_row_count():
@@ -137,34 +139,33 @@ def test_mirror_one_row_count():
     reference = {"w": 2 * 1.0, "l": 0.5, "nf": 2, "ad": 2 * 0.14, "as": 2 * 0.14, "pd": 2 * 1.28,
                  "ps": 2 * 1.28}
     output = {"w": 8 * 1.0, "l": 0.5, "nf": 8, "ad": 8 * 0.14, "as": 8 * 0.14, "pd": 8 * 1.28, "ps": 8 * 1.28}
-    dummy = {"w": 2 * 1.0, "l": 0.5, "nf": 2, "ad": 0.0, "as": 2 * (0.285 + 0.14), "pd": 0.0,
-             "ps": 2 * (2.57 + 1.28)}
     _check_count(_mirror(), {"R": (("IN", "IN", "S", "B"), reference), "O": (("OUT", "IN", "S", "B"), output)},
-                 {("S", "S", "S", "B"): dummy})
+                 {("S", "S", "S", "B"): END_DUMMIES})
+
+
+# in two rows of nf = 4: a device of 2 + 2 fingers, each half a drain and half a
+# source; the two dummies of one drain net own an end region each on S and half
+# an inner region each on that drain
+TWO_ROW_DEVICE = {"w": 4 * 1.0, "l": 0.5, "nf": 4, "ad": 4 * 0.14, "as": 4 * 0.14, "pd": 4 * 1.28,
+                  "ps": 4 * 1.28}
+TWO_ROW_DUMMIES = {"w": 2 * 1.0, "l": 0.5, "nf": 2, "ad": 2 * 0.14, "as": 2 * 0.285, "pd": 2 * 1.28,
+                   "ps": 2 * 2.57}
 
 
 def test_pair_two_rows_count():
-    # dABBAd over dBAABd: 2 + 2 fingers a device, each half a drain and half a
-    # source; a row's two dummies share the outer device's drain (half an inner
-    # region each) and own an end region each on S
-    device = {"w": 4 * 1.0, "l": 0.5, "nf": 4, "ad": 4 * 0.14, "as": 4 * 0.14, "pd": 4 * 1.28, "ps": 4 * 1.28}
-    dummy = {"w": 2 * 1.0, "l": 0.5, "nf": 2, "ad": 2 * 0.14, "as": 2 * 0.285, "pd": 2 * 1.28,
-             "ps": 2 * 2.57}
+    # dABBAd over dBAABd
     cell = _pair(rows=2)
     assert cell.geometry["patterns"] == ["dABBAd", "dBAABd"]
-    _check_count(cell, {"A": (("DA", "GA", "S", "B"), device), "B": (("DB", "GB", "S", "B"), device)},
-                 {("DA", "S", "S", "B"): dummy, ("DB", "S", "S", "B"): dummy})
+    _check_count(cell, {"A": (("DA", "GA", "S", "B"), TWO_ROW_DEVICE), "B": (("DB", "GB", "S", "B"), TWO_ROW_DEVICE)},
+                 {("DA", "S", "S", "B"): TWO_ROW_DUMMIES, ("DB", "S", "S", "B"): TWO_ROW_DUMMIES})
 
 
 def test_mirror_two_rows_count():
     # dORROd over dROORd, counted as the pair
-    device = {"w": 4 * 1.0, "l": 0.5, "nf": 4, "ad": 4 * 0.14, "as": 4 * 0.14, "pd": 4 * 1.28, "ps": 4 * 1.28}
-    dummy = {"w": 2 * 1.0, "l": 0.5, "nf": 2, "ad": 2 * 0.14, "as": 2 * 0.285, "pd": 2 * 1.28,
-             "ps": 2 * 2.57}
     cell = _mirror(ratio=1, nf=4, rows=2)
     assert cell.geometry["patterns"] == ["dORROd", "dROORd"]
-    _check_count(cell, {"R": (("IN", "IN", "S", "B"), device), "O": (("OUT", "IN", "S", "B"), device)},
-                 {("OUT", "S", "S", "B"): dummy, ("IN", "S", "S", "B"): dummy})
+    _check_count(cell, {"R": (("IN", "IN", "S", "B"), TWO_ROW_DEVICE), "O": (("OUT", "IN", "S", "B"), TWO_ROW_DEVICE)},
+                 {("OUT", "S", "S", "B"): TWO_ROW_DUMMIES, ("IN", "S", "S", "B"): TWO_ROW_DUMMIES})
 
 
 # ----------------------------------------------------------------------
