@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all draw test pytest check-rings signoff clean
+.PHONY: all draw test pytest check-rings check-geometry signoff clean
 
 all: draw
 
@@ -26,13 +26,16 @@ draw: build/.installed
 # Tests, then every sign-off configuration
 # ----------------------------------------------------------------------
 
-test: pytest check-rings signoff
+test: pytest check-rings check-geometry signoff
 
 pytest: draw
 	$(PYTHON) -m pytest -q
 
 check-rings: draw
 	$(PYTHON) -m spinel.checks.rings --sweep build/gds
+
+check-geometry: draw
+	$(PYTHON) -m spinel.checks.geometry --sweep build
 
 signoff: draw
 	@status=0; \

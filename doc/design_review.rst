@@ -35,12 +35,12 @@ The plan of the charge pump and its library had two reviews before any design wo
      - The geometry check fails a clean ring-only cell on "no devices" and loses a diode-connected mirror reference.
      - serious
      - Declarations of devices, groups and rings; fingers assigned by nets; "no devices" only where a matched group is declared.
-     - Partly. Every sweep cell now writes its declaration (``build/geometry/CELL.json``) from its own subcircuit, with each mirror's diode-connected reference a device of its own nets (``tests/test_matched.py``). The geometry check that reads them is not built (``geometry:check`` is pending). The ring closure check of ``spinel/checks/rings.py`` passes both ring-only sweep cells and fails a ring with a one-grid-step gap (``tests/test_guard_ring.py``), but it is not the geometry check.
+     - The geometry check (``spinel/checks/geometry.py``, ``make check-geometry``) reads each sweep cell's declaration and assigns fingers to devices by their nets. ``tests/test_geometry.py`` covers a ring-only cell passing, a diode-connected reference kept as a device (``diode_reference_kept``), a missing ring failing, a garbled GDS and declaration failing, and centroids one grid step apart failing in x and y in both orders. ``make check-geometry`` passes all 45 sweep cells, the five lone rings and two via stacks among them on their rings alone.
    * - 1.5
      - Halving "the UP source width" in a mirror with one W halves the reference too, and a two-row ABAB patch is still common-centroid.
      - serious
      - ``up_source_half_width`` halves the output device alone; ``abab_mirror`` places every row ABAB.
-     - Not covered yet. Both faults are pending.
+     - The ABAB half: the ``abab_mirror`` fault of ``signoff/primitives.toml`` places every row of every mirror RROORROO, the same way in every row. The faults check of ``signoff run signoff/primitives.toml`` reports it caught, and its record shows all 8 sweep mirrors failing with "not common-centroid" and all 6 pairs passing. ``tests/test_geometry.py`` passes an ABAB row over a BABA row and fails an ABAB row over an ABAB row. The ``up_source_half_width`` half is not covered yet, because the charge pump is not built (``charge_pump:faults:up_source_half_width`` is pending).
    * - 1.6
      - Against W L 2 fF/um2, a 10 um MIM unit is +17% at cap high and -10% at cap low, so a 5% row fails at 4 of 11 corners.
      - serious

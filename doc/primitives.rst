@@ -80,8 +80,8 @@ A reference run between output fingers must start and end on the common source, 
 
 ``Cell.keepout`` is the drawn box grown by half the largest spacing rule of ``tech.SPACINGS`` that involves a layer the cell draws (0.19 um for an NMOS row, 0.635 um once an n-well is drawn). Two cells whose keep-outs do not overlap meet every spacing rule of that table between them. ``Cell.place_beside(child, box, side)`` places a child so that its keep-out abuts a box on one side.
 
-7. Declarations
-===============
+7. Declarations and the geometry check
+======================================
 
 ``make`` writes ``build/geometry/CELL.json`` for every sweep cell, from the same records that write its subcircuit. Its fields are listed in the following table.
 
@@ -92,10 +92,33 @@ cell       the cell's name
 devices    name (instance path, such as 0/A), model, drain, gate, source, body, w, l, nf, ad, as, pd, ps, dummy
 groups     lists of device names that must share a centroid
 dummies    names of the dummy devices
-rings      name, kind (substrate or nwell), net, and the devices each ring guards
+rings      name, kind (substrate or nwell), net, and the devices each ring guards, by instance path for the rings of placed cells
 =========  ==================================================================================
 
-Two devices on the same four nets are refused when the declaration is written, because their fingers could not be told apart.
+Two devices of one model with the same gate net and the same two diffusion nets, in either order, are refused when the declaration is written, because their fingers could not be told apart.
+
+``make check-geometry`` runs ``python -m spinel.checks.geometry --sweep build`` on every sweep cell, and ``python -m spinel.checks.geometry CELL.gds`` judges one cell with the declaration in ``../geometry/CELL.json``. The check reads the GDS with ``klayout.db`` and uses the declaration only to name things. Every position and count it judges comes from the layout. Its rules are given in the following table.
+
+=======  ====================================================================================================
+item     rule
+=======  ====================================================================================================
+finger   Poly over diffusion with exactly two diffusion sides. Its model comes from the implant (nsdm or psdm) and the marker (lvtn or hvtp) over the whole gate. Its gate and side nets are traced through licon, li1, mcon and the metals up to met4, and named by the labels on them.
+device   Every finger fits exactly one declared device by model, gate net and both diffusion nets (drain and source in either order). The finger count equals nf, every finger is W = w / nf and L = l to 1 nm, and a declared dummy is judged like any device.
+group    The centroid of a device is the mean of its finger centres. The centroids of a group agree to less than one grid step (5 nm) in x and in y.
+ring     Each declared ring takes the closed tap polygon (one polygon with one hole) that fails it least. Its implant, the li1 and met1 closed over it, its connection to its net, the n-well around an n-well ring, and the diffusion of every device it guards inside its hole are judged as in ``make check-rings``.
+=======  ====================================================================================================
+
+The check fails, naming the item, on a declared device, group or ring not found, a finger that fits no device or more than one, and a matched group in a cell that holds no device. An unreadable or missing GDS or declaration stops it with exit code 2. A cell that declares only a ring is judged on its ring, and a cell that declares nothing fails. It prints one line per device, group and ring, and the worst centroid offset of the sweep. On the 1:4 mirror of the sweep it prints the following lines (ring line shortened).
+
+.. code-block:: text
+
+   device 0/R (nfet_01v8): 2 fingers of W 1.000 L 0.500 um, centroid (4.8250, 0.5000)
+   device 0/O (nfet_01v8): 8 fingers of W 1.000 L 0.500 um, centroid (4.8250, 0.5000)
+   device 0/DUMMY0 (nfet_01v8, dummy): 2 fingers of W 1.000 L 0.500 um, centroid (4.8250, 0.5000)
+   group 0/R 0/O: common-centroid, worst offset 0.0 nm in x and 0.0 nm in y
+   ring sweep_mirror_nfet_01v8_w1_l0p5_x4_nf2_r1_d1_ring (substrate, B): closed, connected to B, ...
+
+The check has three known limits. Nets are told apart by their labels only, so a finger on an unlabelled net fits no device, and two separate nets that carry one label look like one net (opens and shorts are left to LVS). The centre of a finger is the centre of its gate's bounding box, which is its centroid for the rectangular gates that the generators draw. Rings are matched one at a time in declaration order, and a closed tap polygon that no ring declares is not judged.
 
 8. Area
 =======

@@ -279,15 +279,17 @@ def test_declaration(name, devices, dummies):
     assert sorted(declaration["rings"][0]["guards"]) == sorted(records)
 
 
-def test_row_refuses_devices_on_the_same_nets():
+@pytest.mark.parametrize("second", [("D", "G", "S"), ("S", "G", "D")])
+def test_row_refuses_devices_on_the_same_nets(second):
     with pytest.raises(ValueError, match=r"^devices\b.*same nets"):
-        finger_row("nfet_01v8", 1.0, 0.15, "AC", {"A": ("D", "G", "S"), "C": ("D", "G", "S")})
+        finger_row("nfet_01v8", 1.0, 0.15, "AC", {"A": ("D", "G", "S"), "C": second})
 
 
-def test_declaration_refuses_devices_on_the_same_nets():
+@pytest.mark.parametrize("second", [["D", "G", "S", "B"], ["S", "G", "D", "B"]])
+def test_declaration_refuses_devices_on_the_same_nets(second):
     top = Cell("parallel", ports=["D", "G", "S", "B"])
-    for label in ("1", "2"):
-        top.connect(label, mosfet("nfet_01v8", 1.0, 0.15, name=f"device_{label}"), ["D", "G", "S", "B"])
+    top.connect("1", mosfet("nfet_01v8", 1.0, 0.15, name="device_1"), ["D", "G", "S", "B"])
+    top.connect("2", mosfet("nfet_01v8", 1.0, 0.15, name="device_2"), second)
     with pytest.raises(ValueError, match="same terminal nets"):
         top.declaration()
 

@@ -114,6 +114,42 @@ class Nets:
 
 
 # ----------------------------------------------------------------------
+# Ring items, each judged on the taps given
+# ----------------------------------------------------------------------
+
+def closure(layout, top, band, layer):
+    """Whether layer is drawn over the tap band as one closed ring."""
+    own = (region(layout, top, layer) & band).merged()
+    polygons = list(own.each())
+    holes = sum(polygon.holes() for polygon in polygons)
+    if len(polygons) == 1 and holes == 1:
+        return True, f"{layer}: closed"
+    return False, f"{layer}: ring open ({len(polygons)} polygons, {holes} holes)"
+
+
+def implant(layout, top, tap, kind):
+    """Whether every tap lies under the implant of its kind and none under the other."""
+    dbu = layout.dbu
+    wanted, other = KINDS[kind]["implant"], KINDS[kind]["other"]
+    uncovered = tap - region(layout, top, wanted)
+    crossed = tap & region(layout, top, other)
+    if uncovered.is_empty() and crossed.is_empty():
+        return True, f"implant: {wanted} over every tap"
+    return False, (f"implant: wrong implant, a {kind} tap needs {wanted} "
+                   f"({uncovered.area() * dbu * dbu:.3f} um2 without it, "
+                   f"{crossed.area() * dbu * dbu:.3f} um2 under {other})")
+
+
+def nwell_enclosure(layout, top, tap):
+    """Whether the n-well encloses every tap by the kit's margin."""
+    nwell = region(layout, top, "nwell")
+    outside = tap.sized(round(tech.RULES["difftap.10"] / layout.dbu)) - nwell
+    if nwell.is_empty() or not outside.is_empty():
+        return False, f"nwell: tap not enclosed by {tech.RULES['difftap.10']} um of n-well"
+    return True, "nwell: encloses the ring"
+
+
+# ----------------------------------------------------------------------
 # The check
 # ----------------------------------------------------------------------
 
@@ -140,6 +176,12 @@ def check(path, kind, port="B"):
         passed = False
         lines.append(line)
 
+    def record(ok, line):
+        if ok:
+            lines.append(line)
+        else:
+            fail(line)
+
     # the ring is the one tap polygon with a hole; any other tap lies in that hole
     tap = region(layout, top, "tap")
     if tap.is_empty():
@@ -161,13 +203,7 @@ def check(path, kind, port="B"):
     # the ring's own li1 and met1, over its tap
     if hole is not None:
         for layer in ("li1", "met1"):
-            own = (region(layout, top, layer) & band).merged()
-            own_polygons = list(own.each())
-            own_holes = sum(polygon.holes() for polygon in own_polygons)
-            if len(own_polygons) == 1 and own_holes == 1:
-                lines.append(f"{layer}: closed")
-            else:
-                fail(f"{layer}: ring open ({len(own_polygons)} polygons, {own_holes} holes)")
+            record(*closure(layout, top, band, layer))
 
         # everything guarded lies in the hole
         outside = region(layout, top, "diff") - hole
@@ -181,16 +217,7 @@ def check(path, kind, port="B"):
             fail("tap: a tap lies outside the ring")
 
     # implant
-    implant = KINDS[kind]["implant"]
-    other = KINDS[kind]["other"]
-    uncovered = tap - region(layout, top, implant)
-    crossed = tap & region(layout, top, other)
-    if uncovered.is_empty() and crossed.is_empty():
-        lines.append(f"implant: {implant} over every tap")
-    else:
-        fail(f"implant: wrong implant, a {kind} tap needs {implant} "
-             f"({uncovered.area() * dbu * dbu:.3f} um2 without it, "
-             f"{crossed.area() * dbu * dbu:.3f} um2 under {other})")
+    record(*implant(layout, top, tap, kind))
 
     # every tap reaches the port through licon, li1, mcon and met1
     found = labels(layout, top, port)
@@ -213,14 +240,30 @@ def check(path, kind, port="B"):
 
     # an n-well ring lies inside its n-well with the kit's enclosure
     if kind == "nwell":
-        nwell = region(layout, top, "nwell")
-        enclosure = round(tech.RULES["difftap.10"] / dbu)
-        outside = tap.sized(enclosure) - nwell
-        if nwell.is_empty() or not outside.is_empty():
-            fail(f"nwell: tap not enclosed by {tech.RULES['difftap.10']} um of n-well")
-        else:
-            lines.append("nwell: encloses the ring")
+        record(*nwell_enclosure(layout, top, tap))
     return lines, passed
+
+
+def report(jobs, judge, error_type):
+    """Print the lines and verdict of every (name, arguments) job under its name.
+    The status is 1 where a cell failed and 2 where one could not be judged; the
+    judged jobs come back as (name, what judge returned)."""
+    status, judged = 0, []
+    for name, arguments in jobs:
+        try:
+            outcome = judge(*arguments)
+        except error_type as error:
+            print(f"{name}: error: {error}")
+            status = 2
+            continue
+        lines, passed = outcome[0], outcome[1]
+        for line in lines:
+            print(f"{name}: {line}")
+        print(f"{name}: {'PASS' if passed else 'FAIL'}")
+        if not passed:
+            status = max(status, 1)
+        judged.append((name, outcome))
+    return status, judged
 
 
 def main(argv=None):
@@ -240,19 +283,7 @@ def main(argv=None):
     else:
         parser.error("give a GDS with --kind, or --sweep FOLDER")
 
-    status = 0
-    for path, kind in jobs:
-        try:
-            lines, passed = check(path, kind)
-        except RingError as error:
-            print(f"{path.stem}: error: {error}")
-            status = 2
-            continue
-        for line in lines:
-            print(f"{path.stem}: {line}")
-        print(f"{path.stem}: {'PASS' if passed else 'FAIL'}")
-        if not passed:
-            status = max(status, 1)
+    status, _ = report([(path.stem, (path, kind)) for path, kind in jobs], check, RingError)
     return status
 
 

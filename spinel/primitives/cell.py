@@ -306,13 +306,24 @@ class Cell:
             found += [[f"{label}/{name}" for name in group] for group in child.flat_groups()]
         return found
 
+    def flat_rings(self):
+        """Every ring below this cell, its name, net and guarded devices by instance path."""
+        found = [dict(ring) for ring in self.rings]
+        for label, child, nets in self.instances:
+            mapping = dict(zip(child.port_order, nets))
+            for ring in child.flat_rings():
+                found.append({**ring, "name": f"{label}/{ring['name']}",
+                              "net": mapping.get(ring["net"], f"{label}/{ring['net']}"),
+                              "guards": [f"{label}/{name}" for name in ring["guards"]]})
+        return found
+
     def declaration(self):
         """What the geometry check reads: devices with their nets and finger counts,
         matched groups, dummies and rings, all from this cell's own subcircuit."""
         transistors = self.flat_transistors()
         seen = {}
         for transistor in transistors:
-            key = (transistor.model, transistor.drain, transistor.gate, transistor.source)
+            key = (transistor.model, transistor.gate, frozenset((transistor.drain, transistor.source)))
             if key in seen:
                 raise ValueError(f"{self.name}: devices {seen[key]} and {transistor.name} have the same "
                                  f"terminal nets, so their fingers could not be told apart")
@@ -332,7 +343,7 @@ class Cell:
             "devices": devices,
             "groups": self.flat_groups(),
             "dummies": [transistor.name for transistor in transistors if transistor.dummy],
-            "rings": [dict(ring) for ring in self.rings],
+            "rings": self.flat_rings(),
         }
 
     def write_declaration(self, path):

@@ -100,7 +100,7 @@ def _check_pattern(pattern, devices, rail):
         if drain == source:
             raise ValueError(f"devices: {key} has drain and source both on {drain}")
         for other, seen in nets.items():
-            if seen == tuple(terminals):
+            if seen[1] == gate and {seen[0], seen[2]} == {drain, source}:
                 raise ValueError(f"devices: {other} and {key} are on the same nets {seen}; give them one key")
         nets[key] = tuple(terminals)
     spelled = {}

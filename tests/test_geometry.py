@@ -1,0 +1,346 @@
+# ======================================================================
+# test_geometry.py   geometry check on drawn cases and real cells
+# ======================================================================
+
+import json
+from fractions import Fraction
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from spinel import build, sweep, tech
+from spinel.checks import geometry
+from spinel.primitives import Box, Cell, current_mirror, guard_ring, matched_pair
+from spinel.primitives.finger_row import finger_row
+
+CASES = json.loads((Path(__file__).parent / "cases" / "geometry.json").read_text())["cases"]
+ENTRIES = dict(sweep.entries())
+
+# one finger: a diffusion island with a contact on each side and one on the gate above
+W, L = 1.0, 0.5
+SIDE = 0.5
+PITCH = 2.0
+CUT = 0.17
+
+
+# ----------------------------------------------------------------------
+# Drawing a case
+# ----------------------------------------------------------------------
+
+def _rect(cell, layer, x0, y0, x1, y1, table=tech.DRAWING):
+    number, datatype = table[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+
+def _contact(cell, x, y, net):
+    """licon and an li1 pad centred on (x, y), the pad labelled with net."""
+    _rect(cell, "licon1", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    _rect(cell, "li1", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+    number, datatype = tech.LABEL["li1"]
+    cell.add(gdstk.Label(net, (x, y), layer=number, texttype=datatype))
+
+
+def _finger(cell, device, x, y, nets, width=W):
+    drain, gate, source = nets
+    right = x + SIDE + L + SIDE
+    _rect(cell, "diff", x, y, right, y + width)
+    _rect(cell, "poly", x + SIDE, y - 0.15, x + SIDE + L, y + width + 0.55)
+    _contact(cell, x + SIDE / 2, y + width / 2, drain)
+    _contact(cell, right - SIDE / 2, y + width / 2, source)
+    _contact(cell, x + SIDE + L / 2, y + width + 0.3, gate)
+    kind = tech.DEVICES[device]
+    _rect(cell, kind.implant, x - 0.125, y - 0.125, right + 0.125, y + width + 0.125)
+    for marker in kind.markers:
+        _rect(cell, marker, x - 0.125, y - 0.125, right + 0.125, y + width + 0.125)
+    if kind.in_nwell:
+        _rect(cell, "nwell", x - 0.4, y - 0.4, right + 0.4, y + width + 0.9)
+
+
+def _fingers(case):
+    if "fingers" in case:
+        return [(key, x, y) for key, x, y in case["fingers"]]
+    shift = case.get("shift", {})
+    return [(key, index * PITCH + shift.get(key, [0, 0])[0], shift.get(key, [0, 0])[1])
+            for index, key in enumerate(case["pattern"])]
+
+
+def _ring(cell, spec, drawn):
+    """A guard ring around the drawn fingers, or around a lone 2 um hole."""
+    inner = Box(0, 0, 2.0, 2.0)
+    if drawn is not None:
+        x0, y0 = drawn[0]
+        x1, y1 = drawn[1]
+        inner = Box(tech.snap_down(x0 - 0.6), tech.snap_down(y0 - 0.6), tech.snap_up(x1 + 0.6), tech.snap_up(y1 + 0.6))
+    away = spec.get("away", 0)
+    inner = Box(inner.x0 + away, inner.y0, inner.x1 + away, inner.y1)
+    ring = guard_ring(spec["kind"], inner)
+    shapes = ring.gds.copy("ring_shapes").flatten().polygons
+    if spec.get("gap"):
+        # a notch through tap, li1 and met1 across the right side
+        notch = gdstk.rectangle((inner.x1 - 0.1, inner.center[1] - 0.2), (inner.x1 + 1.0, inner.center[1] + 0.2))
+        kept = []
+        for polygon in shapes:
+            if (polygon.layer, polygon.datatype) in {tech.DRAWING[name] for name in ("tap", "li1", "met1")}:
+                kept += gdstk.boolean(polygon, notch, "not", layer=polygon.layer, datatype=polygon.datatype)
+            else:
+                kept.append(polygon)
+        shapes = kept
+    cell.add(*shapes)
+    number, datatype = tech.LABEL["met1"]
+    cell.add(gdstk.Label("B", ring.ports["B"].box.center, layer=number, texttype=datatype))
+
+
+def draw_case(case, folder):
+    """The case's GDS and declaration in folder."""
+    name = case["name"]
+    model = case.get("model", "nfet_01v8")
+    cell = gdstk.Cell(name)
+    placed = _fingers(case)
+    for index, (key, x, y) in enumerate(placed):
+        width = W - tech.GRID if case.get("narrow") == index else W
+        _finger(cell, model, x, y, case["devices"][key], width)
+    ring = case.get("ring")
+    if ring and ring.get("drawn", True):
+        _ring(cell, ring, cell.bounding_box() if placed else None)
+    gds = folder / f"{name}.gds"
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(str(gds))
+
+    counts = {}
+    for key, _, _ in placed:
+        counts[key] = counts.get(key, 0) + 1
+    counts.update(case.get("nf", {}))
+    dummies = case.get("dummies", [])
+    declared = case.get("declare", list(case["devices"]))
+    devices = []
+    for key in declared:
+        drain, gate, source = case["devices"][key]
+        nf = counts.get(key, 1)
+        devices.append({"name": key, "model": tech.DEVICES[case.get("declared_model", model)].model,
+                        "drain": drain, "gate": gate, "source": source, "body": "B",
+                        "w": nf * W, "l": L, "nf": nf, "dummy": key in dummies})
+    rings = []
+    if ring:
+        rings.append({"name": "ring", "kind": ring.get("declared_kind", ring["kind"]), "net": "B",
+                      "guards": list(declared)})
+    declaration = folder / f"{name}.json"
+    declaration.write_text(json.dumps({"cell": name, "devices": devices, "groups": case.get("groups", []),
+                                       "dummies": dummies, "rings": rings}))
+    return gds, declaration
+
+
+@pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
+def test_case(tmp_path, case):
+    lines, passed, _ = geometry.check(*draw_case(case, tmp_path))
+    if case["expect"] == "PASS":
+        assert passed, lines
+    else:
+        assert not passed, lines
+        assert any(case["expect"] in line for line in lines), lines
+    if "prints" in case:
+        assert any(case["prints"] in line for line in lines), lines
+
+
+def test_one_step_offset_is_reported_in_nm(tmp_path):
+    case = next(case for case in CASES if case["name"] == "one_step_apart_in_x")
+    lines, _, offsets = geometry.check(*draw_case(case, tmp_path))
+    assert offsets == [("group A B", 5.0, 0.0)]
+    assert any("worst offset 5.0 nm in x and 0.0 nm in y (A against B in x)" in line for line in lines), lines
+
+
+def test_half_step_offset_is_measured_not_rounded(tmp_path):
+    case = next(case for case in CASES if case["name"] == "half_a_step_apart")
+    _, passed, offsets = geometry.check(*draw_case(case, tmp_path))
+    assert passed and offsets == [("group A B", 2.5, 0.0)]
+
+
+# ----------------------------------------------------------------------
+# Unreadable inputs
+# ----------------------------------------------------------------------
+
+def _good(tmp_path):
+    return draw_case(CASES[0], tmp_path)
+
+
+def test_garbled_gds_fails(tmp_path):
+    gds, declaration = _good(tmp_path)
+    gds.write_bytes(b"\x00\x06\x00\x02garbled" * 8)
+    with pytest.raises(geometry.GeometryError, match="unreadable GDS"):
+        geometry.check(gds, declaration)
+
+
+def test_missing_gds_fails(tmp_path):
+    _, declaration = _good(tmp_path)
+    with pytest.raises(geometry.GeometryError, match="no such GDS"):
+        geometry.check(tmp_path / "absent.gds", declaration)
+
+
+def test_missing_declaration_fails(tmp_path):
+    gds, _ = _good(tmp_path)
+    with pytest.raises(geometry.GeometryError, match="no such declaration"):
+        geometry.check(gds, tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("damage,message", [
+    (lambda record: "{not json", "unreadable declaration"),
+    (lambda record: [], "is a JSON object"),
+    (lambda record: {**record, "devices": None}, "devices is not a list"),
+    (lambda record: {**record, "cell": "other"}, "the declaration is of other"),
+    (lambda record: {**record, "devices": [{**record["devices"][0], "nf": 0}] + record["devices"][1:]}, "nf is not"),
+    (lambda record: {**record, "devices": [{**record["devices"][0], "nf": 2.0}] + record["devices"][1:]}, "nf is not"),
+    (lambda record: {**record, "devices": [{**record["devices"][0], "w": "1"}] + record["devices"][1:]}, "w is not"),
+    (lambda record: {**record, "devices": [{**record["devices"][0], "model": "nokit_nfet"}] + record["devices"][1:]},
+     "unknown model"),
+    (lambda record: {**record, "devices": [{**record["devices"][0], "gate": ""}] + record["devices"][1:]}, "gate is not"),
+    (lambda record: {**record, "devices": record["devices"] + [record["devices"][0]]}, "declared twice"),
+    (lambda record: {**record, "devices": record["devices"] + [{**record["devices"][0], "name": "C",
+                                                                "drain": "S", "source": "DA"}]}, "same nets"),
+    (lambda record: {**record, "groups": [["A"]]}, "two devices or more"),
+    (lambda record: {**record, "groups": [["A", "Z"]]}, "undeclared devices"),
+    (lambda record: {**record, "dummies": ["A"]}, "disagree"),
+    (lambda record: {**record, "dummies": [["A"]]}, "disagree"),
+    (lambda record: {**record, "groups": [["A", ["B"]]]}, "two devices or more"),
+    (lambda record: {**record, "devices": ["A"]}, "name is not"),
+    (lambda record: {**record, "rings": [{"name": "r", "kind": "substrate", "net": "B", "guards": [{}]}]},
+     "not declared devices"),
+    (lambda record: {**record, "rings": [{"name": "r", "kind": "nokit", "net": "B", "guards": []}]}, "kind nokit"),
+    (lambda record: {**record, "rings": [{"name": "r", "kind": "substrate", "net": "B", "guards": ["Z"]}]},
+     "not declared devices"),
+])
+def test_garbled_declaration_fails(tmp_path, damage, message):
+    gds, declaration = _good(tmp_path)
+    record = json.loads(declaration.read_text())
+    damaged = damage(record)
+    declaration.write_text(damaged if isinstance(damaged, str) else json.dumps(damaged))
+    with pytest.raises(geometry.GeometryError, match=message):
+        geometry.check(gds, declaration)
+
+
+# ----------------------------------------------------------------------
+# Worst offsets, in both orders
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("A", "B", "C"), ("C", "B", "A"), ("B", "C", "A")])
+def test_spread_takes_the_extremes_in_any_order(order):
+    points = {"A": (Fraction(0), Fraction(7)), "B": (Fraction(3), Fraction(0)), "C": (Fraction(10), Fraction(2))}
+    dx, low_x, high_x, dy, low_y, high_y = geometry.spread({name: points[name] for name in order})
+    assert (dx, low_x, high_x) == (10, "A", "C")
+    assert (dy, low_y, high_y) == (7, "B", "A")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_over_cells_in_both_orders(reverse):
+    results = [("one", [("group A B", 0.0, 7.5)]), ("two", [("group R O", 2.5, 0.0)])]
+    if reverse:
+        results.reverse()
+    assert geometry.worst(results) == ((2.5, "two", "group R O"), (7.5, "one", "group A B"))
+    assert geometry.worst([("ring", [])]) is None
+
+
+# ----------------------------------------------------------------------
+# Generator cells: rows, the sweep, combined cells
+# ----------------------------------------------------------------------
+
+PAIR = {"A": ("DA", "GA", "S"), "B": ("DB", "GB", "S")}
+
+
+def _judge(cell, tmp_path):
+    gds = cell.write_gds(tmp_path / f"{cell.name}.gds")
+    declaration = cell.write_declaration(tmp_path / f"{cell.name}.json")
+    return geometry.check(gds, declaration)
+
+
+@pytest.mark.parametrize("pattern,passes", [("dAABBBBAAd", True), ("dAABBAABBd", False)])
+def test_finger_row_patterns(tmp_path, pattern, passes):
+    row = finger_row("nfet_01v8", 1.0, 0.5, pattern, PAIR, ports=["DA", "GA", "DB", "GB", "S"], name="row")
+    row.groups.append(["A", "B"])
+    lines, passed, _ = _judge(sweep.in_ring(row, "row_in_ring"), tmp_path)
+    assert passed == passes, lines
+    if not passes:
+        assert any("not common-centroid" in line for line in lines), lines
+
+
+def test_one_to_four_mirror_output(tmp_path):
+    cell = ENTRIES["sweep_mirror_nfet_01v8_w1_l0p5_x4_nf2_r1_d1"]()
+    lines, passed, offsets = _judge(cell, tmp_path)
+    assert passed, lines
+    assert [line.split(":")[0] for line in lines] == ["device 0/R (nfet_01v8)", "device 0/O (nfet_01v8)",
+                                                      "device 0/DUMMY0 (nfet_01v8, dummy)", "group 0/R 0/O",
+                                                      f"ring {cell.name}_ring (substrate, B)"]
+    assert "2 fingers" in lines[0] and "8 fingers" in lines[1] and "2 fingers" in lines[2]
+    assert offsets == [("group 0/R 0/O", 0.0, 0.0)]
+
+
+def test_every_sweep_cell_passes(tmp_path, capsys):
+    assert build.main(["--out", str(tmp_path)]) == 0
+    assert geometry.main(["--sweep", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert f"geometry: {len(sweep.names())} of {len(sweep.names())} cells pass" in out
+    assert "worst centroid offset 0.0 nm in x" in out
+
+
+def test_command_line_exit_codes(tmp_path, capsys):
+    good = draw_case(CASES[0], tmp_path)
+    bad = draw_case(next(case for case in CASES if case["name"] == "abab_pair"), tmp_path)
+    assert geometry.main([str(good[0]), "--declaration", str(good[1])]) == 0
+    assert geometry.main([str(bad[0]), "--declaration", str(bad[1])]) == 1
+    assert "not common-centroid" in capsys.readouterr().out
+    assert geometry.main([str(tmp_path / "absent.gds"), "--declaration", str(good[1])]) == 2
+    assert geometry.main([str(good[0])]) == 2
+    assert "no such declaration" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        geometry.main([])
+    with pytest.raises(SystemExit):
+        geometry.main(["--sweep", "build", str(good[0])])
+
+
+def _side_by_side(name, left, right, nets_left, nets_right):
+    top = Cell(name, ports=list(dict.fromkeys(nets_left + nets_right)))
+    placed_left = top.place(left)
+    top.connect("1", left, nets_left)
+    placed_right = top.place_beside(right, left.keepout, "right")
+    top.connect("2", right, nets_right)
+    for placed, nets, child in ((placed_left, nets_left, left), (placed_right, nets_right, right)):
+        for port, net in zip(child.port_order, nets):
+            top.add_port(net, placed[port].layer, placed[port].box)
+    top.label()
+    return top
+
+
+def test_two_cells_in_their_rings_side_by_side(tmp_path):
+    mirror = sweep.in_ring(current_mirror("nfet_01v8", 1.0, 0.5, 4), "mirror_in_ring")
+    pair = sweep.in_ring(matched_pair("pfet_01v8", 1.0, 0.5, 4), "pair_in_ring")
+    top = _side_by_side("two_cells", mirror, pair, ["IN", "OUT", "VSS", "SUB"],
+                        ["DA", "GA", "DB", "GB", "VDD", "WELL"])
+    lines, passed, offsets = _judge(top, tmp_path)
+    assert passed, lines
+    assert [group for group, _, _ in offsets] == ["group 1/0/R 1/0/O", "group 2/0/A 2/0/B"]
+    rings = [line for line in lines if line.startswith("ring ")]
+    assert len(rings) == 2 and all("closed" in line for line in rings), rings
+
+
+def test_gap_in_one_of_two_rings_is_named(tmp_path):
+    # two substrate rings: the open one is named, the closed one passes
+    first = sweep.in_ring(current_mirror("nfet_01v8", 1.0, 0.5, 4), "first_in_ring")
+    second = sweep.in_ring(matched_pair("nfet_01v8", 1.0, 0.5, 4), "second_in_ring")
+    top = _side_by_side("two_rings", first, second, ["IN", "OUT", "S1", "B"], ["DA", "GA", "DB", "GB", "S2", "B"])
+    gds = top.write_gds(tmp_path / "two_rings.gds")
+    declaration = top.write_declaration(tmp_path / "two_rings.json")
+    flat = gdstk.read_gds(str(gds)).top_level()[0].flatten()
+    tap = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == tech.DRAWING["tap"]]
+    (_, low), (right, high) = max((polygon.bounding_box() for polygon in tap), key=lambda box: box[1][0])
+    middle = (low + high) / 2
+    notch = gdstk.rectangle((right - 0.5, middle - 0.2), (right + 1.0, middle + 0.2))
+    layer, datatype = tech.DRAWING["tap"]
+    flat.remove(*tap)
+    flat.add(*gdstk.boolean(tap, notch, "not", layer=layer, datatype=datatype))
+    rewritten = gdstk.Library(unit=1e-6, precision=1e-9)
+    rewritten.add(flat)
+    rewritten.write_gds(str(gds))
+    lines, passed, _ = geometry.check(gds, declaration)
+    assert not passed
+    rings = [line for line in lines if line.startswith("ring ")]
+    assert any(line.startswith("ring 1/first_in_ring_ring") and "closed" in line for line in rings), rings
+    assert any(line.startswith("ring 2/second_in_ring_ring") and "ring open" in line for line in rings), rings

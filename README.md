@@ -7,7 +7,7 @@ Spinel is a Python library of SKY130 analog layout primitives, drawn with gdstk 
 On a fresh machine, from the project's root:
 
     make          # installs the package, draws every sweep cell into build/gds, build/spice and build/geometry
-    make test     # pytest, the ring check on every sweep cell, then signoff run on every configuration in signoff/
+    make test     # pytest, the ring and geometry checks on every sweep cell, then signoff run on every configuration in signoff/
 
 CI runs `.ci/run`, which installs the Python packages, runs the same two commands and prints `signoff/pending`.
 
@@ -32,7 +32,7 @@ The tools the project needs are listed in the following table.
 
 | configuration | contents |
 |---|---|
-| `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py` (MOSFETs, pairs, mirrors, via stacks and lone rings, each device in its own ring), at tt, ss_cold and ff_hot |
+| `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py` (MOSFETs, pairs, mirrors, via stacks and lone rings, each device in its own ring), at tt, ss_cold and ff_hot, and the two faults that the geometry check must catch (`abab_mirror`, `ring_gap`) |
 | `signoff/charge_pump.limits.toml` | the locked specification of the charge pump, copied unchanged |
 
 ## 4. Layout
@@ -44,8 +44,9 @@ The tools the project needs are listed in the following table.
 | `spinel/area.py` | matched rows against separate devices (`python -m spinel.area`, writes `doc/matched_area.rst`) |
 | `spinel/sweep.py` | the fixed sweep signed off in every CI run |
 | `spinel/checks/rings.py` | guard ring check (`make check-rings`): closed tap, implant, connection of port B to every tap |
+| `spinel/checks/geometry.py` | geometry check (`make check-geometry`): finger counts and sizes of every declared device and dummy, centroids of matched groups, declared rings |
 | `spinel/spice.py` | ngspice runs of the project, each in its own folder with `benches/.spiceinit` |
 | `benches/.spiceinit` | the kit's ngspice behaviour (`ngbehavior=hsa`) and one thread, for every project run |
 | `signoff/` | configurations, the locked limits copy, the pending list |
 | `doc/` | primitives datasheet, design review table, charge pump design note |
-| `tests/` | pytest files, `cases/` for inputs written here |
+| `tests/` | pytest files, `cases/` for inputs written here, `faults/` for the planted faults of `signoff/primitives.toml` |
