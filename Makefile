@@ -2,8 +2,12 @@
 # Makefile   draw, test and sign off the Spinel library
 # ======================================================================
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every Python step runs from the checkout's own environment and imports the
+# checkout's own spinel, which is never installed, so no other checkout can shadow it
+BASE_PYTHON ?= python3
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all draw test pytest check-rings check-geometry signoff clean
 
@@ -13,13 +17,15 @@ all: draw
 # Install and draw
 # ----------------------------------------------------------------------
 
-build/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check setuptools wheel
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-build-isolation -e '.[test]'
-	mkdir -p build
+$(VENV)/.installed: pyproject.toml
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	  print("\n".join(project["dependencies"] + project["optional-dependencies"]["test"]))' \
+	  | xargs $(PYTHON) -m pip install --quiet --disable-pip-version-check
 	touch $@
 
-draw: build/.installed
+draw: $(VENV)/.installed
 	$(PYTHON) -m spinel.build
 
 # ----------------------------------------------------------------------
@@ -47,4 +53,4 @@ signoff: draw
 	exit $$status
 
 clean:
-	rm -rf build spec
+	rm -rf build spec $(VENV)

@@ -104,7 +104,7 @@ item     rule
 =======  ====================================================================================================
 finger   Poly over diffusion with exactly two diffusion sides. Its model comes from the implant (nsdm or psdm) and the marker (lvtn or hvtp) over the whole gate. Its gate and side nets are traced through licon, li1, mcon and the metals up to met4, and named by the labels on them.
 device   Every finger fits exactly one declared device by model, gate net and both diffusion nets (drain and source in either order). The finger count equals nf, every finger is W = w / nf and L = l to 1 nm, and a declared dummy is judged like any device.
-group    The centroid of a device is the mean of its finger centres. The centroids of a group agree to less than one grid step (5 nm) in x and in y.
+group    The centroid of a device is the mean of its finger centres. The centroids of a group coincide exactly in x and in y. Every drawn coordinate is a whole number of database units, so the centroids are compared as exact fractions, and one finger of a device of 40 moved by one 5 nm grid step fails by 0.125 nm.
 ring     Each declared ring takes the closed tap polygon (one polygon with one hole) that fails it least. Its implant, the li1 and met1 closed over it, its connection to its net, the n-well around an n-well ring, and the diffusion of every device it guards inside its hole are judged as in ``make check-rings``.
 =======  ====================================================================================================
 
@@ -115,7 +115,7 @@ The check fails, naming the item, on a declared device, group or ring not found,
    device 0/R (nfet_01v8): 2 fingers of W 1.000 L 0.500 um, centroid (4.8250, 0.5000)
    device 0/O (nfet_01v8): 8 fingers of W 1.000 L 0.500 um, centroid (4.8250, 0.5000)
    device 0/DUMMY0 (nfet_01v8, dummy): 2 fingers of W 1.000 L 0.500 um, centroid (4.8250, 0.5000)
-   group 0/R 0/O: common-centroid, worst offset 0.0 nm in x and 0.0 nm in y
+   group 0/R 0/O: common-centroid, worst offset 0 nm in x and 0 nm in y
    ring sweep_mirror_nfet_01v8_w1_l0p5_x4_nf2_r1_d1_ring (substrate, B): closed, connected to B, ...
 
 The check has three known limits. Nets are told apart by their labels only, so a finger on an unlabelled net fits no device, and two separate nets that carry one label look like one net (opens and shorts are left to LVS). The centre of a finger is the centre of its gate's bounding box, which is its centroid for the rectangular gates that the generators draw. Rings are matched one at a time in declaration order, and a closed tap polygon that no ring declares is not judged.

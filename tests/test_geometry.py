@@ -61,8 +61,13 @@ def _fingers(case):
     if "fingers" in case:
         return [(key, x, y) for key, x, y in case["fingers"]]
     shift = case.get("shift", {})
-    return [(key, index * PITCH + shift.get(key, [0, 0])[0], shift.get(key, [0, 0])[1])
-            for index, key in enumerate(case["pattern"])]
+    placed = [(key, index * PITCH + shift.get(key, [0, 0])[0], shift.get(key, [0, 0])[1])
+              for index, key in enumerate(case["pattern"])]
+    if "move" in case:
+        index, dx, dy = case["move"]
+        key, x, y = placed[index]
+        placed[index] = (key, x + dx, y + dy)
+    return placed
 
 
 def _ring(cell, spec, drawn):
@@ -147,13 +152,27 @@ def test_one_step_offset_is_reported_in_nm(tmp_path):
     case = next(case for case in CASES if case["name"] == "one_step_apart_in_x")
     lines, _, offsets = geometry.check(*draw_case(case, tmp_path))
     assert offsets == [("group A B", 5.0, 0.0)]
-    assert any("worst offset 5.0 nm in x and 0.0 nm in y (A against B in x)" in line for line in lines), lines
+    assert any("worst offset 5 nm in x and 0 nm in y (A against B in x)" in line for line in lines), lines
 
 
-def test_half_step_offset_is_measured_not_rounded(tmp_path):
+def test_half_step_offset_fails_and_is_not_rounded(tmp_path):
     case = next(case for case in CASES if case["name"] == "half_a_step_apart")
     _, passed, offsets = geometry.check(*draw_case(case, tmp_path))
-    assert passed and offsets == [("group A B", 2.5, 0.0)]
+    assert not passed and offsets == [("group A B", 2.5, 0.0)]
+
+
+@pytest.mark.parametrize("count", [2, 14, 40])
+def test_one_moved_finger_moves_the_centroid_by_a_step_over_the_count(tmp_path, count):
+    case = next(case for case in CASES if case["name"] == f"one_of_{count}_fingers_one_step_right")
+    _, passed, offsets = geometry.check(*draw_case(case, tmp_path))
+    assert not passed
+    assert offsets[0][1] == pytest.approx(5 / count, abs=1e-9) and offsets[0][2] == 0
+
+
+@pytest.mark.parametrize("value, text", [(Fraction(0), "0"), (Fraction(5, 2), "2.5"), (Fraction(1, 8), "0.125"),
+                                         (Fraction(8580), "8580"), (Fraction(1, 300000), "below 0.0001")])
+def test_offsets_print_without_rounding_to_zero(value, text):
+    assert geometry.nm_text(value) == text
 
 
 # ----------------------------------------------------------------------
@@ -273,12 +292,38 @@ def test_one_to_four_mirror_output(tmp_path):
     assert offsets == [("group 0/R 0/O", 0.0, 0.0)]
 
 
+@pytest.mark.parametrize("dx", [0, -tech.GRID, tech.GRID], ids=["unmoved", "left", "right"])
+def test_one_reference_gate_moved_by_a_grid_step(tmp_path, dx):
+    mirror = current_mirror("pfet_01v8", 1, 0.5, 7, nf=2)
+    cell = sweep.in_ring(mirror, "mirror_x7_in_ring")
+    gds = cell.write_gds(tmp_path / "mirror.gds")
+    declaration = cell.write_declaration(tmp_path / "mirror.json")
+    library = gdstk.read_gds(str(gds))
+    top = library.top_level()[0].flatten()
+    # the mirror sits at the origin of its ring cell
+    _, x0, x1 = next(finger for finger in mirror.geometry["fingers"] if finger[0] == "R")
+    poly = tech.DRAWING["poly"]
+    gates = [shape for shape in top.polygons if (shape.layer, shape.datatype) == poly
+             and shape.bounding_box()[0][0] == pytest.approx(x0) and shape.bounding_box()[1][0] == pytest.approx(x1)]
+    assert len(gates) == 1
+    gates[0].translate(dx, 0)
+    flat = gdstk.Library(unit=library.unit, precision=library.precision)
+    flat.add(top)
+    flat.write_gds(str(gds))
+    lines, passed, offsets = geometry.check(gds, declaration)
+    if dx == 0:
+        assert passed and offsets == [("group 0/R 0/O", 0.0, 0.0)], lines
+        return
+    assert not passed
+    assert any("not common-centroid, worst offset 2.5 nm in x" in line for line in lines), lines
+
+
 def test_every_sweep_cell_passes(tmp_path, capsys):
     assert build.main(["--out", str(tmp_path)]) == 0
     assert geometry.main(["--sweep", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert f"geometry: {len(sweep.names())} of {len(sweep.names())} cells pass" in out
-    assert "worst centroid offset 0.0 nm in x" in out
+    assert "worst centroid offset 0 nm in x" in out
 
 
 def test_command_line_exit_codes(tmp_path, capsys):

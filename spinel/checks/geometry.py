@@ -14,8 +14,6 @@ from spinel import tech
 from spinel.checks import rings
 from spinel.checks.rings import Nets, RingError, inside_point, load, region
 
-# centroids of a matched group must agree to less than one grid step
-STEP_NM = tech.GRID_NM
 MODELS = {device.model: name for name, device in tech.DEVICES.items()}
 MARKERS = ("lvtn", "hvtp")
 
@@ -284,6 +282,12 @@ def _centroid(found):
             Fraction(sum(finger.twice_y for finger in found), count))
 
 
+def nm_text(value):
+    """An offset in nm, to 0.0001 nm, never printed as 0 unless it is 0."""
+    text = f"{float(value):.4f}".rstrip("0").rstrip(".")
+    return "below 0.0001" if text == "0" and value else text
+
+
 def spread(centroids):
     """The worst offset among centroids, in x and in y, each with the two devices
     that set it: (dx, low, high, dy, low, high)."""
@@ -372,15 +376,16 @@ def check(gds, declaration):
         if missing:
             record(False, f"{title}: not judged, {', '.join(missing)} not found")
             continue
+        # every drawn coordinate is a whole number of dbu, so the centroids compare exactly
         dx, low_x, high_x, dy, low_y, high_y = spread({name: centroids[name] for name in group})
         offsets.append((title, float(dx * nm), float(dy * nm)))
-        text = f"worst offset {float(dx * nm):.1f} nm in x and {float(dy * nm):.1f} nm in y"
-        if dx * nm < STEP_NM and dy * nm < STEP_NM:
+        text = f"worst offset {nm_text(dx * nm)} nm in x and {nm_text(dy * nm)} nm in y"
+        if dx == 0 and dy == 0:
             record(True, f"{title}: common-centroid, {text}")
         else:
             worst = (f"{low_x} against {high_x} in x" if dx >= dy else f"{low_y} against {high_y} in y")
-            record(False, f"{title}: not common-centroid, {text} ({worst}), where less than "
-                          f"{STEP_NM} nm is allowed")
+            record(False, f"{title}: not common-centroid, {text} ({worst}), where the centroids "
+                          f"must coincide")
 
     # rings
     for line, ok in match_rings(layout, top, nets, declared["rings"], assigned):
@@ -427,8 +432,8 @@ def main(argv=None):
     print(f"geometry: {passed_count} of {len(jobs)} cells pass")
     if largest:
         (dx, cell_x, group_x), (dy, cell_y, group_y) = largest
-        print(f"geometry: worst centroid offset {dx:.1f} nm in x ({cell_x}, {group_x}) "
-              f"and {dy:.1f} nm in y ({cell_y}, {group_y})")
+        print(f"geometry: worst centroid offset {nm_text(dx)} nm in x ({cell_x}, {group_x}) "
+              f"and {nm_text(dy)} nm in y ({cell_y}, {group_y})")
     return status
 
 

@@ -6,10 +6,10 @@ Spinel is a Python library of SKY130 analog layout primitives, drawn with gdstk 
 
 On a fresh machine, from the project's root:
 
-    make          # installs the package, draws every sweep cell into build/gds, build/spice and build/geometry
+    make          # installs the Python packages into .venv, draws every sweep cell into build/gds, build/spice and build/geometry
     make test     # pytest, the ring and geometry checks on every sweep cell, then signoff run on every configuration in signoff/
 
-CI runs `.ci/run`, which installs the Python packages, runs the same two commands and prints `signoff/pending`.
+`make` creates a virtual environment in `.venv` inside the checkout and installs there the packages that `pyproject.toml` lists. The package itself is not installed, and every Python step runs from the checkout's root, so each checkout imports its own `spinel`. CI runs `.ci/run`, which runs the same two commands and prints `signoff/pending`.
 
 ## 2. Tools
 
