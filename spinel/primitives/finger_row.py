@@ -237,6 +237,51 @@ def cell_name(device, w, l, pattern):
     return f"{device}_w{tech.name_text(w)}_l{tech.name_text(l)}_{pattern}"
 
 
+@dataclass
+class Row:
+    """What the steps of finger_row share: the parameters, then what each step adds."""
+    kind: tech.Device
+    w: float
+    l: float
+    pattern: str
+    devices: dict
+    rail: str
+    nets: list
+    cell: Cell
+    # heights and levels
+    track_y: dict = None
+    level: dict = None
+    dummy_level: int = 0
+    base: float = 0.0
+    split: bool = False
+    # fingers and segments
+    fingers: list = None
+    pieces: list = None
+    spans: list = None
+    columns: list = None
+    box: Box = None
+    # S/D contacts, source bus and tracks
+    rail_columns: list = None
+    bus: Box = None
+    end_strips: dict = None
+    tracks: dict = None
+    gate_tracks: dict = None
+    body_rail: Box = None
+    column_contacts: list = None
+
+    @property
+    def count(self):
+        return len(self.pattern)
+
+    @property
+    def track_nets(self):
+        return list(self.track_y)
+
+    @property
+    def gate_nets(self):
+        return list(self.level)
+
+
 def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None):
     """One diffusion of fingers, each of a device of devices (key -> drain, gate,
     source nets) or a dummy (d) at the row's ends. The rail net is the source bus on
@@ -253,7 +298,34 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
     if name is not None and (not isinstance(name, str) or not name.isidentifier()):
         raise ValueError(f"name: {name!r} is not a plain cell name")
     nets = wire(pattern, devices, rail)
+    order = _port_order(devices, ports)
+    cell = Cell(name or cell_name(device, w, l, pattern), ports=order + [BODY])
+    row = Row(kind, w, l, pattern, devices, rail, nets, cell)
 
+    _heights(row)
+    _fingers(row)
+    _diffusion(row)
+    track_vias = _source_drain(row)
+    _source_bus(row)
+    _tracks(row, track_vias)
+    _tap_columns(row)
+    _gates(row)
+    _joins(row)
+    _ports(row, order)
+    _netlist(row)
+    cell.geometry = {
+        "device": device, "w": w, "l": l, "pattern": pattern, "rail": rail,
+        "nets": nets,
+        "fingers": [(f.key, tech.snap(f.x), tech.snap(f.x + l)) for f in row.fingers],
+        "tap_columns": row.columns,
+        "tap_contacts": row.column_contacts,
+        "diffusion": row.spans,
+        "ring_distance": RING_DISTANCE,
+    }
+    return cell
+
+
+def _port_order(devices, ports):
     order = []
     for terminals in devices.values():
         for net in terminals:
@@ -264,44 +336,51 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
                 or sorted(ports) != sorted(order)):
             raise ValueError(f"ports: expected an order of exactly the nets {', '.join(order)}, got {ports!r}")
         order = list(ports)
-    cell = Cell(name or cell_name(device, w, l, pattern), ports=order + [BODY])
-    count = len(pattern)
+    return order
 
-    # ---------------------------------------------------------------
-    # Heights: S/D tracks, then gate levels
-    # ---------------------------------------------------------------
-    track_nets = [net for net in dict.fromkeys(nets) if net != rail]
+
+# ----------------------------------------------------------------------
+# Heights: S/D tracks, then gate levels
+# ----------------------------------------------------------------------
+
+def _heights(row):
+    w, devices, pattern = row.w, row.devices, row.pattern
+    track_nets = [net for net in dict.fromkeys(row.nets) if net != row.rail]
     top_centre = max(w - TRACK / 2, TRACK / 2 + (len(track_nets) - 1) * TRACK_PITCH)
-    track_y = {net: tech.snap(top_centre - i * TRACK_PITCH) for i, net in enumerate(track_nets)}
+    row.track_y = {net: tech.snap(top_centre - i * TRACK_PITCH) for i, net in enumerate(track_nets)}
 
     gate_nets = list(dict.fromkeys(devices[key][1] for key in pattern if key != DUMMY))
-    level = {net: i for i, net in enumerate(gate_nets)}
+    row.level = {net: i for i, net in enumerate(gate_nets)}
 
     # the heights above the diffusion do not depend on the columns, so the
     # vertical reach is known before the row is laid out along x
-    strip_top = max([w + S_D_METAL_OVER] + [y + R["via.1a_a"] / 2 + R["via.5a"] for y in track_y.values()])
-    track_top = max(track_y.values(), default=0.0) + TRACK / 2
-    base = tech.snap_up(max(w + GATE_CONTACT_GAP,
-                            strip_top + R["m1.2"] + R["m1.5"],
-                            track_top + R["m2.2"] + TRACK / 2 - CONTACT / 2))
-    dummy_level = _dummy_level(pattern, devices, level)
-    levels = max(len(gate_nets), dummy_level + 1)
-    row_top = base + (levels - 1) * LEVEL_PITCH + CONTACT + R["npc.grow"]
+    strip_top = max([w + S_D_METAL_OVER] + [y + R["via.1a_a"] / 2 + R["via.5a"] for y in row.track_y.values()])
+    track_top = max(row.track_y.values(), default=0.0) + TRACK / 2
+    row.base = tech.snap_up(max(w + GATE_CONTACT_GAP,
+                                strip_top + R["m1.2"] + R["m1.5"],
+                                track_top + R["m2.2"] + TRACK / 2 - CONTACT / 2))
+    row.dummy_level = _dummy_level(pattern, devices, row.level)
+    levels = max(len(gate_nets), row.dummy_level + 1)
+    row_top = row.base + (levels - 1) * LEVEL_PITCH + CONTACT + R["npc.grow"]
     row_bottom = -(SOURCE_BUS_GAP + SOURCE_BUS_HEIGHT)
     # the diffusion point furthest from both the ring's sides below and above
     vertical = (row_top - row_bottom) / 2 + RING_DISTANCE
-    split = vertical > LATCHUP_REACH
+    row.split = vertical > LATCHUP_REACH
 
-    # ---------------------------------------------------------------
-    # Fingers, S/D pieces and tap columns along the row
-    # ---------------------------------------------------------------
+
+# ----------------------------------------------------------------------
+# Fingers, S/D pieces and tap columns along the row
+# ----------------------------------------------------------------------
+
+def _fingers(row):
+    w, l, pattern, count = row.w, row.l, row.pattern, row.count
     fingers = []
     pieces = []          # (region, left, right, contact centre)
     spans = []           # diffusion segments
     columns = []         # tap columns between segments
     x = 0.0
     index = 0
-    for size in segments(count, l, split):
+    for size in segments(count, l, row.split):
         start = x
         for i in range(size):
             if i == 0:
@@ -321,35 +400,42 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
             column_x = x + R["difftap.3"]
             columns.append(Box(column_x, 0, column_x + TAP_WIDTH, w).snapped())
             x = column_x + TAP_WIDTH + R["difftap.3"]
-    pieces = [(k, tech.snap(a), tech.snap(b), tech.snap(c)) for k, a, b, c in pieces]
-    row = Box(0, 0, x, w).snapped()
+    row.fingers = fingers
+    row.pieces = [(k, tech.snap(a), tech.snap(b), tech.snap(c)) for k, a, b, c in pieces]
+    row.spans = spans
+    row.columns = columns
+    row.box = Box(0, 0, x, w).snapped()
 
-    # ---------------------------------------------------------------
-    # Diffusion, implants, markers and well
-    # ---------------------------------------------------------------
+
+def _diffusion(row):
+    """Diffusion, implants, markers and well."""
+    cell, kind, w = row.cell, row.kind, row.w
     half_gap = R["difftap.3"] / 2
-    for span in spans:
+    for span in row.spans:
         cell.rect("diff", span)
         left = R["nsd.5a"] if span.x0 == 0 else half_gap
-        right = R["nsd.5a"] if span.x1 == row.x1 else half_gap
+        right = R["nsd.5a"] if span.x1 == row.box.x1 else half_gap
         cell.rect(kind.implant, Box(span.x0 - left, -R["nsd.5a"], span.x1 + right, w + R["nsd.5a"]))
         for marker in kind.markers:
             cell.rect(marker, span.grow(R["lvtn.4b"] if marker == "lvtn" else R["hvtp.grow"]))
-    for column in columns:
+    for column in row.columns:
         cell.rect("tap", column)
         # the implants of diffusion and tap abut halfway across the gap
         cell.rect(kind.tap_implant, Box(column.x0 - half_gap, -R["nsd.5a"], column.x1 + half_gap, w + R["nsd.5a"]))
     if kind.in_nwell:
-        cell.rect("nwell", row.grow(R["difftap.8"]))
+        cell.rect("nwell", row.box.grow(R["difftap.8"]))
 
-    # ---------------------------------------------------------------
-    # S/D contacts, li and met1 strips, vias to the tracks
-    # ---------------------------------------------------------------
-    bus_top = -SOURCE_BUS_GAP
-    dummy_ends = {0: pattern[0] == DUMMY, count: pattern[-1] == DUMMY}
-    track_vias = {net: [] for net in track_nets}
-    rail_columns = []
-    for region, left, right, center in pieces:
+
+# ----------------------------------------------------------------------
+# S/D contacts, li and met1 strips, vias to the tracks
+# ----------------------------------------------------------------------
+
+def _source_drain(row):
+    """Every S/D region's contacts and strips; returns the via1 cuts of each track net."""
+    cell, w = row.cell, row.w
+    track_vias = {net: [] for net in row.track_nets}
+    row.rail_columns = []
+    for region, left, right, center in row.pieces:
         half = CONTACT / 2
         contacts = cell.cuts("licon1", Box(center - half, R["licon.5c"], center + half, w - R["licon.5c"]),
                              CONTACT, R["licon.2"])
@@ -363,11 +449,11 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
         low = min(box.y0 for box in mcons) - R["m1.5"]
         high = max(box.y1 for box in mcons) + R["m1.5"]
         metal_half = SD_METAL / 2
-        net = nets[region]
-        if net == rail:
-            rail_columns.append((region, center, tech.snap_up(high)))
+        net = row.nets[region]
+        if net == row.rail:
+            row.rail_columns.append((region, center, tech.snap_up(high)))
             continue
-        y = track_y[net]
+        y = row.track_y[net]
         cut = via(cell, center, y)
         low = min(low, cut.y0 - R["via.5a"])
         high = max(high, cut.y1 + R["via.5a"])
@@ -376,69 +462,87 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
             low, high = low - extra / 2, high + extra / 2
         cell.rect("met1", Box(center - metal_half, tech.snap_down(low), center + metal_half, tech.snap_up(high)))
         track_vias[net].append(cut)
+    return track_vias
 
-    # ---------------------------------------------------------------
-    # Source bus on met1 below the diffusion
-    # ---------------------------------------------------------------
-    bus = Box(rail_columns[0][1] - SD_METAL / 2, bus_top - SOURCE_BUS_HEIGHT,
-              rail_columns[-1][1] + SD_METAL / 2, bus_top)
-    cell.rect("met1", bus)
-    end_strips = {}
-    for region, center, top in rail_columns:
+
+def _source_bus(row):
+    """The rail on met1 below the diffusion, with a strip up to each of its regions."""
+    cell, count = row.cell, row.count
+    bus_top = -SOURCE_BUS_GAP
+    dummy_ends = {0: row.pattern[0] == DUMMY, count: row.pattern[-1] == DUMMY}
+    row.bus = Box(row.rail_columns[0][1] - SD_METAL / 2, bus_top - SOURCE_BUS_HEIGHT,
+                  row.rail_columns[-1][1] + SD_METAL / 2, bus_top)
+    cell.rect("met1", row.bus)
+    row.end_strips = {}
+    for region, center, top in row.rail_columns:
         strip = cell.rect("met1", Box(center - SD_METAL / 2, bus_top - SOURCE_BUS_HEIGHT, center + SD_METAL / 2, top))
         if dummy_ends.get(region):
-            end_strips[region] = strip
+            row.end_strips[region] = strip
 
-    # ---------------------------------------------------------------
-    # S/D tracks on met2
-    # ---------------------------------------------------------------
-    tracks = {}
-    for net in track_nets:
+
+def _tracks(row, track_vias):
+    """One met2 track per S/D net off the rail, drawn once the joins have reached it."""
+    row.tracks = {}
+    for net in row.track_nets:
         vias = track_vias[net]
-        y = track_y[net]
-        tracks[net] = Box(min(v.x0 for v in vias) - R["m2.5"], y - TRACK / 2,
-                          max(v.x1 for v in vias) + R["m2.5"], y + TRACK / 2)
+        y = row.track_y[net]
+        row.tracks[net] = Box(min(v.x0 for v in vias) - R["m2.5"], y - TRACK / 2,
+                              max(v.x1 for v in vias) + R["m2.5"], y + TRACK / 2)
 
-    # ---------------------------------------------------------------
-    # Tap columns on li1, down under the source bus to a met1 body rail
-    # ---------------------------------------------------------------
-    body_rail = None
-    column_contacts = []
-    if columns:
-        rail_top = bus.y0 - BODY_RAIL_GAP
-        body_rail = cell.rect("met1", Box(row.x0, rail_top - BODY_RAIL_HEIGHT, row.x1, rail_top))
-        middle = (body_rail.y0 + body_rail.y1) / 2
-        for column in columns:
-            center = (column.x0 + column.x1) / 2
-            half = CONTACT / 2
-            contacts = cell.cuts("licon1", Box(column.x0 + R["licon.5c"], R["licon.7"],
-                                               column.x1 - R["licon.5c"], w - R["licon.7"]),
-                                 CONTACT, R["licon.2"])
-            column_contacts.append(Box(min(b.x0 for b in contacts), min(b.y0 for b in contacts),
+
+# ----------------------------------------------------------------------
+# Tap columns on li1, down under the source bus to a met1 body rail
+# ----------------------------------------------------------------------
+
+def _tap_columns(row):
+    cell, w = row.cell, row.w
+    row.body_rail = None
+    row.column_contacts = []
+    if not row.columns:
+        return
+    rail_top = row.bus.y0 - BODY_RAIL_GAP
+    row.body_rail = cell.rect("met1", Box(row.box.x0, rail_top - BODY_RAIL_HEIGHT, row.box.x1, rail_top))
+    middle = (row.body_rail.y0 + row.body_rail.y1) / 2
+    for column in row.columns:
+        center = (column.x0 + column.x1) / 2
+        half = CONTACT / 2
+        contacts = cell.cuts("licon1", Box(column.x0 + R["licon.5c"], R["licon.7"],
+                                           column.x1 - R["licon.5c"], w - R["licon.7"]),
+                             CONTACT, R["licon.2"])
+        row.column_contacts.append(Box(min(b.x0 for b in contacts), min(b.y0 for b in contacts),
                                        max(b.x1 for b in contacts), max(b.y1 for b in contacts)))
-            top = max(box.y1 for box in contacts) + R["li.5"]
-            landing = Box(center - half, middle - half, center + half, middle + half)
-            cell.rect("li1", Box(center - half, landing.y0, center + half, tech.snap_up(top)))
-            cell.cuts("mcon", landing.snapped(), R["ct.1_a"], R["ct.2"])
+        top = max(box.y1 for box in contacts) + R["li.5"]
+        landing = Box(center - half, middle - half, center + half, middle + half)
+        cell.rect("li1", Box(center - half, landing.y0, center + half, tech.snap_up(top)))
+        cell.cuts("mcon", landing.snapped(), R["ct.1_a"], R["ct.2"])
 
-    # ---------------------------------------------------------------
-    # Gates: one poly strap per run of fingers with one gate net
-    # ---------------------------------------------------------------
+
+# ----------------------------------------------------------------------
+# Gates: one poly strap per run of fingers with one gate net
+# ----------------------------------------------------------------------
+
+def _gate_runs(row):
     runs = []
-    for finger in fingers:
-        gate = rail if finger.key == DUMMY else devices[finger.key][1]
-        same_segment = runs and not any(runs[-1][1][-1].x < column.x0 < finger.x for column in columns)
+    for finger in row.fingers:
+        gate = row.rail if finger.key == DUMMY else row.devices[finger.key][1]
+        same_segment = runs and not any(runs[-1][1][-1].x < column.x0 < finger.x for column in row.columns)
         if same_segment and runs[-1][0] == gate:
             runs[-1][1].append(finger)
         else:
             runs.append((gate, [finger]))
+    return runs
 
-    gate_vias = {net: [] for net in gate_nets}
+
+def _gates(row):
+    """Straps, poly contacts and pads of every run; dummy pads go to the rail's end
+    strips, the others by via1 to a met2 track per gate net."""
+    cell, l = row.cell, row.l
+    gate_vias = {net: [] for net in row.gate_nets}
     npc_span = None
     dummy_pads = []
-    for gate, members in runs:
-        step = dummy_level if gate == rail else level[gate]
-        contact_y = base + step * LEVEL_PITCH
+    for gate, members in _gate_runs(row):
+        step = row.dummy_level if gate == row.rail else row.level[gate]
+        contact_y = row.base + step * LEVEL_PITCH
         strap_low = contact_y - R["licon.8a"]
         strap_high = contact_y + CONTACT + R["licon.8a"]
         for finger in members:
@@ -460,7 +564,7 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
         pad_x0 = min(gate_mcons[0].x0 - R["m1.5"], middle - VIA_METAL / 2)
         pad_x1 = max(gate_mcons[-1].x1 + R["m1.5"], middle + VIA_METAL / 2)
         pad = cell.rect("met1", Box(pad_x0, contact_y - R["m1.5"], pad_x1, contact_y + CONTACT + R["m1.5"]))
-        if gate == rail:
+        if gate == row.rail:
             dummy_pads.append(pad)
             continue
         via_y = contact_y + CONTACT / 2
@@ -469,22 +573,26 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
 
     # dummy gates reach the rail through the row's end strips
     for pad in dummy_pads:
-        region = 0 if pad.x0 < row.x1 / 2 else count
-        strip = end_strips[region]
+        region = 0 if pad.x0 < row.box.x1 / 2 else row.count
+        strip = row.end_strips[region]
         cell.rect("met1", Box(strip.x0, strip.y0, strip.x1, pad.y1))
         cell.rect("met1", Box(min(strip.x0, pad.x0), pad.y0, max(strip.x1, pad.x1), pad.y1))
 
-    gate_tracks = {}
-    for net in gate_nets:
+    row.gate_tracks = {}
+    for net in row.gate_nets:
         vias = gate_vias[net]
         y = (vias[0].y0 + vias[0].y1) / 2
-        gate_tracks[net] = Box(min(v.x0 for v in vias) - R["m2.5"], y - TRACK / 2,
-                               max(v.x1 for v in vias) + R["m2.5"], y + TRACK / 2)
+        row.gate_tracks[net] = Box(min(v.x0 for v in vias) - R["m2.5"], y - TRACK / 2,
+                                   max(v.x1 for v in vias) + R["m2.5"], y + TRACK / 2)
 
-    # ---------------------------------------------------------------
-    # Joins right of the row for nets on both an S/D track and a gate track
-    # ---------------------------------------------------------------
-    joined = [net for net in gate_nets if net in tracks]
+
+# ----------------------------------------------------------------------
+# Joins right of the row for nets on both an S/D track and a gate track
+# ----------------------------------------------------------------------
+
+def _joins(row):
+    cell, tracks, gate_tracks = row.cell, row.tracks, row.gate_tracks
+    joined = [net for net in row.gate_nets if net in tracks]
     if joined:
         right = cell.bbox(["met1"]).x1 + R["m1.2"]
         for i, net in enumerate(joined):
@@ -499,32 +607,36 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
     for box in list(tracks.values()) + list(gate_tracks.values()):
         cell.rect("met2", box)
 
-    # ---------------------------------------------------------------
-    # Ports
-    # ---------------------------------------------------------------
-    for net in order:
-        if net == rail:
-            cell.add_port(net, "met1", bus)
-        elif net in tracks:
-            cell.add_port(net, "met2", tracks[net])
-        else:
-            cell.add_port(net, "met2", gate_tracks[net])
-    if body_rail is not None:
-        cell.add_port(BODY, "met1", body_rail)
 
-    # ---------------------------------------------------------------
-    # Netlist: every S/D region shared equally by the fingers it touches
-    # ---------------------------------------------------------------
+def _ports(row, order):
+    cell = row.cell
+    for net in order:
+        if net == row.rail:
+            cell.add_port(net, "met1", row.bus)
+        elif net in row.tracks:
+            cell.add_port(net, "met2", row.tracks[net])
+        else:
+            cell.add_port(net, "met2", row.gate_tracks[net])
+    if row.body_rail is not None:
+        cell.add_port(BODY, "met1", row.body_rail)
+
+
+# ----------------------------------------------------------------------
+# Netlist: every S/D region shared equally by the fingers it touches
+# ----------------------------------------------------------------------
+
+def _netlist(row):
+    w, l, nets, rail, devices = row.w, row.l, row.nets, row.rail, row.devices
     shares = {}
-    for region, left, right, _ in pieces:
+    for region, left, right, _ in row.pieces:
         # a region split by a tap column is two pieces, each touching one finger
-        touching = [f for f in fingers if abs(f.x - right) < 1e-6 or abs(f.x + l - left) < 1e-6]
+        touching = [f for f in row.fingers if abs(f.x - right) < 1e-6 or abs(f.x + l - left) < 1e-6]
         length = right - left
         for finger in touching:
             shares.setdefault(finger.index, []).append((nets[region], length * w, 2 * (length + w),
                                                         len(touching)))
     groups = {}
-    for finger in fingers:
+    for finger in row.fingers:
         if finger.key == DUMMY:
             left_net, right_net = nets[finger.left], nets[finger.right]
             drain = right_net if left_net == rail else left_net
@@ -554,20 +666,9 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
             dummy_number += 1
         else:
             label = key
-        cell.transistors.append(Transistor(
-            label, kind.model, drain, gate, source, BODY, round(w * len(members), 6), l, len(members),
+        row.cell.transistors.append(Transistor(
+            label, row.kind.model, drain, gate, source, BODY, round(w * len(members), 6), l, len(members),
             round(ad, 6), round(as_, 6), round(pd, 6), round(ps, 6), dummy=key == "dummy"))
-
-    cell.geometry = {
-        "device": device, "w": w, "l": l, "pattern": pattern, "rail": rail,
-        "nets": nets,
-        "fingers": [(f.key, tech.snap(f.x), tech.snap(f.x + l)) for f in fingers],
-        "tap_columns": columns,
-        "tap_contacts": column_contacts,
-        "diffusion": spans,
-        "ring_distance": RING_DISTANCE,
-    }
-    return cell
 
 
 def _dummy_level(pattern, devices, level):
