@@ -35,7 +35,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - The geometry check fails a clean ring-only cell on "no devices" and loses a diode-connected mirror reference.
      - serious
      - Declarations of devices, groups and rings; fingers assigned by nets; "no devices" only where a matched group is declared.
-     - The geometry check (``spinel/checks/geometry.py``, ``make check-geometry``) reads each sweep cell's declaration and assigns fingers to devices by their nets. ``tests/test_geometry.py`` covers a ring-only cell passing, a diode-connected reference kept as a device (``diode_reference_kept``), a missing ring failing, a garbled GDS and declaration failing, and centroids one grid step apart failing in x and y in both orders. ``make check-geometry`` passes all 45 sweep cells, the five lone rings and two via stacks among them on their rings alone.
+     - The geometry check (``spinel/checks/geometry.py``, ``make check-geometry``) reads each sweep cell's declaration and assigns fingers to devices by their nets. ``tests/test_geometry.py`` covers a ring-only cell passing, a diode-connected reference kept as a device (``diode_reference_kept``), a missing ring failing, a garbled GDS and declaration failing, and centroids one grid step apart failing in x and y in both orders. ``make check-geometry`` passes all 49 sweep cells, the five lone rings and two via stacks among them on their rings alone.
    * - 1.5
      - Halving "the UP source width" in a mirror with one W halves the reference too, and a two-row ABAB patch is still common-centroid.
      - serious
@@ -95,7 +95,7 @@ The cases below were found in the landed MOSFET and guard ring primitives with s
      - The ring check merged the device's own li1 and met1 with the ring, so it failed ``sweep_nfet_01v8_w4_l2_nf1`` ("li1: ring open (4 polygons, 1 holes)"). It passed a lone ring with every mcon removed, and substrate rings under nsdm or with no implant.
      - serious
      - The check judges the ring's own shapes: the one tap polygon with a hole, li1 and met1 over that tap only, the implant over every tap, every diffusion inside the hole, and the B label connected to every tap through licon, li1, mcon and met1 (``klayout.db`` connectivity).
-     - The cases of ``tests/cases/rings.json`` (device in its ring passes, no mcon fails "not connected", wrong or missing implant fails, a one-grid-step gap fails "ring open", a loose tap column fails) and the garbled and missing GDS tests. ``make check-rings`` passes on all 29 sweep cells.
+     - The cases of ``tests/cases/rings.json`` (device in its ring passes, no mcon fails "not connected", wrong or missing implant fails, a one-grid-step gap fails "ring open", a loose tap column fails) and the garbled and missing GDS tests. ``make check-rings`` passes on all 49 sweep cells.
    * - P2
      - ``in_ring(mosfet("nfet_01v8", 32, 2, 16))`` failed Magic's latch-up rule LU.2 three times, because the middle of a row over about 29.7 um in both directions is 15 um or more from every tap contact.
      - serious
@@ -125,14 +125,44 @@ The cases below were found in the landed MOSFET and guard ring primitives with s
      - signoff's lvs does not compare nf and drops shorted dummies. A schematic of nf = 4 matched eight drawn 4 um fingers, and a schematic with an extra shorted device passed.
      - serious
      - The geometry check will count the fingers and dummies of every declared device.
-     - Not covered yet: ``geometry:finger_count`` and ``geometry:dummy_count`` are pending. Both lvs results were seen in a scratch signoff run outside the repository.
+     - The geometry check counts the fingers of every declared device and dummy from the GDS (``make check-geometry``, ``tests/test_geometry.py``). Both lvs results were seen in a scratch signoff run outside the repository.
    * - P8
      - Three lone rings of a random draw failed signoff drc (substrate 0.505 x 0.705 um hole, width 1.975 um; n-well 36.655 x 0.52, width 1.33; n-well 3.955 x 0.515, width 0.685).
      - serious
      - The fix of P3.
      - Sweep cells ``ring_draw_*``, clean in signoff drc, and ``test_small_hole_fills_the_implant``.
 
-3. Extracted netlist
+3. Review of the matched rows
+=============================
+
+A review draw of 40 matched cells with a new seed found the three faults below in the landed matched rows, geometry check and install. The table gives the failing case, its severity, the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - One finger moved by one 5 nm grid step moves the centroid of a device of two or more fingers by 2.5 nm or less, which passed the 5 nm tolerance. The 1:7 pfet_01v8 mirror (w = 1, l = 0.5, nf = 2, one row), flattened, with one reference gate moved right by one step printed "common-centroid, worst offset 2.5 nm".
+     - serious
+     - Every drawn coordinate is a whole number of database units, so the centroids of a group are compared exactly as fractions and must coincide. Offsets print in nm to 0.0001 nm and never as 0 unless they are 0.
+     - ``test_one_reference_gate_moved_by_a_grid_step`` (that mirror in its ring, one gate moved left or right fails "worst offset 2.5 nm in x", unmoved passes) and the drawn cases ``one_of_N_fingers_one_step_left`` and ``_right`` for devices of 2, 14 and 40 fingers, which fail by 2.5, 0.3571 and 0.125 nm. ``make check-geometry`` passes all 49 sweep cells with a worst offset of 0 nm.
+   * - M2
+     - ``matched_pair(..., nf=2, rows=2)`` and ``nf=6, rows=2`` were refused as "cannot be centred in two rows (ABBA over BAAB needs a multiple of 4)", though AB over BA and AAABBB over BBBAAA are centred. A 1:12 mirror of nf = 3 in two rows was refused as "3 reference fingers cannot be centred", which is untrue of two rows of unequal length.
+     - moderate
+     - Two-row pairs take A^k B^k over B^k A^k where nf / 2 is odd and keep ABBA over BAAB where it divides. Each refusal names the row count and its reason, that the two rows are of equal length and each must hold half of each device for the centroids to agree in y. Rows of unequal length are not drawn and stay on the pending list under ``library:cells:matched_patterns``.
+     - ``test_pair_two_rows_patterns``, ``test_refusal_states_the_reason`` and ``test_common_centroid`` for two-row pairs of 2, 6 and 10 fingers a side. Sweep cells ``sweep_pair_{nfet,pfet}_01v8_w1_l0p5_nf{2,6}_r2_d1``, clean in signoff drc, lvs and pex and passing the geometry check with 0 nm offset.
+   * - M3
+     - ``make`` installed the package editable into the machine's Python, so a clean-clone CI run in a temporary folder left ``import spinel`` pointing at that folder for every later process that did not start in the checkout.
+     - moderate
+     - ``make`` creates ``.venv`` inside the checkout, installs there only the packages that ``pyproject.toml`` lists, and runs every Python step from it. The package itself is never installed. Each step starts in the checkout's root, and pytest adds the root to its path.
+     - ``tests/test_install.py`` (``spinel`` is imported from the checkout and the tests run in its ``.venv``).
+
+4. Extracted netlist
 ====================
 
-No finding above is covered on an extracted charge pump netlist yet, because the charge pump has no layout. The primitive sweep is extracted by ``signoff run signoff/primitives.toml`` (signoff 1.6c, run of 2026-12-20 on the clean clone of the primitive repairs, with verdict OPEN: drc and pex pass on all 29 cells, lvs on the 24 MOSFET cells), but the sweep carries no specification row yet.
+No finding above is covered on an extracted charge pump netlist yet, because the charge pump has no layout. The primitive sweep is extracted by ``signoff run signoff/primitives.toml``, which on the clean clone of the matched repairs passed drc and pex on all 49 cells and lvs on the 42 cells that hold devices, but the sweep carries no specification row yet.

@@ -29,6 +29,8 @@ gate levels            one poly strap level (pitch 0.54 um) for every gate net, 
 right of the row       one met1 join for every net that is both an S/D net and a gate net
 =====================  ===============================================================
 
+The code draws the row in named steps that share one ``Row`` record: heights and gate levels, fingers and segments, diffusion, S/D contacts and the source bus, tracks, tap columns, gate straps, joins, ports, and the devices for the netlist.
+
 Fingers of one gate net next to each other share a poly strap. Neighbouring straps of different gate nets are on different levels, so they clear poly.2 at L = 0.15 um. Dummy gates share the lowest level whose net has no finger beside a dummy, and reach the rail through the met1 strip of the row's end region, which the wiring keeps on the rail.
 
 2.2 Wiring
@@ -61,12 +63,13 @@ cell     rows  pattern                           finger counts allowed
 =======  ====  ================================  ==========================================
 pair     1     A^k B^2k A^k                      nf even
 pair     2     A^k B^2k A^k over B^k A^2k B^k    nf a multiple of 4
+pair     2     A^k B^k over B^k A^k              nf even, nf / 2 odd
 mirror   1     O^(Nn/2) R^n O^(Nn/2)             nf even
 mirror   2     as the pair, O outside R          nf and ratio x nf multiples of 4
 mirror   2     R^(n/2) O^(Nn/2) over its reverse other even nf
 =======  ====  ================================  ==========================================
 
-A reference run between output fingers must start and end on the common source, so a mirror with an odd reference finger count cannot be centred and is refused. In two rows the second row is reflected across x and placed above the first, so the gate levels of the rows face each other, and every net is joined by a met1 vertical right of both rows. Both rows' devices are written as one device each.
+Every other count is refused with its reason. In one row with uniform finger pitch, the finger positions of a pair's device would have to sum to a half-integer for an odd ``nf``. A reference run between output fingers must start and end on the common source, so the centred mirror row needs an even reference count. The two rows are of equal length, and each must hold half of each device for the centroids to agree in y, so an odd count is refused in two rows as well. Rows of unequal length, such as R O^12 over O^15 R^2 O^9 for a 1:12 mirror of three reference fingers, would centre some odd counts but are not drawn. In two rows the second row is reflected across x and placed above the first, so the gate levels of the rows face each other, and every net is joined by a met1 vertical right of both rows. Both rows' devices are written as one device each.
 
 5. Via stack
 ============

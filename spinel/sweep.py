@@ -29,8 +29,10 @@ DRAWN_RINGS = [
 
 
 # matched cells and via stacks, each signed off in its ring
-PAIRS = [(device, rows) for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt") for rows in (1, 2)]
-PAIR_SIZE = {"w": 1.0, "l": 0.5, "nf": 4}
+PAIRS = [(device, rows, 4) for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt") for rows in (1, 2)]
+# two rows of A^k B^k over B^k A^k, where ABBA over BAAB does not divide
+PAIRS += [(device, 2, nf) for device in ("nfet_01v8", "pfet_01v8") for nf in (2, 6)]
+PAIR_SIZE = {"w": 1.0, "l": 0.5}
 MIRRORS = [(device, ratio, rows) for device in ("nfet_01v8", "pfet_01v8")
            for ratio, rows in ((1, 2), (4, 1), (10, 1))]
 MIRROR_SIZE = {"w": 1.0, "l": 0.5}
@@ -109,10 +111,10 @@ def _cells():
         name = f"sweep_{cell_name(device, w, l, nf)}"
         items.append((name, ring_kind(device), lambda w=w, l=l, nf=nf, device=device, name=name:
                       in_ring(mosfet(device, w, l, nf), name)))
-    for device, rows in PAIRS:
-        name = f"sweep_{pair_name(device, rows=rows, **PAIR_SIZE)}"
-        items.append((name, ring_kind(device), lambda device=device, rows=rows, name=name:
-                      in_ring(matched_pair(device, rows=rows, **PAIR_SIZE), name)))
+    for device, rows, nf in PAIRS:
+        name = f"sweep_{pair_name(device, nf=nf, rows=rows, **PAIR_SIZE)}"
+        items.append((name, ring_kind(device), lambda device=device, rows=rows, nf=nf, name=name:
+                      in_ring(matched_pair(device, nf=nf, rows=rows, **PAIR_SIZE), name)))
     mirrors = [(device, ratio, rows, MIRROR_SIZE["w"], 2 if ratio > 1 else 4)
                for device, ratio, rows in MIRRORS]
     mirrors += [(device, 10, 2, w, 4) for device, w in PUMP_MIRRORS]

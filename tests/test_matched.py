@@ -60,10 +60,10 @@ COMMON = [
     ({"name": 5}, "name"),
 ]
 BAD = ([(_pair, arguments, parameter) for arguments, parameter in COMMON]
-       + [(_pair, {"nf": 3}, "nf"), (_pair, {"nf": 2, "rows": 2}, "nf"), (_pair, {"nf": 6, "rows": 2}, "nf")]
+       + [(_pair, {"nf": 3}, "nf"), (_pair, {"nf": 3, "rows": 2}, "nf"), (_pair, {"nf": 5, "rows": 2}, "nf")]
        + [(_mirror, arguments, parameter) for arguments, parameter in COMMON]
-       + [(_mirror, {"nf": 3}, "nf"), (_mirror, {"ratio": 0}, "ratio"), (_mirror, {"ratio": 2.0}, "ratio"),
-          (_mirror, {"ratio": True}, "ratio")])
+       + [(_mirror, {"nf": 3}, "nf"), (_mirror, {"nf": 3, "ratio": 12, "rows": 2}, "nf"),
+          (_mirror, {"ratio": 0}, "ratio"), (_mirror, {"ratio": 2.0}, "ratio"), (_mirror, {"ratio": True}, "ratio")])
 IDS = [f"{builder.__name__[1:]}-{'-'.join(f'{key}={value}' for key, value in arguments.items())}"
        for builder, arguments, _ in BAD]
 
@@ -160,6 +160,30 @@ def test_pair_two_rows_count():
                  {("DA", "S", "S", "B"): TWO_ROW_DUMMIES, ("DB", "S", "S", "B"): TWO_ROW_DUMMIES})
 
 
+@pytest.mark.parametrize("nf, patterns", [(2, ["dABd", "dBAd"]), (4, ["dABBAd", "dBAABd"]),
+                                          (6, ["dAAABBBd", "dBBBAAAd"]), (8, ["dAABBBBAAd", "dBBAAAABBd"])])
+def test_pair_two_rows_patterns(nf, patterns):
+    assert _pair(nf=nf, rows=2).geometry["patterns"] == patterns
+
+
+REFUSALS = [
+    (_pair, {"nf": 3}, "3 fingers a side cannot be centred in one row (ABBA needs an even count)"),
+    (_pair, {"nf": 3, "rows": 2}, "3 fingers a side cannot be centred in two rows of equal length, each of which "
+                                  "must hold half of each device for the centroids to agree in y"),
+    (_mirror, {"nf": 3}, "3 reference fingers cannot be centred in one row (O..RR..O needs an even count"),
+    (_mirror, {"nf": 3, "ratio": 12, "rows": 2}, "3 reference fingers cannot be centred in two rows of equal "
+                                                 "length, each of which must hold half of each device"),
+]
+
+
+@pytest.mark.parametrize("builder, arguments, text", REFUSALS,
+                         ids=["pair-1", "pair-2", "mirror-1", "mirror-2"])
+def test_refusal_states_the_reason(builder, arguments, text):
+    with pytest.raises(ValueError) as error:
+        builder(**arguments)
+    assert text in str(error.value)
+
+
 def test_mirror_two_rows_count():
     # dORROd over dROORd, counted as the pair
     cell = _mirror(ratio=1, nf=4, rows=2)
@@ -190,7 +214,8 @@ def _centroids(cell, patterns):
             for key, points in found.items()}
 
 
-CENTRED = [("pair", {}), ("pair", {"rows": 2}), ("mirror", {}), ("mirror", {"ratio": 1, "nf": 4, "rows": 2}),
+CENTRED = [("pair", {}), ("pair", {"rows": 2}), ("pair", {"nf": 2, "rows": 2}), ("pair", {"nf": 6, "rows": 2}),
+           ("pair", {"nf": 10, "rows": 2}), ("mirror", {}), ("mirror", {"ratio": 1, "nf": 4, "rows": 2}),
            ("mirror", {"ratio": 3, "nf": 2, "rows": 2}),
            ("mirror", {"device": "pfet_01v8", "w": 1.2, "ratio": 10, "nf": 4, "rows": 2})]
 

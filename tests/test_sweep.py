@@ -50,7 +50,9 @@ def test_build_writes_every_view(tmp_path):
 def test_sweep_covers_the_matched_cells():
     names = sweep.names()
     for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"):
-        assert {rows for d, rows in sweep.PAIRS if d == device} == {1, 2}
+        assert {rows for d, rows, _ in sweep.PAIRS if d == device} == {1, 2}
+    for device in ("nfet_01v8", "pfet_01v8"):
+        assert {nf for d, rows, nf in sweep.PAIRS if d == device and rows == 2} == {2, 4, 6}
     for device in ("nfet_01v8", "pfet_01v8"):
         assert {ratio for d, ratio, _ in sweep.MIRRORS if d == device} == {1, 4, 10}
     assert sum(name.startswith("sweep_mirror_") and "_x10_" in name and "_l0p5_" in name

@@ -42,15 +42,18 @@ def centred(outer, inner, outer_count, inner_count):
 # ----------------------------------------------------------------------
 
 def pair_patterns(nf, rows):
-    """ABBA in one row, or ABBA over BAAB, for nf fingers on each side."""
+    """ABBA in one row; in two rows ABBA over BAAB, or A..B over B..A where half a
+    side is odd, for nf fingers on each side."""
     if rows == 1:
         if nf % 2:
             raise ValueError(f"nf: {nf} fingers a side cannot be centred in one row (ABBA needs an even count)")
         return [centred("A", "B", nf, nf)]
-    if nf % 4:
-        raise ValueError(f"nf: {nf} fingers a side cannot be centred in two rows (ABBA over BAAB needs "
-                         f"a multiple of 4)")
+    if nf % 2:
+        raise ValueError(f"nf: {nf} fingers a side cannot be centred in two rows of equal length, each of which "
+                         f"must hold half of each device for the centroids to agree in y")
     half = nf // 2
+    if half % 2:
+        return ["A" * half + "B" * half, "B" * half + "A" * half]
     return [centred("A", "B", half, half), centred("B", "A", half, half)]
 
 
@@ -59,11 +62,15 @@ def mirror_patterns(ratio, nf, rows):
     each other: O..RR..O in one row; in two rows O..RR..O over R..OO..R, or, where
     each row holds an odd number of reference fingers, R..O over O..R."""
     output = ratio * nf
-    if nf % 2:
-        raise ValueError(f"nf: {nf} reference fingers cannot be centred (a mirror needs an even count, "
-                         f"since a reference run between output fingers must end on sources)")
     if rows == 1:
+        if nf % 2:
+            raise ValueError(f"nf: {nf} reference fingers cannot be centred in one row (O..RR..O needs an even "
+                             f"count, since a reference run between output fingers begins and ends on a source)")
         return [centred("O", "R", output, nf)]
+    if nf % 2:
+        raise ValueError(f"nf: {nf} reference fingers cannot be centred in two rows of equal length, each of "
+                         f"which must hold half of each device for the centroids to agree in y (rows of "
+                         f"unequal length are not drawn)")
     reference, out = nf // 2, output // 2
     if reference % 2 == 0 and out % 2 == 0:
         return [centred("O", "R", out, reference), centred("R", "O", reference, out)]
@@ -173,8 +180,9 @@ def mirror_name(device, w, l, ratio, nf=2, rows=1, dummies=1):
 
 def matched_pair(device, w, l, nf, rows=1, dummies=1, name=None):
     """Common-centroid differential pair: devices A (DA, GA, S) and B (DB, GB, S),
-    nf fingers of width w each, in one ABBA row or ABBA over BAAB, with dummies
-    fingers at both ends of every row."""
+    nf fingers of width w each, in one ABBA row or in two rows (ABBA over BAAB, or
+    AAABBB over BBBAAA where nf / 2 is odd), with dummy fingers at both ends of
+    every row."""
     w, l, rows, dummies = _common(device, w, l, rows, dummies, name)
     nf = tech.count("nf", nf, 1)
     patterns = pair_patterns(nf, rows)
