@@ -9,7 +9,7 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all draw test pytest check-rings check-geometry signoff clean
+.PHONY: all draw test pytest check-rings check-geometry signoff check-hand clean
 
 all: draw
 
@@ -32,7 +32,7 @@ draw: $(VENV)/.installed
 # Tests, then every sign-off configuration
 # ----------------------------------------------------------------------
 
-test: pytest check-rings check-geometry signoff
+test: pytest check-rings check-geometry signoff check-hand
 
 pytest: draw
 	$(PYTHON) -m pytest -q
@@ -51,6 +51,10 @@ signoff: draw
 	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	done; \
 	exit $$status
+
+# hand figures beside the library benches of the primitives run, at tt
+check-hand: signoff
+	$(PYTHON) -m spinel.checks.hand build/signoff/primitives/spec
 
 clean:
 	rm -rf build spec $(VENV)

@@ -3,10 +3,11 @@
 # ======================================================================
 
 from spinel import tech
-from spinel.primitives import Box, Cell, current_mirror, guard_ring, matched_pair, via_stack
+from spinel.primitives import Box, Cell, current_mirror, guard_ring, matched_pair, mim_array, via_stack
 from spinel.primitives.finger_row import LATCHUP_REACH, ring_reach
 from spinel.primitives.guard_ring import MIN_WIDTH
 from spinel.primitives.matched import mirror_name, pair_name
+from spinel.primitives.mim import cell_name as mim_name
 from spinel.primitives.mosfet import cell_name, mosfet
 from spinel.primitives.via_stack import cell_name as via_stack_name
 
@@ -40,6 +41,19 @@ MIRROR_SIZE = {"w": 1.0, "l": 0.5}
 PUMP_MIRRORS = [("pfet_01v8", 1.2), ("nfet_01v8", 0.75)]
 VIA_STACKS = [("li1", "met4", Box(0, 0, 2.0, 2.0)), ("met1", "met3", Box(0, 0, 1.5, 1.5))]
 
+# MIM arrays of 1, 4 (in dummies) and 10 units, and the charge pump's loop and DUM
+# capacitors: four 15.65 um units for 2 pF on OUT, two for 1 pF on DUM, over VSS
+MIMS = [
+    {"w": 20.0, "l": 10.0, "rows": 1, "columns": 1},
+    {"w": 8.0, "l": 8.0, "rows": 2, "columns": 2, "dummies": True},
+    {"w": 6.0, "l": 6.0, "rows": 2, "columns": 5, "nets": [["A", "A", "A", "B", "B"], ["A", "A", "B", "B", "B"]]},
+    {"w": 15.65, "l": 15.65, "rows": 2, "columns": 3, "bottom": "VSS",
+     "nets": [["OUT", "OUT", "DUM"], ["OUT", "OUT", "DUM"]]},
+]
+# one unit over a matched pair whose wiring stays on met2 and below
+OVER_PAIR = ("nfet_01v8", 2, 4)
+OVER_PAIR_UNIT = {"w": 7.5, "l": 6.2}
+
 
 def contact_hole(ring):
     """The box inside the inner edge of a ring's tap contacts."""
@@ -47,9 +61,10 @@ def contact_hole(ring):
     return inner.grow((width - tech.RULES["licon.1"]) / 2)
 
 
-def in_ring(device_cell, name, kind=None):
+def in_ring(device_cell, name, kind=None, label=True):
     """The cell centred in the ring of its polarity (or of kind), with its ports
-    labelled on top; refused where the ring leaves diffusion out of latch-up reach."""
+    labelled on top unless label is false; refused where the ring leaves diffusion
+    out of latch-up reach."""
     kind = kind or ring_kind(device_cell.geometry["device"])
     drawn = device_cell.bbox(["diff", "poly", "li1", "met1", "met2", "met3", "met4"])
     inner = Box(tech.snap_down(drawn.x0 - RING_CLEARANCE), tech.snap_down(drawn.y0 - RING_CLEARANCE),
@@ -69,9 +84,36 @@ def in_ring(device_cell, name, kind=None):
     for port in device_cell.ports.values():
         top.add_port(port.name, port.layer, port.box)
     top.add_port("B", "met1", ring.ports["B"].box)
-    top.label()
+    if label:
+        top.label()
     top.rings.append({"name": ring.name, "kind": kind, "net": "B",
                       "guards": [transistor.name for transistor in top.flat_transistors()]})
+    return top
+
+
+def alone(cell, name):
+    """A cell with no device as a top cell, its ports labelled."""
+    top = Cell(name, ports=list(cell.port_order))
+    top.place(cell)
+    top.connect("0", cell, cell.port_order)
+    for port in cell.ports.values():
+        top.add_port(port.name, port.layer, port.box)
+    top.label()
+    return top
+
+
+def mim_over_pair(device, rows, nf, unit, name):
+    """A matched pair in its ring under one MIM unit centred on the ring (ports
+    TOP and BOT after the pair's)."""
+    top = in_ring(matched_pair(device, nf=nf, rows=rows, **PAIR_SIZE), name, label=False)
+    array = mim_array(unit["w"], unit["l"], 1, 1, name=f"{name}_mim")
+    below, above = top.bbox(), array.bbox()
+    placed = top.place(array, tech.snap(below.center[0] - above.center[0]),
+                       tech.snap(below.center[1] - above.center[1]))
+    top.connect("1", array, array.port_order)
+    for port in placed.values():
+        top.add_port(port.name, port.layer, port.box)
+    top.label()
     return top
 
 
@@ -126,6 +168,13 @@ def _cells():
         name = f"sweep_{via_stack_name(bottom, top, box)}"
         items.append((name, "substrate", lambda bottom=bottom, top=top, box=box, name=name:
                       in_ring(via_stack(bottom, top, box), name, "substrate")))
+    for parameters in MIMS:
+        name = f"sweep_{mim_name(parameters['w'], parameters['l'], parameters['rows'], parameters['columns'], parameters.get('dummies', False))}"
+        items.append((name, "none", lambda parameters=parameters, name=name:
+                      alone(mim_array(**parameters), name)))
+    device, rows, nf = OVER_PAIR
+    name = f"sweep_mim_over_{pair_name(device, nf=nf, rows=rows, **PAIR_SIZE)}"
+    items.append((name, ring_kind(device), lambda name=name: mim_over_pair(device, rows, nf, OVER_PAIR_UNIT, name)))
     for kind in ("substrate", "nwell"):
         items.append((f"ring_{kind}", kind, lambda kind=kind: ring_alone(kind)))
     for name, kind, inner, width in DRAWN_RINGS:

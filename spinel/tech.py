@@ -169,11 +169,15 @@ RULES = {
     "m4.3":        0.065,   # met4 enclosure of via3
     "m4.4a":       0.24,    # area
     # MIM capacitor
-    "capm.1":      1.00,
-    "capm.2a":     0.84,
+    "capm.1":      1.00,    # width
+    "capm.2a":     0.84,    # spacing
+    "capm.2b":     1.20,    # spacing between bottom plates (met3 within 0.14 um of capm)
+    "capm.2b_a":   1.20,    # bottom plate to other met3
     "capm.3":      0.14,    # met3 enclosure of capm
     "capm.4":      0.14,    # capm enclosure of via3
     "capm.5":      0.14,    # capm to via3
+    "capm.8":      0.14,    # capm to via2
+    "capm.11":     1.34,    # capm to met3 that does not overlap it
     # wide metal
     "met1.3b":     0.28,    # met1 spacing beside met1 over 3 um wide
     "met2.3b":     0.28,
@@ -191,6 +195,8 @@ NOT_STATED = {
     "lvtn.4b":   "Magic's GDS output grows LVTN by this much around an lvt device",
     "hvtp.grow": "Magic's GDS output grows HVTP by this much around a pfet_01v8_hvt",
     "npc.grow":  "Magic's GDS output grows NPC by this much around a poly contact",
+    "capm.8":    "Magic's full rules state 0.10 um from its via2 contact, which is the cut grown by "
+                 "via2.4 (0.04 um); the KLayout deck has no capm.8",
     "LU.2":      "Magic's full rules state 15 um only in the message; the check grows every "
                  "tap contact by 14.915 um in 0.84 um steps",
     "LU.3":      "Magic's full rules state 15 um only in the message; the check grows every "
@@ -226,7 +232,18 @@ SPACINGS = [
     ("via3",   "via3",   "via3.2"),
     ("met4",   "met4",   "met4.5b"),
     ("capm",   "capm",   "capm.2a"),
+    ("met3",   "met3",   "capm.2b"),
+    ("met3",   "met3",   "capm.2b_a"),
+    ("capm",   "met3",   "capm.11"),
+    ("capm",   "via3",   "capm.5"),
+    ("capm",   "via2",   "capm.8"),
 ]
+
+# capm.11 is 0.5 um in the KLayout deck and 1.34 um in Magic's full rules (capm.2b's
+# 1.2 um from a plate that reaches capm.3 past the capm); both decks run, so the larger
+# is kept. capm.7 (capm drawn as rectangles only) has no value; mim_array draws rectangles.
+# Every met3 shape keeps half of capm.11 clear, since a neighbour may be a MIM plate.
+
 
 
 def halo(layers):
@@ -249,6 +266,9 @@ def rule(name):
 # ----------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------
+
+# cap_mim_m3_1 unit sides, as the kit's device generator bounds them (wmin to wmax, lmin to lmax)
+MIM = {"model": "sky130_fd_pr__cap_mim_m3_1", "min": 2.0, "max": 30.0}
 
 class Device:
     def __init__(self, name, polarity, min_l, markers=()):

@@ -91,7 +91,9 @@ def test_halo_is_half_the_largest_spacing():
     # nsdm.1 (0.38) leads for an nfet; nwell.2a (1.27) once an n-well is drawn
     assert tech.halo(["diff", "nsdm", "poly", "met1"]) == 0.19
     assert tech.halo(["diff", "psdm", "nwell"]) == tech.snap_up(1.27 / 2)
-    assert tech.halo(["met1", "via", "met2", "via2", "met3"]) == 0.2
+    # any met3 may neighbour a MIM plate, so capm.11 (1.34 um) leads once met3 is drawn
+    assert tech.halo(["met1", "via", "met2"]) == 0.14
+    assert tech.halo(["met1", "via", "met2", "via2", "met3"]) == 0.67
 
 
 def test_halo_takes_the_largest_in_either_order():
@@ -104,8 +106,8 @@ def test_halo_refuses_an_unknown_layer():
 
 
 def test_keepout_grows_the_drawn_box():
-    cell = via_stack("met1", "met3", Box(0, 0, 1.0, 1.0))
-    assert cell.keepout == Box(-0.2, -0.2, 1.2, 1.2)
+    cell = via_stack("met1", "met2", Box(0, 0, 1.0, 1.0))
+    assert cell.keepout == Box(-0.14, -0.14, 1.14, 1.14)
 
 
 @pytest.mark.parametrize("side", ["left", "right", "below", "above"])

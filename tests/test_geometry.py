@@ -132,7 +132,7 @@ def draw_case(case, folder):
                       "guards": list(declared)})
     declaration = folder / f"{name}.json"
     declaration.write_text(json.dumps({"cell": name, "devices": devices, "groups": case.get("groups", []),
-                                       "dummies": dummies, "rings": rings}))
+                                       "dummies": dummies, "rings": rings, "capacitors": []}))
     return gds, declaration
 
 

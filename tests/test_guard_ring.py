@@ -243,7 +243,10 @@ def test_sweep_cell_ring(tmp_path, name, kind):
     path = dict(sweep.entries())[name]().write_gds(tmp_path / f"{name}.gds")
     lines, passed = rings.check(path, kind)
     assert passed, lines
-    assert "tap: closed" in lines and "diffusion: inside the ring" in lines
+    if kind == "none":
+        assert lines == ["no ring declared, and no tap or diffusion drawn"]
+    else:
+        assert "tap: closed" in lines and "diffusion: inside the ring" in lines
 
 
 def test_sweep_command(tmp_path, capsys):

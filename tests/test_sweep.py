@@ -34,6 +34,7 @@ def test_sweep_size_and_spread():
 
 
 def test_build_writes_every_view(tmp_path):
+    kinds = dict(sweep.ring_kinds())
     assert build.main(["--out", str(tmp_path)]) == 0
     for name in sweep.names():
         assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0
@@ -41,10 +42,13 @@ def test_build_writes_every_view(tmp_path):
         assert f".subckt {name} " in text
         declared = json.loads((tmp_path / "geometry" / f"{name}.json").read_text())
         assert declared["cell"] == name
-        assert len(declared["rings"]) == 1
         devices = {device["name"] for device in declared["devices"]}
-        assert set(declared["rings"][0]["guards"]) == devices
         assert all(set(group) <= devices for group in declared["groups"])
+        if kinds[name] == "none":
+            assert declared["rings"] == [] and devices == set() and declared["capacitors"]
+            continue
+        assert len(declared["rings"]) == 1
+        assert set(declared["rings"][0]["guards"]) == devices
 
 
 def test_sweep_covers_the_matched_cells():

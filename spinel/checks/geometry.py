@@ -5,6 +5,7 @@
 import argparse
 import json
 import sys
+from collections import Counter
 from fractions import Fraction
 from pathlib import Path
 
@@ -62,7 +63,7 @@ def read_declaration(path):
         raise GeometryError(f"{path}: unreadable declaration ({error})") from None
     if not isinstance(record, dict):
         raise GeometryError(f"{path}: a declaration is a JSON object")
-    for key in ("devices", "groups", "dummies", "rings"):
+    for key in ("devices", "groups", "dummies", "rings", "capacitors"):
         if not isinstance(record.get(key), list):
             raise GeometryError(f"{path}: {key} is not a list")
     cell = _text(path, record, "cell")
@@ -119,7 +120,50 @@ def read_declaration(path):
                           "guards": list(guards)})
     if len({ring["name"] for ring in ring_list}) != len(ring_list):
         raise GeometryError(f"{path}: two rings share a name")
-    return {"cell": cell, "devices": devices, "groups": groups, "rings": ring_list}
+
+    units = []
+    for unit in record["capacitors"]:
+        name = _text(f"{path}: capacitor", unit, "name")
+        where = f"{path}: capacitor {name}"
+        units.append({"name": name, "top": _text(where, unit, "top"), "bottom": _text(where, unit, "bottom"),
+                      "w": _length(where, unit, "w"), "l": _length(where, unit, "l")})
+    if len({unit["name"] for unit in units}) != len(units):
+        raise GeometryError(f"{path}: two capacitors share a name")
+    return {"cell": cell, "devices": devices, "groups": groups, "rings": ring_list, "capacitors": units}
+
+
+# ----------------------------------------------------------------------
+# MIM units: one capm rectangle of w x l (w along x) for each declared unit
+# ----------------------------------------------------------------------
+
+def _size_text(size, dbu):
+    return f"{size[0] * dbu:.3f} x {size[1] * dbu:.3f} um"
+
+
+def judge_units(layout, top, units):
+    """(line, passed) for the MIM units: the capm rectangles drawn against those
+    declared; None where a cell declares no unit and draws no capm."""
+    dbu = layout.dbu
+    declared = Counter((round(unit["w"] / dbu), round(unit["l"] / dbu)) for unit in units)
+    drawn = Counter()
+    for polygon in region(layout, top, "capm").each():
+        if not polygon.is_box():
+            box = polygon.bbox()
+            return f"capm at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) is not a rectangle", False
+        box = polygon.bbox()
+        drawn[box.width(), box.height()] += 1
+    if not drawn and not declared:
+        return None
+    if drawn == declared:
+        sizes = ", ".join(f"{count} of {_size_text(size, dbu)}" for size, count in sorted(declared.items()))
+        return f"capm: {sizes}, as declared", True
+    missing = declared - drawn
+    extra = drawn - declared
+    parts = [f"{count} declared unit{'s' if count > 1 else ''} of {_size_text(size, dbu)} not drawn"
+             for size, count in sorted(missing.items())]
+    parts += [f"{count} drawn unit{'s' if count > 1 else ''} of {_size_text(size, dbu)} not declared"
+              for size, count in sorted(extra.items())]
+    return f"capm: {'; '.join(parts)}", False
 
 
 # ----------------------------------------------------------------------
@@ -319,8 +363,12 @@ def check(gds, declaration):
         passed = passed and ok
         lines.append(line)
 
-    if not devices and not declared["rings"]:
-        record(False, "declares no device and no ring, so nothing is judged")
+    if not devices and not declared["rings"] and not declared["capacitors"]:
+        record(False, "declares no device, no ring and no MIM unit, so nothing is judged")
+    units = judge_units(layout, top, declared["capacitors"])
+    if units:
+        line, ok = units
+        record(ok, line)
     nets = Nets(layout, top)
     drawn = fingers(layout, top, nets)
 

@@ -163,11 +163,17 @@ def inside_point(polygon):
 
 
 def check(path, kind, port="B"):
-    """Lines of the report and whether the ring passed."""
-    if kind not in KINDS:
-        raise RingError(f"kind: expected substrate or nwell, got {kind!r}")
+    """Lines of the report and whether the ring passed; a cell of kind none must
+    draw no tap and no diffusion."""
+    if kind != "none" and kind not in KINDS:
+        raise RingError(f"kind: expected substrate, nwell or none, got {kind!r}")
     layout, top = load(path)
     dbu = layout.dbu
+    if kind == "none":
+        drawn = [layer for layer in ("tap", "diff") if not region(layout, top, layer).is_empty()]
+        if drawn:
+            return [f"{' and '.join(drawn)} drawn in a cell that declares no ring"], False
+        return ["no ring declared, and no tap or diffusion drawn"], True
     lines = []
     passed = True
 
@@ -269,7 +275,7 @@ def report(jobs, judge, error_type):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spinel.checks.rings")
     parser.add_argument("gds", nargs="?")
-    parser.add_argument("--kind", choices=sorted(KINDS))
+    parser.add_argument("--kind", choices=sorted(KINDS) + ["none"])
     parser.add_argument("--sweep", metavar="FOLDER",
                         help="judge every sweep cell in FOLDER/CELL.gds, each with its own ring kind")
     args = parser.parse_args(argv)

@@ -141,6 +141,7 @@ class Cell:
         self.children = []
         self.instances = []
         self.transistors = []
+        self.capacitors = []
         self.groups = []
         self.rings = []
         self.geometry = {}
@@ -271,8 +272,8 @@ class Cell:
         lines = [f".subckt {self.name} {' '.join(self.port_order)}"]
         for label, child, nets in self.instances:
             lines.append(f"X{label} {' '.join(nets)} {child.name}")
-        for transistor in self.transistors:
-            lines.append(transistor.spice())
+        for device in self.transistors + self.capacitors:
+            lines.append(device.spice())
         lines.append(".ends")
         return "\n".join(lines) + "\n"
 
@@ -287,7 +288,7 @@ class Cell:
     @property
     def devices(self):
         """The SPICE lines of this cell's own devices."""
-        return [transistor.spice() for transistor in self.transistors]
+        return [device.spice() for device in self.transistors + self.capacitors]
 
     def flat_transistors(self):
         """Every device below this cell, named by instance path (0/A), on this cell's nets."""
@@ -298,6 +299,17 @@ class Cell:
                 inner = {net: mapping.get(net, f"{label}/{net}") for net in
                          (transistor.drain, transistor.gate, transistor.source, transistor.body)}
                 found.append(transistor.renamed(f"{label}/{transistor.name}", inner))
+        return found
+
+    def flat_capacitors(self):
+        """Every MIM unit below this cell, named by instance path, on this cell's nets."""
+        found = list(self.capacitors)
+        for label, child, nets in self.instances:
+            mapping = dict(zip(child.port_order, nets))
+            for unit in child.flat_capacitors():
+                found.append(replace(unit, name=f"{label}/{unit.name}",
+                                     top=mapping.get(unit.top, f"{label}/{unit.top}"),
+                                     bottom=mapping.get(unit.bottom, f"{label}/{unit.bottom}")))
         return found
 
     def flat_groups(self):
@@ -319,7 +331,7 @@ class Cell:
 
     def declaration(self):
         """What the geometry check reads: devices with their nets and finger counts,
-        matched groups, dummies and rings, all from this cell's own subcircuit."""
+        matched groups, dummies, rings and MIM units, all from this cell's own subcircuit."""
         transistors = self.flat_transistors()
         seen = {}
         for transistor in transistors:
@@ -344,6 +356,7 @@ class Cell:
             "groups": self.flat_groups(),
             "dummies": [transistor.name for transistor in transistors if transistor.dummy],
             "rings": self.flat_rings(),
+            "capacitors": [asdict(unit) for unit in self.flat_capacitors()],
         }
 
     def write_declaration(self, path):
