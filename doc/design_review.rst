@@ -5,7 +5,7 @@ Design review: findings table
 1. Findings
 ===========
 
-The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
+The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. A third review read the landed primitives and a floorplan. Its findings 4.1 and 4.2 are M1 and M2 of section 3, and 4.3 and 4.4 stand at the end of this table. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - The geometry check fails a clean ring-only cell on "no devices" and loses a diode-connected mirror reference.
      - serious
      - Declarations of devices, groups and rings; fingers assigned by nets; "no devices" only where a matched group is declared.
-     - The geometry check (``spinel/checks/geometry.py``, ``make check-geometry``) reads each sweep cell's declaration and assigns fingers to devices by their nets. ``tests/test_geometry.py`` covers a ring-only cell passing, a diode-connected reference kept as a device (``diode_reference_kept``), a missing ring failing, a garbled GDS and declaration failing, and centroids one grid step apart failing in x and y in both orders. ``make check-geometry`` passes all 49 sweep cells, the five lone rings and two via stacks among them on their rings alone.
+     - The geometry check (``spinel/checks/geometry.py``, ``make check-geometry``) reads each sweep cell's declaration and assigns fingers to devices by their nets. ``tests/test_geometry.py`` covers a ring-only cell passing, a diode-connected reference kept as a device (``diode_reference_kept``), a missing ring failing, a garbled GDS and declaration failing, and centroids one grid step apart failing in x and y in both orders. ``make check-geometry`` passes all 54 sweep cells, the five lone rings and two via stacks among them on their rings alone and the four lone MIM arrays on their units.
    * - 1.5
      - Halving "the UP source width" in a mirror with one W halves the reference too, and a two-row ABAB patch is still common-centroid.
      - serious
@@ -44,8 +44,8 @@ The plan of the charge pump and its library had two reviews before any design wo
    * - 1.6
      - Against W L 2 fF/um2, a 10 um MIM unit is +17% at cap high and -10% at cap low, so a 5% row fails at 4 of 11 corners.
      - serious
-     - Compare with the kit's ca (W + dw) (L + dw) at the run's corner, in the MIM row and in the ``slope`` bench.
-     - Not covered yet. ``library:spec:mim_capacitance`` is pending.
+     - Compare with the kit's own expression at the run's corner, in the MIM row and in the ``slope`` bench (finding 4.3 adds the perimeter term).
+     - The MIM rows of ``signoff/primitives.toml`` (``mim_w20_top``, ``mim_w8_top``, ``mim_w6_a``, ``mim_w6_b``, ``mim_pump_out``, ``mim_pump_dum``, ``mim_over_pair``) take the reference from the kit's camimc, cpmimc, m3_dw and tol_m3 at each corner. In the clean-clone CI run of commit f2d7303 they read 1.01% to 3.47% above it, worst at ff_hot, at tt, ss_cold and ff_hot. The ``slope`` bench is not built yet (``charge_pump:bench:slope`` is pending).
    * - 1.7
      - At the row's 4% mismatch the static term alone is 8 ps of the 10 ps timing budget.
      - serious
@@ -76,6 +76,16 @@ The plan of the charge pump and its library had two reviews before any design wo
      - serious
      - A step bench that watches DUM for several hundred ns in all four UP/DN states, at every corner and across the OUT range, with limits on overshoot and remaining ringing.
      - Not covered yet: the buffer is not built. The rule is in the charge pump design note, and ``charge_pump:bench:buffer_step`` and ``charge_pump:spec:buffer_settling`` are pending.
+   * - 4.3
+     - The kit's cap_mim_m3_1 is camimc wc lc + cpmimc 2 (wc + lc). A reference of ca (W + dw) (L + dw) drops the second term, 3.7% of a 10 um unit at typical and 5.9% at cap high, so a 5% row would fail a correct array at cap high or pass a wrong one.
+     - serious
+     - The row and the ``slope`` bench use the kit's whole expression at the run's corner.
+     - The ``mim`` bench (``benches/primitives/mim.sp``) computes both terms from the kit's parameters at the run's corner. ``make check-hand`` compares its tt reference for the charge pump's OUT net with a hand calculation of 1953.1 fF of area and 47.5 fF of perimeter, to 0.1%, so a reference without the perimeter (2.4% low) fails, and ``tests/test_hand.py`` holds that case. In the clean-clone CI run of commit f2d7303 the reference read 2000.62 fF against 2000.6 fF from the hand calculation.
+   * - 4.4
+     - With the 2 pF and 1 pF plates beside the devices, the block needs 80.2 um square with 2 um routing channels, over the 80 by 80 um row.
+     - serious
+     - Plates over devices wired on met2 and below, accepted only where signoff's drc passes on the whole block; the input pair gives way to the area row before the stretch offset row.
+     - The library half: ``mim_array`` draws both capacitors as one 49.49 by 33.0 um array, and ``sweep_mim_over_pair_nfet_01v8_w1_l0p5_nf4_r2_d1`` (one unit over a two-row pair in its ring, no via2) is clean in signoff drc, lvs and pex, with its top net 2.32% to 3.24% above the kit's expression. capm.8 (via2 kept 0.14 um from capm) and capm.11 (other met3 kept 1.34 um from capm) enter every keep-out. The block half is not covered yet: the charge pump has no layout (``charge_pump:drc``, ``charge_pump:spec:width`` and ``charge_pump:spec:height`` are pending).
 
 2. Review of the landed primitives
 ==================================
@@ -95,7 +105,7 @@ The cases below were found in the landed MOSFET and guard ring primitives with s
      - The ring check merged the device's own li1 and met1 with the ring, so it failed ``sweep_nfet_01v8_w4_l2_nf1`` ("li1: ring open (4 polygons, 1 holes)"). It passed a lone ring with every mcon removed, and substrate rings under nsdm or with no implant.
      - serious
      - The check judges the ring's own shapes: the one tap polygon with a hole, li1 and met1 over that tap only, the implant over every tap, every diffusion inside the hole, and the B label connected to every tap through licon, li1, mcon and met1 (``klayout.db`` connectivity).
-     - The cases of ``tests/cases/rings.json`` (device in its ring passes, no mcon fails "not connected", wrong or missing implant fails, a one-grid-step gap fails "ring open", a loose tap column fails) and the garbled and missing GDS tests. ``make check-rings`` passes on all 49 sweep cells.
+     - The cases of ``tests/cases/rings.json`` (device in its ring passes, no mcon fails "not connected", wrong or missing implant fails, a one-grid-step gap fails "ring open", a loose tap column fails) and the garbled and missing GDS tests. ``make check-rings`` passes on all 54 sweep cells, the four lone MIM arrays among them on drawing no tap and no diffusion.
    * - P2
      - ``in_ring(mosfet("nfet_01v8", 32, 2, 16))`` failed Magic's latch-up rule LU.2 three times, because the middle of a row over about 29.7 um in both directions is 15 um or more from every tap contact.
      - serious
@@ -150,7 +160,7 @@ A review draw of 40 matched cells with a new seed found the three faults below i
      - One finger moved by one 5 nm grid step moves the centroid of a device of two or more fingers by 2.5 nm or less, which passed the 5 nm tolerance. The 1:7 pfet_01v8 mirror (w = 1, l = 0.5, nf = 2, one row), flattened, with one reference gate moved right by one step printed "common-centroid, worst offset 2.5 nm".
      - serious
      - Every drawn coordinate is a whole number of database units, so the centroids of a group are compared exactly as fractions and must coincide. Offsets print in nm to 0.0001 nm and never as 0 unless they are 0.
-     - ``test_one_reference_gate_moved_by_a_grid_step`` (that mirror in its ring, one gate moved left or right fails "worst offset 2.5 nm in x", unmoved passes) and the drawn cases ``one_of_N_fingers_one_step_left`` and ``_right`` for devices of 2, 14 and 40 fingers, which fail by 2.5, 0.3571 and 0.125 nm. ``make check-geometry`` passes all 49 sweep cells with a worst offset of 0 nm.
+     - ``test_one_reference_gate_moved_by_a_grid_step`` (that mirror in its ring, one gate moved left or right fails "worst offset 2.5 nm in x", unmoved passes) and the drawn cases ``one_of_N_fingers_one_step_left`` and ``_right`` for devices of 2, 14 and 40 fingers, which fail by 2.5, 0.3571 and 0.125 nm. ``make check-geometry`` passes all 54 sweep cells with a worst offset of 0 nm.
    * - M2
      - ``matched_pair(..., nf=2, rows=2)`` and ``nf=6, rows=2`` were refused as "cannot be centred in two rows (ABBA over BAAB needs a multiple of 4)", though AB over BA and AAABBB over BBBAAA are centred. A 1:12 mirror of nf = 3 in two rows was refused as "3 reference fingers cannot be centred", which is untrue of two rows of unequal length.
      - moderate
@@ -165,4 +175,4 @@ A review draw of 40 matched cells with a new seed found the three faults below i
 4. Extracted netlist
 ====================
 
-No finding above is covered on an extracted charge pump netlist yet, because the charge pump has no layout. The primitive sweep is extracted by ``signoff run signoff/primitives.toml``, which on the clean clone of the matched repairs passed drc and pex on all 49 cells and lvs on the 42 cells that hold devices, but the sweep carries no specification row yet.
+No finding above is covered on an extracted charge pump netlist yet, because the charge pump has no layout. The primitive sweep is extracted by ``signoff run signoff/primitives.toml``, which in the clean-clone CI run of commit f2d7303 passed drc and pex on all 54 cells, lvs on the 47 cells that hold devices, and the library's nine rows (two mirror ratios, seven MIM nets) at tt, ss_cold and ff_hot on the extracted netlists.

@@ -58,16 +58,16 @@ Each device is written once, with W the total width, nf its finger count, and AD
 
 ``matched_pair(device, w, l, nf, rows, dummies, name)`` draws devices A (DA, GA, S) and B (DB, GB, S) of ``nf`` fingers each. ``current_mirror(device, w, l, ratio, nf, rows, dummies, name)`` draws a diode-connected reference R (IN, IN, S) of ``nf`` fingers and an output O (OUT, IN, S) of ``ratio`` times ``nf`` fingers. Every finger of a cell has the same width, so the ratio is set by finger counts only. The patterns are listed in the following table, before the dummies at both ends of every row are added.
 
-=======  ====  ================================  ==========================================
-cell     rows  pattern                           finger counts allowed
-=======  ====  ================================  ==========================================
-pair     1     A^k B^2k A^k                      nf even
-pair     2     A^k B^2k A^k over B^k A^2k B^k    nf a multiple of 4
-pair     2     A^k B^k over B^k A^k              nf even, nf / 2 odd
-mirror   1     O^(Nn/2) R^n O^(Nn/2)             nf even
-mirror   2     as the pair, O outside R          nf and ratio x nf multiples of 4
-mirror   2     R^(n/2) O^(Nn/2) over its reverse other even nf
-=======  ====  ================================  ==========================================
+=======  ====  ======================================  ==========================================
+cell     rows  pattern                                 finger counts allowed
+=======  ====  ======================================  ==========================================
+pair     1     A^k B^2k A^k                            nf even
+pair     2     A^k B^2k A^k over B^k A^2k B^k          nf a multiple of 4
+pair     2     A^k B^k over B^k A^k                    nf even, nf / 2 odd
+mirror   1     O^(Nn/2) R^n O^(Nn/2)                   nf even
+mirror   2     as the pair, O outside R                nf and ratio x nf multiples of 4
+mirror   2     R^(n/2) O^(Nn/2) over its reverse       other even nf
+=======  ====  ======================================  ==========================================
 
 Every other count is refused with its reason. In one row with uniform finger pitch, the finger positions of a pair's device would have to sum to a half-integer for an odd ``nf``. A reference run between output fingers must start and end on the common source, so the centred mirror row needs an even reference count. The two rows are of equal length, and each must hold half of each device for the centroids to agree in y, so an odd count is refused in two rows as well. Rows of unequal length, such as R O^12 over O^15 R^2 O^9 for a 1:12 mirror of three reference fingers, would centre some odd counts but are not drawn. In two rows the second row is reflected across x and placed above the first, so the gate levels of the rows face each other, and every net is joined by a met1 vertical right of both rows. Both rows' devices are written as one device each.
 
@@ -76,27 +76,61 @@ Every other count is refused with its reason. In one row with uniform finger pit
 
 ``via_stack(bottom, top, box, name)`` draws every conducting layer from ``bottom`` to ``top`` (poly, li1, met1, met2, met3, met4) over the whole box, and between them the largest array of cuts that the box holds with the kit's spacing and the largest enclosure of each cut kept on all four sides. Its one port N lies on the top layer. A diffusion contact is refused, because it needs an implant and belongs to a device or a ring.
 
-6. Composition
+6. MIM array
+============
+
+``mim_array(w, l, rows, columns, nets, bottom, dummies, name)`` draws ``rows`` by ``columns`` cap_mim_m3_1 units of ``w`` by ``l`` um, with ``w`` along x, on one met3 bottom plate of net ``bottom`` (default BOT). ``nets`` names the top-plate net of every unit, either once for all units (default TOP) or as rows of names with row 0 at the bottom. Units of one net that share a side are strapped on met4. A net whose units are not all joined through shared sides is refused, because the straps run between side neighbours only. ``dummies`` adds a ring of units around the array with both plates on the bottom net. The charge pump's two capacitors are one such array, four 15.65 um units on OUT and two on DUM over a VSS plate, 49.49 by 33.0 um in all.
+
+The ports are one met4 port for each top-plate net, in the order of first appearance, then the bottom net on met3 along the lower edge of the plate. The netlist holds one ``sky130_fd_pr__cap_mim_m3_1`` line with ``w`` and ``l`` for every unit, top plate first, and the dummies with both terminals on the bottom net.
+
+The array is laid out from the values in the following table.
+
+=============================  ========  =====================================================
+item                           value     source
+=============================  ========  =====================================================
+unit side                      2 to 30   the kit's cap_mim_m3_1 device generator (wmin to wmax)
+capm to capm                   0.84      capm.2a
+plate past the outer capm      0.43      capm.5 + via3 + via3.5, room for one via3 row
+via3 inside capm, to its edge  0.14      capm.4
+via3 outside capm, to capm     0.14      capm.5
+top-plate met4 strip           0.33      via3 + 2 x m4.3
+=============================  ========  =====================================================
+
+Each unit's top plate is contacted by one row and one column of via3 through the middle of its via3 lattice, each under a met4 strip, and not by a full array. Magic keeps capm on a plane of its own, so its extraction takes met4 over capm for met4 over the bottom plate (0.084 fF/um2, 4.2% of the kit's area term) and adds the fringe of every met4 edge. With met4 over the whole unit the charge pump's OUT net read 4.8% over the kit's expression at tt, and 1.2% with the cross. The dummies keep full via3 and met4 cover and reach the bottom plate through via3 rows in the plate's margin.
+
+What extraction adds to a unit does not shrink with its size as fast as the unit does. The following table gives it for one square unit, as a share of the kit's expression at tt and at cap low. It was read from a scratch signoff extraction outside the repository, where the parasitic capacitance on the top-plate net was divided by the kit's expression. Units under about 5 um therefore read above the 5% of the library's row at cap low, although they are legal, and the sweep uses units of 6 um and more.
+
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+side     2       3       4       5       6       8       10      15.65   30
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+tt       6.1%    5.3%    4.0%    3.5%    2.9%    2.3%    1.8%    1.2%    0.6%
+cap low  7.5%    6.4%    4.8%    4.2%    3.4%    2.6%    2.1%    1.3%    0.7%
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+An array may be placed over devices whose wiring stays on met2 and below. No via2 may come within 0.14 um of a capm (capm.8), and any met3 that is not the plate must stay 1.34 um from every capm (capm.11 in Magic's rules, which is capm.2b's 1.2 um from a plate that reaches 0.14 um past the capm). The sweep cell ``sweep_mim_over_pair_nfet_01v8_w1_l0p5_nf4_r2_d1`` holds one 7.5 by 6.2 um unit over a two-row pair in its ring.
+
+7. Composition
 ==============
 
 ``Cell.place(child, x, y, rotation, mirror)`` reflects the child across the x axis if ``mirror``, rotates it counter-clockwise by 0, 90, 180 or 270 degrees, then moves it to (x, y), as GDS applies a reference. It returns the child's ports in the parent's coordinates.
 
-``Cell.keepout`` is the drawn box grown by half the largest spacing rule of ``tech.SPACINGS`` that involves a layer the cell draws (0.19 um for an NMOS row, 0.635 um once an n-well is drawn). Two cells whose keep-outs do not overlap meet every spacing rule of that table between them. ``Cell.place_beside(child, box, side)`` places a child so that its keep-out abuts a box on one side.
+``Cell.keepout`` is the drawn box grown by half the largest spacing rule of ``tech.SPACINGS`` that involves a layer the cell draws (0.19 um for an NMOS row, 0.635 um once an n-well is drawn, and 0.67 um once met3 is drawn, since any met3 may stand beside a MIM plate). Two cells whose keep-outs do not overlap meet every spacing rule of that table between them. ``Cell.place_beside(child, box, side)`` places a child so that its keep-out abuts a box on one side.
 
-7. Declarations and the geometry check
+8. Declarations and the geometry check
 ======================================
 
 ``make`` writes ``build/geometry/CELL.json`` for every sweep cell, from the same records that write its subcircuit. Its fields are listed in the following table.
 
-=========  ==================================================================================
-field      contents
-=========  ==================================================================================
-cell       the cell's name
-devices    name (instance path, such as 0/A), model, drain, gate, source, body, w, l, nf, ad, as, pd, ps, dummy
-groups     lists of device names that must share a centroid
-dummies    names of the dummy devices
-rings      name, kind (substrate or nwell), net, and the devices each ring guards, by instance path for the rings of placed cells
-=========  ==================================================================================
+==========  ==================================================================================
+field       contents
+==========  ==================================================================================
+cell        the cell's name
+devices     name (instance path, such as 0/A), model, drain, gate, source, body, w, l, nf, ad, as, pd, ps, dummy
+groups      lists of device names that must share a centroid
+dummies     names of the dummy devices
+rings       name, kind (substrate or nwell), net, and the devices each ring guards, by instance path for the rings of placed cells
+capacitors  name, top, bottom, w and l of every MIM unit, dummies included
+==========  ==================================================================================
 
 Two devices of one model with the same gate net and the same two diffusion nets, in either order, are refused when the declaration is written, because their fingers could not be told apart.
 
@@ -108,10 +142,11 @@ item     rule
 finger   Poly over diffusion with exactly two diffusion sides. Its model comes from the implant (nsdm or psdm) and the marker (lvtn or hvtp) over the whole gate. Its gate and side nets are traced through licon, li1, mcon and the metals up to met4, and named by the labels on them.
 device   Every finger fits exactly one declared device by model, gate net and both diffusion nets (drain and source in either order). The finger count equals nf, every finger is W = w / nf and L = l to 1 nm, and a declared dummy is judged like any device.
 group    The centroid of a device is the mean of its finger centres. The centroids of a group coincide exactly in x and in y. Every drawn coordinate is a whole number of database units, so the centroids are compared as exact fractions, and one finger of a device of 40 moved by one 5 nm grid step fails by 0.125 nm.
+MIM      Every capm polygon is a rectangle, and the drawn rectangles equal the declared units in number and in size, w along x and l along y, to one database unit.
 ring     Each declared ring takes the closed tap polygon (one polygon with one hole) that fails it least. Its implant, the li1 and met1 closed over it, its connection to its net, the n-well around an n-well ring, and the diffusion of every device it guards inside its hole are judged as in ``make check-rings``.
 =======  ====================================================================================================
 
-The check fails, naming the item, on a declared device, group or ring not found, a finger that fits no device or more than one, and a matched group in a cell that holds no device. An unreadable or missing GDS or declaration stops it with exit code 2. A cell that declares only a ring is judged on its ring, and a cell that declares nothing fails. It prints one line per device, group and ring, and the worst centroid offset of the sweep. On the 1:4 mirror of the sweep it prints the following lines (ring line shortened).
+The check fails, naming the item, on a declared device, group or ring not found, a finger that fits no device or more than one, and a matched group in a cell that holds no device. An unreadable or missing GDS or declaration stops it with exit code 2. A cell that declares only a ring is judged on its ring, one that declares only MIM units on its units, and a cell that declares nothing fails. ``make check-rings`` judges a sweep cell of ring kind ``none`` (a MIM array alone) only on having no tap and no diffusion. It prints one line per device, group and ring, and the worst centroid offset of the sweep. On the 1:4 mirror of the sweep it prints the following lines (ring line shortened).
 
 .. code-block:: text
 
@@ -123,7 +158,7 @@ The check fails, naming the item, on a declared device, group or ring not found,
 
 The check has three known limits. Nets are told apart by their labels only, so a finger on an unlabelled net fits no device, and two separate nets that carry one label look like one net (opens and shorts are left to LVS). The centre of a finger is the centre of its gate's bounding box, which is its centroid for the rectangular gates that the generators draw. Rings are matched one at a time in declaration order, and a closed tap polygon that no ring declares is not judged.
 
-8. Area
+9. Area
 =======
 
 The matched rows are compared below with the same devices drawn as separate ``mosfet`` cells, one for every run of the pattern and one for every dummy finger, side by side at the least offset that keeps every rule of ``tech.SPACINGS`` between the bounding boxes of each layer. Two NMOS cells are then 0.63 um apart in diffusion (0.74 um in lvt). The wiring that the separate cells would still need between them is not counted. Rows are the length of the diffusion, and areas those of the cells without their rings. All devices are nfet_01v8 of W = 1 um and L = 0.5 um per finger.
@@ -131,3 +166,46 @@ The matched rows are compared below with the same devices drawn as separate ``mo
 .. include:: matched_area.rst
 
 The shared row is 28% (mirror) and 31% (pair) shorter. Its area gains less, because the shared row has two gate levels where each separate cell has one.
+
+10. Library rows
+================
+
+The primitives configuration holds the library's own rows, which signoff simulates on the extracted sweep cells at tt, ss_cold and ff_hot. The figures below come from the clean-clone CI run of commit f2d7303 (``signoff run signoff/primitives.toml``, signoff 1.6c, 18 s), whose verdict was OPEN on the lvs rows of the lone rings and via stacks only.
+
+10.1 Mirror ratio
+-----------------
+
+The ``mirror`` bench feeds 10 uA into the reference of each 1:4 mirror of the sweep (w = 1 um, l = 0.5 um, two reference and eight output fingers in one row) and holds the output at the reference's drain voltage. The two mirrors are extracted with wire resistance. The row allows 1% at every corner, and the results are given in the following table.
+
+==================  =============  ========  ========  ========
+mirror              output at tt   tt        ss_cold   ff_hot
+==================  =============  ========  ========  ========
+nfet_01v8           40.053 uA      0.132%    0.150%    0.123%
+pfet_01v8           40.099 uA      0.248%    0.267%    0.238%
+==================  =============  ========  ========  ========
+
+The drawn finger counts give 8 / 2 x 10 uA = 40 uA. The error is the wiring's, since the same cells extracted without resistance (a scratch run outside the repository) give 40.000 uA for both.
+
+10.2 MIM capacitance
+--------------------
+
+The ``mim`` bench ramps each top-plate net by 1 V in 1 us while every other port is grounded, and compares C = I x 1 us / 1 V with the kit's expression camimc wc lc + cpmimc 2 (wc + lc) per unit, wc = w + m3_dw + tol_m3 and lc likewise, from the kit's parameters at the run's corner. The row allows 5% at every corner, and the results are given in the following table.
+
+===========================  =====  ==================  ========  ========  ========
+cell                         net    reference at tt     tt        ss_cold   ff_hot
+===========================  =====  ==================  ========  ========  ========
+one 20 x 10 um unit          TOP    409.9 fF            1.18%     1.26%     1.71%
+four 8 um units, dummies     TOP    533.0 fF            2.02%     2.19%     2.82%
+ten 6 um units               A      379.7 fF            2.46%     2.76%     3.46%
+ten 6 um units               B      379.7 fF            2.46%     2.76%     3.47%
+charge pump array            OUT    2000.6 fF           1.03%     1.08%     1.49%
+charge pump array            DUM    1000.3 fF           1.01%     1.06%     1.47%
+7.5 x 6.2 um over a pair     TOP    97.5 fF             2.32%     2.55%     3.24%
+===========================  =====  ==================  ========  ========  ========
+
+Every extracted net reads above the expression, by the wiring that extraction adds. The share is largest at ff_hot, where cap low makes the kit's capacitance about 12% smaller while the extracted wiring stays the same.
+
+10.3 Hand figures
+-----------------
+
+``make check-hand`` compares the tt runs of both benches with figures worked from the kit's files. For the charge pump's OUT net, four units of 15.65 um have wc = 15.625 um at tt, so the area term is 4 x 2.00 fF/um2 x 15.625 um x 15.625 um = 1953.1 fF and the perimeter term 4 x 0.19 fF/um x 62.5 um = 47.5 fF, 2000.6 fF in all. The bench's reference reads 2000.62 fF and the extracted net 2021.14 fF (1.03% above). The check allows 0.1% on the reference and 2% on the extracted net, so a reference without its perimeter term (2.4% low) or a factor of 2 fails. The mirror outputs must be within 1% of 40 uA.

@@ -39,7 +39,7 @@ def test_area_and_perimeter_apart():
 def test_bench_figures_pass(tmp_path):
     lines, passed = hand.compare(_run(tmp_path), KIT)
     assert passed, lines
-    assert lines[0] == "pump OUT by hand: 1953.1 fF of area and 47.50 fF of perimeter, 2000.6 fF"
+    assert lines[0] == "pump OUT, hand calculation: 1953.1 fF of area and 47.50 fF of perimeter, 2000.6 fF"
 
 
 @pytest.mark.parametrize("figures,passes", [

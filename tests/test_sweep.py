@@ -82,3 +82,23 @@ def test_ring_reach_limit_in_the_sweep_ring():
 def test_build_rejects_unknown_cell(tmp_path):
     with pytest.raises(SystemExit):
         build.main(["--out", str(tmp_path), "nokit_cell"])
+
+
+def test_library_benches_follow_the_sweep():
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    names = set(sweep.names())
+    benches = {bench["name"]: (ROOT / bench["deck"]).read_text() for bench in config["bench"]}
+    for row in config["spec"]:
+        assert row["cell"] in names
+        bench, figure = row["figure"].split(".")
+        assert f"{figure} " in benches[bench] or f"{figure}\n" in benches[bench]
+    # every cell a bench instantiates is in the sweep, and every MIM unit size of the sweep
+    # appears in the reference expressions of the mim bench
+    for text in benches.values():
+        for line in text.splitlines():
+            if line.startswith("X"):
+                assert line.split()[-1] in names, line
+    sides = {parameters["w"] for parameters in sweep.MIMS} | {parameters["l"] for parameters in sweep.MIMS}
+    sides |= set(sweep.OVER_PAIR_UNIT.values())
+    for side in sides:
+        assert f"({side:g}+dw)" in benches["mim"], side

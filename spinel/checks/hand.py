@@ -119,7 +119,7 @@ def compare(run, kit=None):
                      f"{off:.3f}% apart (at most {tolerance}%) {'PASS' if ok else 'FAIL'}")
 
     area, perimeter = mim_by_hand(PUMP_UNITS, PUMP_SIDE, kit)
-    lines.append(f"pump OUT by hand: {area:.1f} fF of area and {perimeter:.2f} fF of perimeter, "
+    lines.append(f"pump OUT, hand calculation: {area:.1f} fF of area and {perimeter:.2f} fF of perimeter, "
                  f"{area + perimeter:.1f} fF")
     judge("pump OUT reference", figure(mim, "pump_out_ref_ff", mim_log), area + perimeter,
           REFERENCE_TOLERANCE_PCT, "fF")
@@ -128,7 +128,7 @@ def compare(run, kit=None):
 
     output, reference = MIRROR_FINGERS
     expected = MIRROR_IN_UA * output / reference
-    lines.append(f"1:4 mirror by hand: {output} / {reference} fingers x {MIRROR_IN_UA:g} uA = {expected:g} uA")
+    lines.append(f"1:4 mirror, hand calculation: {output} / {reference} fingers x {MIRROR_IN_UA:g} uA = {expected:g} uA")
     for device in ("nfet", "pfet"):
         judge(f"{device} mirror output", figure(mirror, f"{device}_out_ua", mirror_log), expected,
               RATIO_TOLERANCE_PCT, "uA")

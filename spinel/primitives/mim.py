@@ -109,8 +109,9 @@ def mim_array(w, l, rows, columns, nets="TOP", bottom="BOT", dummies=False, name
     grid = _grid(nets, rows, columns, bottom)
     tops = list(dict.fromkeys(net for row in grid for net in row))
     for net in tops:
-        if _groups(grid, net) > 1:
-            raise ValueError(f"nets: the units of {net} form {_groups(grid, net)} groups that share no side, "
+        groups = _groups(grid, net)
+        if groups > 1:
+            raise ValueError(f"nets: the units of {net} form {groups} groups that share no side, "
                              f"and the array straps a net on met4 between side neighbours only")
 
     # the full grid, dummies included

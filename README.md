@@ -7,7 +7,7 @@ Spinel is a Python library of SKY130 analog layout primitives, drawn with gdstk 
 On a fresh machine, from the project's root:
 
     make          # installs the Python packages into .venv, draws every sweep cell into build/gds, build/spice and build/geometry
-    make test     # pytest, the ring and geometry checks on every sweep cell, then signoff run on every configuration in signoff/
+    make test     # pytest, the ring and geometry checks on every sweep cell, signoff run on every configuration in signoff/, then the hand figures
 
 `make` creates a virtual environment in `.venv` inside the checkout and installs there the packages that `pyproject.toml` lists. The package itself is not installed, and every Python step runs from the checkout's root, so each checkout imports its own `spinel`. CI runs `.ci/run`, which runs the same two commands and prints `signoff/pending`.
 
@@ -32,7 +32,7 @@ The tools the project needs are listed in the following table.
 
 | configuration | contents |
 |---|---|
-| `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py` (MOSFETs, pairs, mirrors, via stacks and lone rings, each device in its own ring), at tt, ss_cold and ff_hot, and the two faults that the geometry check must catch (`abab_mirror`, `ring_gap`) |
+| `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py` (MOSFETs, pairs, mirrors, via stacks, MIM arrays and lone rings, each device in its own ring), at tt, ss_cold and ff_hot, the library's rows (extracted 1:4 mirror ratio error, extracted MIM net capacitance against the kit's expression) with their benches in `benches/primitives/`, and the two faults that the geometry check must catch (`abab_mirror`, `ring_gap`) |
 | `signoff/charge_pump.limits.toml` | the locked specification of the charge pump, copied unchanged |
 
 ## 4. Layout
@@ -40,13 +40,15 @@ The tools the project needs are listed in the following table.
 | path | contents |
 |---|---|
 | `spinel/tech.py` | layer map, 5 nm grid, rule values under the kit's rule names |
-| `spinel/primitives/` | `finger_row`, `mosfet`, `matched_pair`, `current_mirror`, `via_stack`, `guard_ring` and the `Cell` they return |
+| `spinel/primitives/` | `finger_row`, `mosfet`, `matched_pair`, `current_mirror`, `via_stack`, `mim_array`, `guard_ring` and the `Cell` they return |
 | `spinel/area.py` | matched rows against separate devices (`python -m spinel.area`, writes `doc/matched_area.rst`) |
 | `spinel/sweep.py` | the fixed sweep signed off in every CI run |
-| `spinel/checks/rings.py` | guard ring check (`make check-rings`): closed tap, implant, connection of port B to every tap |
-| `spinel/checks/geometry.py` | geometry check (`make check-geometry`): finger counts and sizes of every declared device and dummy, centroids of matched groups, declared rings |
+| `spinel/checks/rings.py` | guard ring check (`make check-rings`): closed tap, implant, connection of port B to every tap; no tap or diffusion in a cell that declares no ring |
+| `spinel/checks/geometry.py` | geometry check (`make check-geometry`): finger counts and sizes of every declared device and dummy, centroids of matched groups, declared rings, MIM units |
+| `spinel/checks/hand.py` | hand figures from the kit's files beside the library benches at tt (`make check-hand`, after signoff) |
 | `spinel/spice.py` | ngspice runs of the project, each in its own folder with `benches/.spiceinit` |
 | `benches/.spiceinit` | the kit's ngspice behaviour (`ngbehavior=hsa`) and one thread, for every project run |
+| `benches/primitives/` | benches of the library's rows: `mirror.sp` (1:4 mirror ratio) and `mim.sp` (MIM net capacitance) |
 | `signoff/` | configurations, the locked limits copy, the pending list |
 | `doc/` | primitives datasheet, design review table, charge pump design note |
 | `tests/` | pytest files, `cases/` for inputs written here, `faults/` for the planted faults of `signoff/primitives.toml` |
