@@ -41,7 +41,7 @@ MIRROR_SIZE = {"w": 1.0, "l": 0.5}
 PUMP_MIRRORS = [("pfet_01v8", 1.2), ("nfet_01v8", 0.75)]
 VIA_STACKS = [("li1", "met4", Box(0, 0, 2.0, 2.0)), ("met1", "met3", Box(0, 0, 1.5, 1.5))]
 
-# MIM arrays of 1, 4 (in dummies) and 10 units, and the charge pump's loop and DUM
+# MIM arrays of 1, 4 (inside a ring of dummies) and 10 units, and the charge pump's loop and DUM
 # capacitors: four 15.65 um units for 2 pF on OUT, two for 1 pF on DUM, over VSS
 MIMS = [
     {"w": 20.0, "l": 10.0, "rows": 1, "columns": 1},
@@ -169,12 +169,14 @@ def _cells():
         items.append((name, "substrate", lambda bottom=bottom, top=top, box=box, name=name:
                       in_ring(via_stack(bottom, top, box), name, "substrate")))
     for parameters in MIMS:
-        name = f"sweep_{mim_name(parameters['w'], parameters['l'], parameters['rows'], parameters['columns'], parameters.get('dummies', False))}"
+        shape = [parameters[key] for key in ("w", "l", "rows", "columns")]
+        name = f"sweep_{mim_name(*shape, parameters.get('dummies', False))}"
         items.append((name, "none", lambda parameters=parameters, name=name:
                       alone(mim_array(**parameters), name)))
     device, rows, nf = OVER_PAIR
     name = f"sweep_mim_over_{pair_name(device, nf=nf, rows=rows, **PAIR_SIZE)}"
-    items.append((name, ring_kind(device), lambda name=name: mim_over_pair(device, rows, nf, OVER_PAIR_UNIT, name)))
+    items.append((name, ring_kind(device), lambda device=device, rows=rows, nf=nf, name=name:
+                  mim_over_pair(device, rows, nf, OVER_PAIR_UNIT, name)))
     for kind in ("substrate", "nwell"):
         items.append((f"ring_{kind}", kind, lambda kind=kind: ring_alone(kind)))
     for name, kind, inner, width in DRAWN_RINGS:
