@@ -239,12 +239,11 @@ def test_two_arrays_side_by_side_keep_the_plate_rules(tmp_path):
     capm = _region(layout, cell, "capm")
     assert met3.count() == 2
     assert met3.space_check(round(R["capm.2b"] / dbu)).is_empty()
-    plates = list(met3.each())
-    for plate in plates:
-        others = kdb.Region(plate)
-        own = capm & others
-        assert (capm - own).separation_check(others, round(R["capm.11"] / dbu) - round(R["capm.3"] / dbu)).is_empty()
-        assert own.separation_check(met3 - others, round(R["capm.11"] / dbu)).is_empty()
+    # every capm keeps capm.11 from the plate of the other array, taken from both sides
+    for plate in met3.each():
+        this_plate = kdb.Region(plate)
+        foreign = capm - (capm & this_plate)
+        assert foreign.separation_check(this_plate, round(R["capm.11"] / dbu)).is_empty()
 
 
 def test_array_over_the_sweep_pair_keeps_via2_away():

@@ -25,10 +25,6 @@ class Capacitor:
     w: float
     l: float
 
-    @property
-    def dummy(self):
-        return self.top == self.bottom
-
     def spice(self):
         return f"X{self.name} {self.top} {self.bottom} {tech.MIM['model']} w={self.w:.6g} l={self.l:.6g}"
 
