@@ -9,7 +9,7 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all draw test pytest check-rings check-geometry signoff check-hand clean
+.PHONY: all draw test pytest check-rings check-geometry signoff check-hand mc clean
 
 all: draw
 
@@ -55,6 +55,19 @@ signoff: draw
 # hand figures beside the library benches of the primitives run, at tt
 check-hand: signoff
 	$(PYTHON) -m spinel.checks.hand build/signoff/primitives/spec
+
+# ----------------------------------------------------------------------
+# More Monte Carlo samples of the charge pump's mismatch rows, at tt
+# ----------------------------------------------------------------------
+
+SAMPLES ?= 200
+
+mc: draw
+	@status=0; \
+	for bench in dc buffer_mc; do \
+	  signoff sim signoff/charge_pump.toml $$bench --corner tt --samples $(SAMPLES) || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec $(VENV)

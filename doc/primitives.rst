@@ -46,7 +46,7 @@ The body (B) comes from a guard ring whose tap contacts lie within 1 um of the c
 2.4 Netlist
 -----------
 
-Each device is written once, with W the total width, nf its finger count, and AD, AS, PD and PS from the drawn regions. A region is shared equally by the fingers on its two sides, and its perimeter is counted as 2 (length + w). Dummy fingers of equal terminal nets are one device, written after the devices, with their gate and source on the rail.
+Each device is written once, as its fingers: W of one finger, nf = 1, m and mult equal to the finger count, and AD, AS, PD and PS of one finger from the drawn regions. The kit shifts the threshold at a process corner by a factor of the instance's W, so a line of the total width would shift otherwise than the fingers that Magic extracts one by one. mult keeps the mismatch area of the whole device. A region is shared equally by the fingers on its two sides, and its perimeter is counted as 2 (length + w). Dummy fingers of equal terminal nets are one device, written after the devices, with their gate and source on the rail.
 
 3. MOSFET
 =========

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from spinel import sweep
+from spinel.blocks.charge_pump import netlist, sizing
 
 
 def main(argv=None):
@@ -26,6 +27,13 @@ def main(argv=None):
         cell.write_spice(out / "spice" / f"{name}.spice")
         cell.write_declaration(out / "geometry" / f"{name}.json")
     print(f"drew {len(args.cells or builders)} cells into {out}/gds, {out}/spice and {out}/geometry")
+
+    # the charge pump's schematic, from its sizing table
+    if not args.cells:
+        table = sizing.size(sizing.load_or_measure(sizing.DATA))
+        sizing.write_table(table, out / "charge_pump" / "sizing.json")
+        netlist.build(table).write_spice(out / "spice" / "charge_pump.spice")
+        print(f"sized the charge pump into {out}/charge_pump/sizing.json and wrote {out}/spice/charge_pump.spice")
     return 0
 
 

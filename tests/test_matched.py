@@ -101,8 +101,14 @@ def _devices(cell):
         if not line.startswith("X"):
             continue
         words = line.split()
-        values = dict(word.split("=") for word in words[6:])
-        found[words[0][1:]] = (tuple(words[1:5]), {key: float(value) for key, value in values.items()})
+        values = {key: float(value) for key, value in (word.split("=") for word in words[6:])}
+        # each line is nf = 1 over m unit fingers, mult m for the mismatch area
+        fingers = values.pop("m")
+        assert values.pop("mult") == fingers and values["nf"] == 1
+        for key in ("w", "ad", "as", "pd", "ps"):
+            values[key] *= fingers
+        values["nf"] = fingers
+        found[words[0][1:]] = (tuple(words[1:5]), values)
     return found
 
 

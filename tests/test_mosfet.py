@@ -94,7 +94,15 @@ def test_one_finger_is_the_least():
 # ----------------------------------------------------------------------
 
 def _values(line):
-    return {key: float(value) for key, value in re.findall(r"(\w+)=([0-9.eE+-]+)", line)}
+    """The line's sizes as totals over its fingers: it is written as nf = 1 over m
+    unit fingers, with mult equal to m for the mismatch area."""
+    values = {key: float(value) for key, value in re.findall(r"(\w+)=([0-9.eE+-]+)", line)}
+    fingers = values.pop("m")
+    assert values.pop("mult") == fingers and values["nf"] == 1
+    for key in ("w", "ad", "as", "pd", "ps"):
+        values[key] *= fingers
+    values["nf"] = fingers
+    return values
 
 
 def test_netlist_hand_calculation():
@@ -154,7 +162,7 @@ def test_drawn_diffusion_matches_netlist(device, w, l, nf):
 def test_numpy_integer_finger_count():
     numpy = pytest.importorskip("numpy")
     cell = mosfet("nfet_01v8", 1.0, 0.15, numpy.int64(3))
-    assert " nf=3 " in cell.devices[0]
+    assert " nf=1 m=3 mult=3 " in cell.devices[0]
     assert mosfet("nfet_01v8", numpy.float64(1.0), 0.15, numpy.int32(2)).geometry["nf"] == 2
     for bad in (numpy.float64(3.0), numpy.bool_(True), 3.0):
         with pytest.raises(ValueError, match="^nf"):

@@ -84,3 +84,44 @@ def test_missing_kit_raises(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
         spice.model_library()
+
+
+# ----------------------------------------------------------------------
+# Fingers at a process corner: the kit shifts the threshold by the
+# instance's w, so a line of unit fingers (as written) follows the
+# drawn fingers and a line of the total width does not
+# ----------------------------------------------------------------------
+
+def _corner_deck():
+    parallel = "\n".join(f"Xp{i} dp g 0 0 {DEVICE} w={FINGER_W} l={LENGTH} nf=1" for i in range(8))
+    return f"""* eight fingers three ways at fs, -40 C
+.lib {spice.model_library()} fs
+.temp -40
+Vg g 0 0.75
+Vu du 0 0.9
+Vp dp 0 0.9
+Vt dt 0 0.9
+Xu du g 0 0 {DEVICE} w={FINGER_W} l={LENGTH} nf=1 m=8 mult=8
+{parallel}
+Xt dt g 0 0 {DEVICE} w={8 * FINGER_W} l={LENGTH} nf=8
+.control
+op
+let units = -i(Vu)
+let parallel = -i(Vp)
+let total = -i(Vt)
+print units parallel total
+.endc
+.end
+"""
+
+
+def test_unit_finger_line_follows_the_drawn_fingers_at_a_corner(tmp_path):
+    found = spice.values(spice.run(_corner_deck(), tmp_path), ["units", "parallel", "total"])
+    assert found["units"] == pytest.approx(found["parallel"], rel=1e-6)
+    assert abs(found["total"] / found["parallel"] - 1) > 0.01
+
+
+def test_primitive_lines_are_unit_fingers():
+    from spinel.primitives import mosfet
+    line = mosfet("nfet_01v8", 2.0, 0.5, 4).devices[0]
+    assert " w=2 l=0.5 nf=1 m=4 mult=4 " in line

@@ -84,9 +84,13 @@ class Transistor:
     dummy: bool = False
 
     def spice(self):
+        # one line of nf unit fingers, as the layout extracts: the kit's corner shift of
+        # the threshold depends on the instance's w, so a line of the total width would
+        # shift otherwise than the drawn fingers; mult sets the mismatch area
+        n = self.nf
         return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
-                f"w={_number(self.w)} l={_number(self.l)} nf={self.nf} ad={_number(self.ad)} "
-                f"as={_number(self.as_)} pd={_number(self.pd)} ps={_number(self.ps)}")
+                f"w={_number(self.w / n)} l={_number(self.l)} nf=1 m={n} mult={n} ad={_number(self.ad / n)} "
+                f"as={_number(self.as_ / n)} pd={_number(self.pd / n)} ps={_number(self.ps / n)}")
 
     def renamed(self, name, nets):
         """This device under another name, with its nets looked up in nets."""

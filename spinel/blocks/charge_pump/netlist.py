@@ -1,0 +1,150 @@
+# ======================================================================
+# netlist.py   charge pump subcircuit from the sizing table
+# ======================================================================
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from spinel.primitives import Cell, matched_pair, mim_array, mosfet
+
+PORTS = ["VDD", "VSS", "UP", "DN", "IREF", "OUT", "DUM"]
+NAME = "charge_pump"
+
+
+class Block:
+    """The charge pump's subcircuit, device by device, from the primitives."""
+
+    def __init__(self, table):
+        self.table = table
+        self.cell = Cell(NAME, ports=PORTS)
+        self.labels = set()
+
+    def add(self, label, child, nets):
+        if label in self.labels:
+            raise ValueError(f"{NAME}: two instances are labelled {label}")
+        self.labels.add(label)
+        self.cell.connect(label, child, nets)
+
+    def device(self, label, device, w, l, nf, drain, gate, source, body):
+        self.add(label, mosfet(device, w, l, nf), [drain, gate, source, body])
+
+
+def build(table):
+    block = Block(table)
+    mirror, generator, switch = table["mirror"], table["generator"], table["switch"]
+    fingers = mirror["fingers"]
+    l, w_n, w_p = mirror["l"], mirror["w_n"], mirror["w_p"]
+
+    # NMOS sources: IREF's wide-swing reference, the feed of the PMOS reference,
+    # the DN sink and the feed of the PMOS cascode generator, each under its cascode
+    for label, count, drain, top in (("NR", "n_reference", "nr", "IREF"), ("NF", "n_feed", "nf", "PBIAS"),
+                                     ("NS", "n_sink", "ys", "Y"), ("NG", "n_generator_feed", "ng", "PCAS")):
+        block.device(label, "nfet_01v8", w_n, l, fingers[count], drain, "IREF", "VSS", "VSS")
+        block.device(f"{label}C", "nfet_01v8", w_n, l, fingers[count], top, "NCAS", drain, "VSS")
+
+    # PMOS sources: the reference (diode through its cascode), the UP source and
+    # the feed of the NMOS cascode generator
+    for label, count, drain, top in (("PR", "p_reference", "pr", "PBIAS"), ("PS", "p_source", "xs", "X"),
+                                     ("PG", "p_generator_feed", "pg", "NCAS")):
+        block.device(label, "pfet_01v8", w_p, l, fingers[count], drain, "PBIAS", "VDD", "VDD")
+        block.device(f"{label}C", "pfet_01v8", w_p, l, fingers[count], top, "PCAS", drain, "VDD")
+
+    # cascode gate generators: long diodes at two finger currents
+    block.device("NGEN", "nfet_01v8", generator["n"]["w"], generator["n"]["l"], 1, "NCAS", "NCAS", "VSS", "VSS")
+    block.device("PGEN", "pfet_01v8", generator["p"]["w"], generator["p"]["l"], 1, "PCAS", "PCAS", "VDD", "VDD")
+
+    # steering switches: UP to OUT or DUM from X, DN from OUT or DUM into Y; the
+    # PMOS pair's body is the shared n-well at VDD
+    sp, sn = switch["p"], switch["n"]
+    block.device("SUP", "pfet_01v8", sp["finger_w"], sp["l"], sp["nf"], "OUT", "UPB", "X", "VDD")
+    block.device("SUPD", "pfet_01v8", sp["finger_w"], sp["l"], sp["nf"], "DUM", "UPD", "X", "VDD")
+    block.device("SDN", "nfet_01v8", sn["finger_w"], sn["l"], sn["nf"], "OUT", "DND", "Y", "VSS")
+    block.device("SDND", "nfet_01v8", sn["finger_w"], sn["l"], sn["nf"], "DUM", "DNB", "Y", "VSS")
+
+    # first switch drivers: one inverter to the complement, a second back to the true level
+    inverter = table["inverter"]
+    for label, source, target in (("IUP1", "UP", "UPB"), ("IUP2", "UPB", "UPD"),
+                                  ("IDN1", "DN", "DNB"), ("IDN2", "DNB", "DND")):
+        block.device(f"{label}N", "nfet_01v8", inverter["n"], inverter["l"], 1, target, source, "VSS", "VSS")
+        block.device(f"{label}P", "pfet_01v8", inverter["p"], inverter["l"], 1, target, source, "VDD", "VDD")
+
+    _buffer(block, table["buffer"], w_n, w_p, l)
+
+    # loop capacitor on OUT and the DUM capacitor, one bottom plate on VSS
+    cap = table["capacitor"]
+    columns_out = cap["out_units"] // cap["rows"]
+    nets = [["OUT"] * columns_out + ["DUM"] * (cap["columns"] - columns_out) for _ in range(cap["rows"])]
+    block.add("CLOOP", mim_array(cap["unit"], cap["unit"], cap["rows"], cap["columns"], nets=nets, bottom="VSS",
+                                 name="cp_loop_cap"), ["OUT", "DUM", "VSS"])
+    return block.cell
+
+
+def _buffer(block, b, w_n, w_p, l):
+    """Two-stage DUM buffer: complementary lvt pairs folded into one cascode branch,
+    a floating class-AB control and Miller capacitors from DUM to both output gates.
+    The devices whose inputs are on OUT are on the right (B) of each pair."""
+    tail = b["tail_ua"] / b["fold_ua"]
+    fold = b["fold"]
+    # tails at the mirrors' density
+    block.device("BTN", "nfet_01v8", w_n * tail * b["fold_ua"] / 2.5, l, 1, "btn", "IREF", "VSS", "VSS")
+    block.device("BTP", "pfet_01v8", w_p * tail * b["fold_ua"] / 2.5, l, 1, "btp", "PBIAS", "VDD", "VDD")
+
+    for side, polarity, net, body in (("n", "BIN", "btn", "VSS"), ("p", "BIP", "btp", "VDD")):
+        pair = b[f"pair_{side}"]
+        cell = matched_pair(pair["device"], pair["w"], pair["l"], pair["nf"], name=f"cp_pair_{side}")
+        drains = ("bfp1", "bfp2") if side == "n" else ("bfn1", "bfn2")
+        block.add(polarity, cell, [drains[0], "DUM", drains[1], "OUT", net, body])
+
+    # folding sources and their cascodes
+    cell = matched_pair("pfet_01v8", fold["w_p"], fold["l"], fold["nf"], name="cp_fold_p")
+    block.add("BFP", cell, ["bfp1", "PBIAS", "bfp2", "PBIAS", "VDD", "VDD"])
+    cell = matched_pair("nfet_01v8", fold["w_n"], fold["l"], fold["nf"], name="cp_fold_n")
+    block.add("BFN", cell, ["bfn1", "blb", "bfn2", "blb", "VSS", "VSS"])
+    block.device("BCPL", "pfet_01v8", w_p, l, 1, "blt", "PCAS", "bfp1", "VDD")
+    block.device("BCPR", "pfet_01v8", w_p, l, 1, "bgp", "PCAS", "bfp2", "VDD")
+    block.device("BCNL", "nfet_01v8", w_n, l, 1, "blb", "NCAS", "bfn1", "VSS")
+    block.device("BCNR", "nfet_01v8", w_n, l, 1, "bgn", "NCAS", "bfn2", "VSS")
+
+    # floating class-AB control, the left branch a copy of the right
+    cp, cn = b["control_p"], b["control_n"]
+    for side, top, low in (("L", "blt", "blb"), ("R", "bgp", "bgn")):
+        block.device(f"BA{side}", cp["device"], cp["w"], cp["l"], cp["nf"], low, "bva", top, "VDD")
+        block.device(f"BB{side}", cn["device"], cn["w"], cn["l"], cn["nf"], top, "bvb", low, "VSS")
+
+    # output stage
+    op, on = b["output_p"], b["output_n"]
+    block.device("BOP", op["device"], op["w"], op["l"], op["nf"], "DUM", "bgp", "VDD", "VDD")
+    block.device("BON", on["device"], on["w"], on["l"], on["nf"], "DUM", "bgn", "VSS", "VSS")
+
+    # bias of the control: one output finger and one control device in series
+    control = b["control_ua"] / 2.5
+    block.device("BDP1", op["device"], op["w"], op["l"], 1, "bd1", "bd1", "VDD", "VDD")
+    block.device("BDP2", cp["device"], cp["w"], cp["l"], cp["nf"], "bva", "bva", "bd1", "VDD")
+    block.device("BDPS", "nfet_01v8", w_n * control, l, 1, "bva", "IREF", "VSS", "VSS")
+    block.device("BDN1", on["device"], on["w"], on["l"], 1, "bd2", "bd2", "VSS", "VSS")
+    block.device("BDN2", cn["device"], cn["w"], cn["l"], cn["nf"], "bvb", "bvb", "bd2", "VSS")
+    block.device("BDNS", "pfet_01v8", w_p * control, l, 1, "bvb", "PBIAS", "VDD", "VDD")
+
+    # Miller capacitors, the bottom plates on DUM
+    side = b["miller_side"]
+    cell = mim_array(side, side, 1, 1, nets="TOP", bottom="BOT", name="cp_miller")
+    block.add("BCCP", cell, ["bgp", "DUM"])
+    block.add("BCCN", cell, ["bgn", "DUM"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m spinel.blocks.charge_pump.netlist")
+    parser.add_argument("--sizing", default="build/charge_pump/sizing.json")
+    parser.add_argument("--out", default="build/spice/charge_pump.spice")
+    args = parser.parse_args(argv)
+    table = json.loads(Path(args.sizing).read_text())
+    cell = build(table)
+    cell.write_spice(args.out)
+    print(f"wrote {args.out} from {args.sizing}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,282 @@
+# ======================================================================
+# test_charge_pump.py   sizing, netlist and bench measurements
+# ======================================================================
+
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from spinel import spice
+from spinel.blocks.charge_pump import netlist, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "charge_pump"
+BENCHES = ROOT / "benches" / "charge_pump"
+
+
+@pytest.fixture(scope="module")
+def data():
+    # device data measured by sizing.load_or_measure at the eleven corners
+    return json.loads((CASES / "device_data.json").read_text())["corners"]
+
+
+@pytest.fixture(scope="module")
+def table(data):
+    return sizing.size(data)
+
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+
+def test_corners_come_from_the_locked_limits():
+    names = [name for name, _, _ in sizing.corners()]
+    assert len(names) == 11
+    assert {"tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"} <= set(names)
+
+
+def test_fingers_follow_the_currents(table):
+    fingers = table["mirror"]["fingers"]
+    assert fingers["n_sink"] * sizing.FINGER_UA == sizing.CURRENT_UA
+    assert fingers["p_source"] * sizing.FINGER_UA == sizing.CURRENT_UA
+    assert fingers["n_reference"] * sizing.FINGER_UA == sizing.IREF_UA
+    assert fingers["n_feed"] == fingers["p_reference"]
+    with pytest.raises(ValueError, match="no whole number"):
+        sizing._fingers(3.0)
+
+
+def test_switch_fingers_are_capped(table):
+    for side in ("p", "n"):
+        switch = table["switch"][side]
+        assert switch["finger_w"] <= sizing.SWITCH_FINGER_MAX
+        assert switch["drop_mv"] <= sizing.SWITCH_DROP_MV
+        assert switch["w"] == pytest.approx(switch["finger_w"] * switch["nf"])
+
+
+def _with(data, key, value, corner="ss_cold"):
+    changed = copy.deepcopy(data)
+    changed[corner][key] = value
+    return changed
+
+
+def test_switch_width_just_past_the_budget(data):
+    narrow = f"swn{sizing.SWITCH_W['n'][0]:g}_mv"
+    inside = sizing.size(_with(data, narrow, sizing.SWITCH_DROP_MV - 0.01))
+    assert inside["switch"]["n"]["w"] == sizing.SWITCH_W["n"][0]
+    past = sizing.size(_with(data, narrow, sizing.SWITCH_DROP_MV + 0.01))
+    assert past["switch"]["n"]["w"] > sizing.SWITCH_W["n"][0]
+
+
+def test_switch_width_with_no_candidate_fails(data):
+    changed = copy.deepcopy(data)
+    for w in sizing.SWITCH_W["p"]:
+        changed["ss_cold"][f"swp{w:g}_mv"] = sizing.SWITCH_DROP_MV + 1
+    with pytest.raises(ValueError, match="no p switch width"):
+        sizing.size(changed)
+
+
+def test_generator_takes_the_larger_margin_in_both_orders(data):
+    # raise one candidate's source margin everywhere; then the other
+    def favour(index, side="n"):
+        changed = copy.deepcopy(data)
+        for corner in changed.values():
+            corner[f"gen_{side}{index}_vdsat"] = corner[f"gen_{side}{index}_vds"] - 0.2
+            corner[f"gen_{side}{index}_casat"] = 0.0
+        return changed
+    assert sizing.size(favour(0))["generator"]["n"]["index"] == 0
+    assert sizing.size(favour(1))["generator"]["n"]["index"] == 1
+
+
+def test_generator_with_too_little_margin_fails(data):
+    changed = copy.deepcopy(data)
+    for corner in changed.values():
+        for i in range(len(sizing.GENERATOR_L)):
+            corner[f"gen_p{i}_vdsat"] = corner[f"gen_p{i}_vds"] - sizing.SATURATION_MARGIN_V + 0.001
+    with pytest.raises(ValueError, match="saturation margin on the p side"):
+        sizing.size(changed)
+
+
+def test_worst_corner_is_taken_in_both_orders(data):
+    key = f"swp{sizing.SWITCH_W['p'][-1]:g}_mv"
+    high = sizing.size(_with(data, key, 49.0, "tt"))["switch"]["p"]["drop_mv"]
+    low = sizing.size(_with(data, key, 1.0, "tt"))["switch"]["p"]["drop_mv"]
+    assert high == pytest.approx(49.0)
+    assert low == pytest.approx(max(c[key] for name, c in data.items() if name != "tt"), abs=0.01)
+
+
+@pytest.mark.parametrize("vsg, message", [(1.2, "dead band"), (1.3, "uncovered")])
+def test_dead_band_of_the_buffer_fails(data, vsg, message):
+    # the lvt PMOS pair reaches 1.8 - vsg - 0.1 V; the NMOS pair starts near 0.57 V
+    changed = copy.deepcopy(data)
+    changed["ss_cold"]["pair_p_vsg"] = vsg
+    with pytest.raises(ValueError, match=message):
+        sizing.size(changed)
+
+
+def test_missing_or_garbled_data_fails(data):
+    with pytest.raises(ValueError, match="no device data"):
+        sizing.size({})
+    missing = copy.deepcopy(data)
+    del missing["tt"]["un_gmid"]
+    with pytest.raises(KeyError):
+        sizing.size(missing)
+    garbled = copy.deepcopy(data)
+    garbled["ff_hot"]["swn2_mv"] = "n/a"
+    with pytest.raises(TypeError):
+        sizing.size(garbled)
+
+
+def test_supply_budget_just_past_the_limit(data, monkeypatch):
+    total = sizing.size(data)["supply_ua"]["total"]
+    monkeypatch.setattr(sizing, "DRIVERS_UA", sizing.DRIVERS_UA + sizing.SUPPLY_LIMIT_UA - total + 0.01)
+    with pytest.raises(ValueError, match="supply budget"):
+        sizing.size(data)
+
+
+def test_pelgrom_prediction_by_hand(table):
+    # the PMOS source alone: gm/Id times 5.856 mV um over sqrt(W L), as a percentage
+    typical = json.loads((CASES / "device_data.json").read_text())["corners"]["tt"]
+    fingers = table["mirror"]["fingers"]["p_source"]
+    area = sizing.FINGER_W["p"] * sizing.MIRROR_L * fingers
+    by_hand = typical["up_gmid"] * 5.856 / area ** 0.5 / 10
+    assert table["monte_carlo"]["sigma_pct_by_device"]["p_source"] == pytest.approx(by_hand, rel=1e-3)
+
+
+def test_measured_data_matches_a_fresh_run_at_tt(tmp_path, data):
+    deck, names = sizing.data_deck("tt", 27)
+    fresh = spice.values(spice.run(deck, tmp_path, "data"), names)
+    for name in ("un_gmid", "up_vgs", "swp10_mv", "gen_n4_vds", "pair_p_vsg"):
+        assert fresh[name] == pytest.approx(data["tt"][name], rel=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+
+def test_netlist_ports_and_no_ideal_element(table):
+    cell = netlist.build(table)
+    assert cell.port_order == netlist.PORTS
+    text = cell.netlist()
+    for line in text.splitlines():
+        if line and not line.startswith((".", "*")):
+            assert line[0] == "X", f"not a subcircuit or kit device: {line}"
+    models = set(re.findall(r" (sky130_fd_pr__\w+) ", text))
+    assert models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
+                      "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__cap_mim_m3_1"}
+
+
+def test_netlist_devices_follow_the_table(table):
+    devices = {t.name: t for t in netlist.build(table).flat_transistors()}
+    fingers = table["mirror"]["fingers"]
+    assert devices["PS/0"].nf == fingers["p_source"]
+    assert devices["PS/0"].w == pytest.approx(table["mirror"]["w_p"] * fingers["p_source"])
+    assert devices["NS/0"].nf == fingers["n_sink"]
+    assert devices["SUP/0"].l == table["switch"]["p"]["l"]
+    assert devices["SUP/0"].body == "VDD"
+    assert devices["BIP/A"].model == "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def test_halved_source_reaches_the_netlist(table):
+    # the sizing table alone sets the UP source; the reference keeps its width
+    changed = copy.deepcopy(table)
+    changed["mirror"]["fingers"]["p_source"] //= 2
+    devices = {t.name: t for t in netlist.build(changed).flat_transistors()}
+    assert devices["PS/0"].nf == table["mirror"]["fingers"]["p_source"] // 2
+    assert devices["PR/0"].nf == table["mirror"]["fingers"]["p_reference"]
+
+
+def test_loop_and_dum_capacitors(table):
+    units = [unit for unit in netlist.build(table).flat_capacitors() if unit.name.startswith("CLOOP")]
+    assert sum(unit.top == "OUT" for unit in units) == table["capacitor"]["out_units"]
+    assert sum(unit.top == "DUM" for unit in units) == table["capacitor"]["dum_units"]
+    assert {unit.bottom for unit in units} == {"VSS"}
+
+
+def test_slope_bench_uses_the_drawn_unit(table):
+    text = (BENCHES / "slope.sp").read_text()
+    side = f"{table['capacitor']['unit']:g}"
+    assert f"{table['capacitor']['out_units']}*(camimc*({side}+dw)*({side}+dw)" in text
+
+
+# ----------------------------------------------------------------------
+# Bench measurements, on a stand-in block of ideal sources
+# ----------------------------------------------------------------------
+
+def _stand_in(i_up, i_dn, offsets=(0.0, 0.0, 0.0, 0.0)):
+    """A charge_pump of behavioural sources: i_up into OUT with UP high, i_dn out
+    of OUT with DN high (uA), and DUM at OUT plus an offset (mV) for each state."""
+    idle, up, dn, both = offsets
+    state = "(v(up)>0.9 ? (v(dn)>0.9 ? {} : {}) : (v(dn)>0.9 ? {} : {}))".format(both, up, dn, idle)
+    return f""".subckt charge_pump VDD VSS UP DN IREF OUT DUM
+Bout VSS OUT i = {{(v(up) > 0.9 ? {i_up}e-6 : 0) - (v(dn) > 0.9 ? {i_dn}e-6 : 0)}}
+Bdum DUM VSS v = {{v(out) + {state}*1e-3}}
+Rref IREF VSS 100k
+.ends
+"""
+
+
+def _run_bench(tmp_path, bench, block, names, params=""):
+    deck = (BENCHES / f"{bench}.sp").read_text()
+    title, body = deck.split("\n", 1)
+    deck = f"{title}\n.param vdd=1.8\n{params}{block}{body}"
+    return spice.values(spice.run(deck, tmp_path, bench), names)
+
+
+@pytest.mark.parametrize("i_up, i_dn", [(52.0, 49.0), (49.0, 52.0)])
+def test_dc_figures_both_orders(tmp_path, i_up, i_dn):
+    names = ["mismatch_pct", "current_error_pct", "mismatch_mid_pct", "i_up_ua", "i_dn_ua"]
+    found = _run_bench(tmp_path, "dc", _stand_in(i_up, i_dn), names)
+    assert found["mismatch_pct"] == pytest.approx(abs(i_up - i_dn) / ((i_up + i_dn) / 2) * 100, rel=1e-4)
+    assert found["mismatch_mid_pct"] == pytest.approx((i_up - i_dn) / ((i_up + i_dn) / 2) * 100, rel=1e-4)
+    assert found["current_error_pct"] == pytest.approx(4.0, rel=1e-4)
+    assert found["i_up_ua"] == pytest.approx(i_up, rel=1e-6)
+    assert found["i_dn_ua"] == pytest.approx(i_dn, rel=1e-6)
+
+
+def test_dc_mismatch_just_past_the_row(tmp_path):
+    # 4% of the mean: 51.02 against 48.98 is 4.08%
+    found = _run_bench(tmp_path, "dc", _stand_in(51.02, 48.98), ["mismatch_pct"])
+    assert found["mismatch_pct"] > 4.0
+
+
+@pytest.mark.parametrize("offsets, worst", [((0.5, 1.0, -5.1, 0.0), 5.1), ((5.1, -0.2, 1.0, 0.0), 5.1),
+                                            ((0.0, 0.1, 0.2, -4.9), 4.9)])
+def test_tracking_takes_the_worst_state(tmp_path, offsets, worst):
+    found = _run_bench(tmp_path, "buffer", _stand_in(50, 50, offsets), ["tracking_mv"])
+    assert found["tracking_mv"] == pytest.approx(worst, rel=1e-4)
+
+
+def test_leakage_reads_the_off_current(tmp_path):
+    block = _stand_in(50, 50).replace("Rref IREF VSS 100k", "Rref IREF VSS 100k\nRleak OUT VSS 1.1G")
+    found = _run_bench(tmp_path, "leak", block, ["leakage_na"])
+    # 1.35 V over 1.1 GOhm is just past 1 nA
+    assert found["leakage_na"] == pytest.approx(1.35 / 1.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("offsets", [(0.0, 1.01, 0.0, 0.0), (0.0, 0.0, 0.0, -1.01)])
+def test_step_ringing_takes_the_worst_state(tmp_path, offsets):
+    found = _run_bench(tmp_path, "buffer_step", _stand_in(50, 50, offsets),
+                       ["buffer_ringing_mv", "buffer_overshoot_pct"], ".param vout=0.9\n")
+    assert found["buffer_ringing_mv"] == pytest.approx(1.01, rel=1e-3)
+    assert found["buffer_overshoot_pct"] == pytest.approx(max(0.0, max(offsets)) / 50 * 100, abs=1e-3)
+
+
+def test_slope_against_a_known_current(tmp_path):
+    found = _run_bench(tmp_path, "slope", _stand_in(50, 50),
+                       ["i_up_slope_ua", "i_dn_slope_ua", "slope_error_pct"],
+                       ".param camimc=2e-15 cpmimc=0.19e-15 m3_dw=-0.025e-6 tol_m3=0\n")
+    # the stand-in has no loop capacitor, so the bench's C_MIM shows as a surplus
+    cmim = 4 * (2e-15 * 15.625 ** 2 + 0.19e-15 * 4 * 15.625)
+    expected = 50 * (1e-9 + cmim) / 1e-9
+    assert found["i_up_slope_ua"] == pytest.approx(expected, rel=1e-3)
+    assert found["i_dn_slope_ua"] == pytest.approx(expected, rel=1e-3)
+    assert found["slope_error_pct"] == pytest.approx((expected / 50 - 1) * 100, rel=1e-2)
+
+
+def test_bench_without_its_figure_fails(tmp_path):
+    block = _stand_in(50, 50).replace("Bout VSS OUT", "* Bout VSS OUT")
+    with pytest.raises(spice.SpiceError):
+        _run_bench(tmp_path, "dc", block, ["mismatch_pct"])
