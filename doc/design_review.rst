@@ -20,17 +20,17 @@ The plan of the charge pump and its library had two reviews before any design wo
      - PMOS switches of L = 0.35 um and about 20 um width need driver currents that take the supply to 161 to 214 uA against the 150 uA row.
      - serious
      - Switches of L = 0.15 um and 8 to 10 um width; drivers budgeted from simulated gate charge (123 uA in all).
-     - Not covered yet. The charge pump is not built (``charge_pump:spec:supply_current`` and ``charge_pump:spec:leakage`` are pending).
+     - Half, on the schematic: the switches are L = 0.15 um, 10 um (PMOS) and 2 um (NMOS), and ``leak.leakage_na`` reads 0.0040 nA at ff_hot in the clean-clone CI run of commit 888bc76. The supply row needs the ``tran`` bench and the drivers timed for 625 MHz (``charge_pump:spec:supply_current`` is pending), and the extracted netlist is not covered yet.
    * - 1.2
      - A 10 uA buffer lets DUM swing 116 to 214 mV on every steering edge, giving 8 to 19 ps of timing error at OUT = 1.35 V, and cannot carry the 55 uA of the UP-only and DN-only states.
      - serious
      - About 1 pF of MIM on DUM, a two-stage buffer with a class-AB output, tracking measured in all four states.
-     - Not covered yet. ``charge_pump:spec:tracking``, ``dum_step``, ``skew_error`` and ``timing_error`` are pending.
+     - Half, on the schematic: 1 pF of MIM on DUM, a two-stage class-AB buffer, and ``buffer.tracking_mv`` in all four states at most 0.249 mV (ss_cold) in the clean-clone CI run of commit 888bc76. ``dum_step``, ``skew_error`` and ``timing_error`` need the ``tran`` and ``skew`` benches (pending), and the extracted netlist is not covered yet.
    * - 1.3
      - A complementary input pair of plain devices has a dead band near 0.5 to 0.85 V at ss_cold.
      - serious
      - pfet_01v8_lvt input pair (nfet_01v8_lvt allowed).
-     - The lvt devices are in the primitive sweep and pass drc, lvs and pex in ``signoff run signoff/primitives.toml``. The buffer itself is not built, so the tracking row is not covered yet.
+     - On the schematic: the buffer's input pairs are nfet_01v8_lvt and pfet_01v8_lvt, and the sizing code refuses a dead band or an uncovered range end from the pairs' measured V_GS at every corner (the NMOS pair reaches down to 0.575 V and the PMOS pair up to 1.059 V at their worst corners). ``buffer.tracking_mv`` over 0.45 to 1.35 V in all four states reads at most 0.249 mV (ss_cold) at the eleven corners in the clean-clone CI run of commit 888bc76. The extracted netlist is not covered yet (no layout).
    * - 1.4
      - The geometry check fails a clean ring-only cell on "no devices" and loses a diode-connected mirror reference.
      - serious
@@ -40,22 +40,22 @@ The plan of the charge pump and its library had two reviews before any design wo
      - Halving "the UP source width" in a mirror with one W halves the reference too, and a two-row ABAB patch is still common-centroid.
      - serious
      - ``up_source_half_width`` halves the output device alone; ``abab_mirror`` places every row ABAB.
-     - The ABAB half: the ``abab_mirror`` fault of ``signoff/primitives.toml`` places every row of every mirror RROORROO, the same way in every row. The faults check of ``signoff run signoff/primitives.toml`` reports it caught, and its record shows all 8 sweep mirrors failing with "not common-centroid" and all 6 pairs passing. ``tests/test_geometry.py`` passes an ABAB row over a BABA row and fails an ABAB row over an ABAB row. The ``up_source_half_width`` half is not covered yet, because the charge pump is not built (``charge_pump:faults:up_source_half_width`` is pending).
+     - The ABAB half: the ``abab_mirror`` fault of ``signoff/primitives.toml`` places every row of every mirror RROORROO, the same way in every row. The faults check of ``signoff run signoff/primitives.toml`` reports it caught, and its record shows all 8 sweep mirrors failing with "not common-centroid" and all 6 pairs passing. ``tests/test_geometry.py`` passes an ABAB row over a BABA row and fails an ABAB row over an ABAB row. The ``up_source_half_width`` half is not covered yet, because the charge pump is not built (``faults:charge_pump:up_source_half_width`` is pending).
    * - 1.6
      - Against W L 2 fF/um2, a 10 um MIM unit is +17% at cap high and -10% at cap low, so a 5% row fails at 4 of 11 corners.
      - serious
      - Compare with the kit's own expression at the run's corner, in the MIM row and in the ``slope`` bench (finding 4.3 adds the perimeter term).
-     - The MIM rows of ``signoff/primitives.toml`` (``mim_w20_top``, ``mim_w8_top``, ``mim_w6_a``, ``mim_w6_b``, ``mim_pump_out``, ``mim_pump_dum``, ``mim_over_pair``) take the reference from the kit's camimc, cpmimc, m3_dw and tol_m3 at each corner. In the clean-clone CI run of commit f2d7303 they read 1.01% to 3.47% above it, worst at ff_hot, at tt, ss_cold and ff_hot. The ``slope`` bench is not built yet (``charge_pump:bench:slope`` is pending).
+     - The MIM rows of ``signoff/primitives.toml`` (``mim_w20_top``, ``mim_w8_top``, ``mim_w6_a``, ``mim_w6_b``, ``mim_pump_out``, ``mim_pump_dum``, ``mim_over_pair``) take the reference from the kit's camimc, cpmimc, m3_dw and tol_m3 at each corner. In the clean-clone CI run of commit f2d7303 they read 1.01% to 3.47% above it, worst at ff_hot, at tt, ss_cold and ff_hot. The ``slope`` bench of the charge pump takes the loop capacitor's C_MIM by the same expression, and ``slope.slope_error_pct`` reads at most 0.014% (ff_hot) on the schematic in the clean-clone CI run of commit 888bc76.
    * - 1.7
      - At the row's 4% mismatch the static term alone is 8 ps of the 10 ps timing budget.
      - serious
      - Design target of 1.5% mismatch at every voltage and corner; the row is unchanged.
-     - Not covered yet. The charge pump is not built.
+     - Half, on the schematic: ``dc.mismatch_pct`` reads at most 0.157% (sf_cold) over 0.45 to 1.35 V at the eleven corners in the clean-clone CI run of commit 888bc76, inside the 1.5% target. The ``tran`` half (``timing_error``) is not built yet, and the extracted netlist is not covered yet (no layout).
    * - 1.8
      - Mirrors at L = 0.5 um give a 3 sigma mismatch of about 24%, far over the 6% stretch rows.
      - serious
      - Mirror areas set by the sizing code from the Pelgrom budget.
-     - Not covered yet. The three Monte Carlo rows are pending.
+     - On the schematic: L = 1 um mirrors with 20 to 160 um2 per unshared device and a 12.5 uA PMOS reference; the sizing code predicts 6.81% at 3 sigma, and the three stretch rows read 6.87%, 6.75% and 6.69% (40 samples at tt) in the clean-clone CI run of commit 888bc76. The rows are missed and listed (``stretch:charge_pump:mc_mismatch``); the extracted netlist is not covered yet.
    * - 1.9
      - The first estimate of CI time is 105 to 120 core-minutes, over 60 minutes on 2 cores.
      - serious risk
@@ -65,17 +65,17 @@ The plan of the charge pump and its library had two reviews before any design wo
      - A Monte Carlo row at 0.9 V alone misses the range ends, where the mismatch is spent.
      - minor
      - The locked stretch rows sample 0.45, 0.9 and 1.35 V.
-     - Not covered yet. The three rows are pending.
+     - On the schematic: the ``dc`` bench prints the signed mismatch at 0.45, 0.9 and 1.35 V, and the three rows run 40 samples at tt in the clean-clone CI run of commit 888bc76 (6.87%, 6.75%, 6.69%). The extracted netlist is not covered yet.
    * - R2.1
      - The buffer's random offset is in no budget. With the plan's 5.86 mV um over 4 um2, 3 sigma is 8.8 mV, which shares 0.57 fC through 65 fF per cycle, 11.4 ps on its own. The corners carry no mismatch and the Monte Carlo rows read only the DC currents.
      - serious
      - Budget systematic plus 3 sigma random offset together, size the input pairs for it, and add a Monte Carlo row on signed V(DUM) - V(OUT) at 0.45, 0.9 and 1.35 V.
-     - Not covered yet: the buffer is not built. The rule is in the charge pump design note and ``charge_pump:spec:buffer_offset_mc`` is pending.
+     - On the schematic: the ``buffer_mc`` bench and the stretch rows ``buffer_offset_low``, ``_mid`` and ``_high`` (40 samples at tt) read 10.08, 9.17 and 9.30 mV against 3 mV in the clean-clone CI run of commit 888bc76, where the sizing code predicts 9.9 mV (1.67 mV sigma from the pairs, 2.86 mV from the folding sources). The rows are missed and listed (``stretch:charge_pump:buffer_offset``), and the trade is in the charge pump design note, section 4.4. The timing error over mismatch (``make mc`` with ``tran``) and the extracted netlist are not covered yet.
    * - R2.2
      - A two-stage buffer unstable near 15 MHz at OUT = 0.9 V passes every bench, because the operating-point benches find its equilibrium, the transient benches end after a quarter of its period, and ``slope`` reads only OUT.
      - serious
      - A step bench that watches DUM for several hundred ns in all four UP/DN states, at every corner and across the OUT range, with limits on overshoot and remaining ringing.
-     - Not covered yet: the buffer is not built. The rule is in the charge pump design note, and ``charge_pump:bench:buffer_step`` and ``charge_pump:spec:buffer_settling`` are pending.
+     - On the schematic: the ``buffer_step`` bench steps OUT by 50 mV around 0.45, 0.9 and 1.35 V and watches DUM for 500 ns in all four states at the eleven corners. ``buffer_overshoot`` reads at most 8.62% (sf_hot, 0.9 V, limit 15%) and ``buffer_ringing`` at most 0.092 mV (fs_hot, 0.45 V, limit 1 mV) in the clean-clone CI run of commit 888bc76. The extracted netlist is not covered yet (no layout).
    * - 4.3
      - The kit's cap_mim_m3_1 is camimc wc lc + cpmimc 2 (wc + lc). A reference of ca (W + dw) (L + dw) drops the second term, 3.7% of a 10 um unit at typical and 5.9% at cap high, so a 5% row would fail a correct array at cap high or pass a wrong one.
      - serious
