@@ -72,7 +72,7 @@ Each device line of a primitive is written as unit fingers (``w`` of one finger,
 4. Budgets and simulated figures
 ================================
 
-Every simulated figure below comes from one run: ``signoff run signoff/charge_pump.toml`` in the clean-clone CI run of commit 888bc76, which took 43 s. The budgets come from the sizing table of the same commit.
+Every simulated figure below comes from one run: ``signoff run signoff/charge_pump.toml`` in the clean-clone CI run of commit 888bc76, which took 43 s. The budgets are those that the sizing code of this commit writes into its table.
 
 4.1 Headroom
 ------------
@@ -165,7 +165,7 @@ The three stretch rows read 6.87% at 0.45 V, 6.75% at 0.9 V and 6.69% at 1.35 V 
 4.4 Buffer offset
 -----------------
 
-The offset budget adds the input pairs' threshold spread, weighted by their transconductance, and the folding sources' current spread over the pairs' transconductance. At tt both pairs conduct over the whole range. The sizing code predicts 1.67 mV sigma from the pairs and 2.86 mV from the folding sources, 9.9 mV at 3 sigma. The 40-sample rows read 10.08 mV at 0.45 V, 9.17 mV at 0.9 V and 9.30 mV at 1.35 V against the 3 mV stretch bound, and the systematic offset is the tracking figure, at most 0.249 mV (ss_cold).
+The offset budget adds the input pairs' threshold spread, weighted by their transconductance, and the folding sources' current spread over the pairs' transconductance. At tt both pairs conduct over the whole range. The sizing code predicts 1.64 mV sigma from the pairs and 2.86 mV from the folding sources, 9.9 mV at 3 sigma. The 40-sample rows read 10.08 mV at 0.45 V, 9.17 mV at 0.9 V and 9.30 mV at 1.35 V against the 3 mV stretch bound, and the systematic offset is the tracking figure, at most 0.249 mV (ss_cold).
 
 Through the plan's 65 fF of C_X + C_Y, 1 mV costs about 1.3 ps, so the systematic offset costs 0.3 ps and the random offset 13 ps at 3 sigma. The trade of the PMOS pair's area is shown in the following table. The input capacitance is 2/3 of its gate oxide (8.3 fF/um2), an upper bound, because the tail follows OUT.
 

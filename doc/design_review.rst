@@ -70,7 +70,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - The buffer's random offset is in no budget. With the plan's 5.86 mV um over 4 um2, 3 sigma is 8.8 mV, which shares 0.57 fC through 65 fF per cycle, 11.4 ps on its own. The corners carry no mismatch and the Monte Carlo rows read only the DC currents.
      - serious
      - Budget systematic plus 3 sigma random offset together, size the input pairs for it, and add a Monte Carlo row on signed V(DUM) - V(OUT) at 0.45, 0.9 and 1.35 V.
-     - On the schematic: the ``buffer_mc`` bench and the stretch rows ``buffer_offset_low``, ``_mid`` and ``_high`` (40 samples at tt) read 10.08, 9.17 and 9.30 mV against 3 mV in the clean-clone CI run of commit 888bc76, where the sizing code predicts 9.9 mV (1.67 mV sigma from the pairs, 2.86 mV from the folding sources). The rows are missed and listed (``stretch:charge_pump:buffer_offset``), and the trade is in the charge pump design note, section 4.4. The timing error over mismatch (``make mc`` with ``tran``) and the extracted netlist are not covered yet.
+     - On the schematic: the ``buffer_mc`` bench and the stretch rows ``buffer_offset_low``, ``_mid`` and ``_high`` (40 samples at tt) read 10.08, 9.17 and 9.30 mV against 3 mV in the clean-clone CI run of commit 888bc76, where the sizing code predicts 9.9 mV (1.64 mV sigma from the pairs, 2.86 mV from the folding sources). The rows are missed and listed (``stretch:charge_pump:buffer_offset``), and the trade is in the charge pump design note, section 4.4. The timing error over mismatch (``make mc`` with ``tran``) and the extracted netlist are not covered yet.
    * - R2.2
      - A two-stage buffer unstable near 15 MHz at OUT = 0.9 V passes every bench, because the operating-point benches find its equilibrium, the transient benches end after a quarter of its period, and ``slope`` reads only OUT.
      - serious

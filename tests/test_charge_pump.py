@@ -145,6 +145,14 @@ def test_pelgrom_prediction_by_hand(table):
     assert table["monte_carlo"]["sigma_pct_by_device"]["p_source"] == pytest.approx(by_hand, rel=1e-3)
 
 
+def test_threshold_sigma_by_hand():
+    # only nfet_01v8 scales its mismatch term by the corner shift's geometry factors
+    assert sizing._sigma_vth("nfet_01v8_lvt", 10.0, 1.0, 2) == pytest.approx(5.456 / 20 ** 0.5)
+    assert sizing._sigma_vth("pfet_01v8", 8.0, 1.0, 20) == pytest.approx(5.856 / 160 ** 0.5)
+    factor = (0.008 * 8 + 0.992) * (0.035 * 7 / 4 + 0.965)
+    assert sizing._sigma_vth("nfet_01v8", 4.0, 1.0, 20) == pytest.approx(3.356 * factor / 80 ** 0.5)
+
+
 def test_measured_data_matches_a_fresh_run_at_tt(tmp_path, data):
     deck, names = sizing.data_deck("tt", 27)
     fresh = spice.values(spice.run(deck, tmp_path, "data"), names)

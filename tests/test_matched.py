@@ -8,6 +8,7 @@ import klayout.db as kdb
 import pytest
 
 import drawn
+from lines import totals
 
 from spinel import sweep, tech
 from spinel.primitives import Cell, current_mirror, finger_row, matched_pair, mosfet
@@ -101,14 +102,7 @@ def _devices(cell):
         if not line.startswith("X"):
             continue
         words = line.split()
-        values = {key: float(value) for key, value in (word.split("=") for word in words[6:])}
-        # each line is nf = 1 over m unit fingers, mult m for the mismatch area
-        fingers = values.pop("m")
-        assert values.pop("mult") == fingers and values["nf"] == 1
-        for key in ("w", "ad", "as", "pd", "ps"):
-            values[key] *= fingers
-        values["nf"] = fingers
-        found[words[0][1:]] = (tuple(words[1:5]), values)
+        found[words[0][1:]] = (tuple(words[1:5]), totals(line))
     return found
 
 

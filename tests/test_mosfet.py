@@ -9,6 +9,7 @@ import klayout.db as kdb
 import pytest
 
 import drawn
+from lines import totals
 
 from spinel import tech
 from spinel.primitives.mosfet import mosfet
@@ -94,15 +95,7 @@ def test_one_finger_is_the_least():
 # ----------------------------------------------------------------------
 
 def _values(line):
-    """The line's sizes as totals over its fingers: it is written as nf = 1 over m
-    unit fingers, with mult equal to m for the mismatch area."""
-    values = {key: float(value) for key, value in re.findall(r"(\w+)=([0-9.eE+-]+)", line)}
-    fingers = values.pop("m")
-    assert values.pop("mult") == fingers and values["nf"] == 1
-    for key in ("w", "ad", "as", "pd", "ps"):
-        values[key] *= fingers
-    values["nf"] = fingers
-    return values
+    return totals(line)
 
 
 def test_netlist_hand_calculation():

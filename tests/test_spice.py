@@ -9,35 +9,43 @@ from spinel import spice
 DEVICE = "sky130_fd_pr__nfet_01v8"
 FINGER_W = 4.0
 LENGTH = 0.5
+GATE = 0.9
 
 
-def _deck():
-    parallel = "\n".join(f"Xp{i} dp g 0 0 {DEVICE} w={FINGER_W} l={LENGTH} nf=1" for i in range(8))
-    return f"""* one device of eight fingers against eight devices of one
-.lib {spice.model_library()} tt
-.temp 27
-Vg g 0 0.9
-Vn dn 0 0.9
-Vp dp 0 0.9
-Vh dh 0 0.9
-Xn dn g 0 0 {DEVICE} w={8 * FINGER_W} l={LENGTH} nf=8
-{parallel}
-Xh dh g 0 0 {DEVICE} w={8 * FINGER_W} l={LENGTH} nf=4
+def _deck(process, temp, title, lines):
+    """Eight fingers of DEVICE several ways, each on its own 0.9 V drain: lines are
+    (name, instance text) and print the drain currents under those names."""
+    sources = "\n".join(f"V{name} d{name} 0 0.9" for name, _ in lines)
+    devices = "\n".join(f"X{name} d{name} g 0 0 {DEVICE} {text}" for name, text in lines)
+    currents = "\n".join(f"let {name} = -i(V{name})" for name, _ in lines)
+    return f"""* {title}
+.lib {spice.model_library()} {process}
+.temp {temp}
+Vg g 0 {GATE}
+{sources}
+{devices}
 .control
 op
-let eight = -i(Vn)
-let parallel = -i(Vp)
-let four = -i(Vh)
-print eight parallel four
+{currents}
+print {' '.join(name for name, _ in lines)}
 .endc
 .end
 """
 
 
+def _parallel(name):
+    """Eight separate one-finger devices on one drain."""
+    return [(f"{name}{i}", f"w={FINGER_W} l={LENGTH} nf=1") for i in range(8)]
+
+
 @pytest.fixture(scope="module")
 def currents(tmp_path_factory):
-    output = spice.run(_deck(), tmp_path_factory.mktemp("fingers"))
-    return spice.values(output, ["eight", "parallel", "four"])
+    lines = [("eight", f"w={8 * FINGER_W} l={LENGTH} nf=8"), ("four", f"w={8 * FINGER_W} l={LENGTH} nf=4")]
+    deck = _deck("tt", 27, "one device of eight fingers against eight devices of one", lines + _parallel("p"))
+    found = spice.values(spice.run(deck, tmp_path_factory.mktemp("fingers")), ["eight", "four"]
+                         + [f"p{i}" for i in range(8)])
+    found["parallel"] = sum(found.pop(f"p{i}") for i in range(8))
+    return found
 
 
 def test_spiceinit_sets_the_kit_behaviour():
@@ -92,31 +100,11 @@ def test_missing_kit_raises(monkeypatch):
 # drawn fingers and a line of the total width does not
 # ----------------------------------------------------------------------
 
-def _corner_deck():
-    parallel = "\n".join(f"Xp{i} dp g 0 0 {DEVICE} w={FINGER_W} l={LENGTH} nf=1" for i in range(8))
-    return f"""* eight fingers three ways at fs, -40 C
-.lib {spice.model_library()} fs
-.temp -40
-Vg g 0 0.75
-Vu du 0 0.9
-Vp dp 0 0.9
-Vt dt 0 0.9
-Xu du g 0 0 {DEVICE} w={FINGER_W} l={LENGTH} nf=1 m=8 mult=8
-{parallel}
-Xt dt g 0 0 {DEVICE} w={8 * FINGER_W} l={LENGTH} nf=8
-.control
-op
-let units = -i(Vu)
-let parallel = -i(Vp)
-let total = -i(Vt)
-print units parallel total
-.endc
-.end
-"""
-
-
 def test_unit_finger_line_follows_the_drawn_fingers_at_a_corner(tmp_path):
-    found = spice.values(spice.run(_corner_deck(), tmp_path), ["units", "parallel", "total"])
+    lines = [("units", f"w={FINGER_W} l={LENGTH} nf=1 m=8 mult=8"), ("total", f"w={8 * FINGER_W} l={LENGTH} nf=8")]
+    deck = _deck("fs", -40, "eight fingers three ways at fs, -40 C", lines + _parallel("p"))
+    found = spice.values(spice.run(deck, tmp_path), ["units", "total"] + [f"p{i}" for i in range(8)])
+    found["parallel"] = sum(found.pop(f"p{i}") for i in range(8))
     assert found["units"] == pytest.approx(found["parallel"], rel=1e-6)
     assert abs(found["total"] / found["parallel"] - 1) > 0.01
 

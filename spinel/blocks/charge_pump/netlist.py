@@ -70,7 +70,7 @@ def build(table):
         block.device(f"{label}N", "nfet_01v8", inverter["n"], inverter["l"], 1, target, source, "VSS", "VSS")
         block.device(f"{label}P", "pfet_01v8", inverter["p"], inverter["l"], 1, target, source, "VDD", "VDD")
 
-    _buffer(block, table["buffer"], w_n, w_p, l)
+    _buffer(block, table["buffer"], w_n, w_p, l, table["targets"]["finger_ua"])
 
     # loop capacitor on OUT and the DUM capacitor, one bottom plate on VSS
     cap = table["capacitor"]
@@ -81,15 +81,15 @@ def build(table):
     return block.cell
 
 
-def _buffer(block, b, w_n, w_p, l):
+def _buffer(block, b, w_n, w_p, l, finger_ua):
     """Two-stage DUM buffer: complementary lvt pairs folded into one cascode branch,
     a floating class-AB control and Miller capacitors from DUM to both output gates.
     The devices whose inputs are on OUT are on the right (B) of each pair."""
-    tail = b["tail_ua"] / b["fold_ua"]
     fold = b["fold"]
     # tails at the mirrors' density
-    block.device("BTN", "nfet_01v8", w_n * tail * b["fold_ua"] / 2.5, l, 1, "btn", "IREF", "VSS", "VSS")
-    block.device("BTP", "pfet_01v8", w_p * tail * b["fold_ua"] / 2.5, l, 1, "btp", "PBIAS", "VDD", "VDD")
+    tail = b["tail_ua"] / finger_ua
+    block.device("BTN", "nfet_01v8", w_n * tail, l, 1, "btn", "IREF", "VSS", "VSS")
+    block.device("BTP", "pfet_01v8", w_p * tail, l, 1, "btp", "PBIAS", "VDD", "VDD")
 
     for side, polarity, net, body in (("n", "BIN", "btn", "VSS"), ("p", "BIP", "btp", "VDD")):
         pair = b[f"pair_{side}"]
@@ -119,7 +119,7 @@ def _buffer(block, b, w_n, w_p, l):
     block.device("BON", on["device"], on["w"], on["l"], on["nf"], "DUM", "bgn", "VSS", "VSS")
 
     # bias of the control: one output finger and one control device in series
-    control = b["control_ua"] / 2.5
+    control = b["control_ua"] / finger_ua
     block.device("BDP1", op["device"], op["w"], op["l"], 1, "bd1", "bd1", "VDD", "VDD")
     block.device("BDP2", cp["device"], cp["w"], cp["l"], cp["nf"], "bva", "bva", "bd1", "VDD")
     block.device("BDPS", "nfet_01v8", w_n * control, l, 1, "bva", "IREF", "VSS", "VSS")

@@ -196,8 +196,9 @@ def _fingers(current_ua):
 
 
 def _sigma_vth(device, w, l, m):
-    """Threshold sigma in mV of a device of m fingers, with the kit's geometry factors."""
-    if device.startswith("nfet"):
+    """Threshold sigma in mV of a device of m fingers. Only nfet_01v8's model scales
+    its mismatch term by the geometry factors of the corner shift."""
+    if device == "nfet_01v8":
         factor = (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965)
     else:
         factor = 1.0
@@ -257,8 +258,7 @@ def size(data):
                            "vds": round(worst(f"gen_{side}{best}_vds", min), 4)}
     table["generator"] = generator
 
-
-    # headroom at both range ends, worst corner: source and cascode in saturation
+    # headroom at both range ends, every corner: source and cascode in saturation
     table["headroom"] = {}
     for name, corner in data.items():
         i = generator["p"]["index"]
