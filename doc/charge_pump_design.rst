@@ -58,7 +58,7 @@ The PMOS switches are three fingers of 3.335 by 0.15 um (10 um in all) in the n-
 2.3 DUM buffer
 --------------
 
-The buffer's input stage is a pair of nfet_01v8_lvt (two fingers of 10 by 1 um a side, 1.25 uA tail) beside a pair of pfet_01v8_lvt (four fingers of 10 by 1 um a side, 1.25 uA tail). Their drains are folded into one cascode branch whose sources (8 by 2 um PMOS, 4 by 2 um NMOS, two fingers each) and cascodes share the pump's bias lines. A floating class-AB control (pfet_01v8_lvt 4/0.5 and nfet_01v8 1/0.5, biased by two diode stacks of 1.25 uA) sets the output stage, a pfet_01v8_lvt of 6/1 um and an nfet_01v8 of 10/0.5 um, at about 8 uA. Two MIM units of 14 by 14 um (403 fF each) from DUM to the output gates compensate the loop.
+The buffer's input stage is a pair of nfet_01v8_lvt (two fingers of 10 by 1 um a side, 1.25 uA tail) beside a pair of pfet_01v8_lvt (four fingers of 10 by 1 um a side, 1.25 uA tail). Their drains are folded into one cascode branch whose sources (8 by 2 um PMOS, 4 by 2 um NMOS, two fingers each) and cascodes share the pump's bias lines. A floating class-AB control (pfet_01v8_lvt 4/0.5 and nfet_01v8 1/0.5, biased by two diode stacks of 1.25 uA) sets the output stage, a pfet_01v8_lvt of 6/1 um and an nfet_01v8 of 10/0.5 um, at 9.1 uA at tt (7.9 uA at ss_cold, 10.1 uA at ff_hot, from operating points of the schematic). Two MIM units of 14 by 14 um (403 fF each) from DUM to the output gates compensate the loop.
 
 The output PMOS is an lvt device because a plain pfet_01v8 needs about 1.2 V of gate drive at ss_cold, which leaves no room for the control's bias stack under 1.8 V. A plain device was tried and the control's bias collapsed at the cold slow-PMOS corners (15.8% overshoot at ss_cold). An lvt output device of larger W/L was tried too, and at fs_hot its gate rose to 1.54 V, within 80 mV of the folded cascode's source. The 6/1 um device keeps that gate at or under 1.36 V.
 
@@ -107,7 +107,7 @@ The simulated mismatch stays far inside the 1.5% design target. The largest diff
 4.2 Supply current
 ------------------
 
-The supply current by branch is shown in the following table. The drivers' line is the plan's estimate until the ``tran`` bench measures them.
+The supply current by branch is shown in the following table. The drivers' line is the plan's estimate until the ``tran`` bench measures them. The other branches add up to 95.25 uA, and an operating point of the schematic at tt with UP and DN low draws 94.85 uA from VDD and IREF, which ``tests/test_charge_pump.py`` holds to 2%.
 
 .. list-table::
    :header-rows: 1
@@ -125,12 +125,12 @@ The supply current by branch is shown in the following table. The drivers' line 
      - 5
    * - PMOS cascode generator
      - 5
-   * - buffer (tails, folding sources, control bias, output at 8 uA)
-     - 16.75
+   * - buffer (tails, folding sources, control bias, output at 9 uA)
+     - 17.75
    * - drivers at 625 MHz (estimate)
      - 43
    * - total
-     - 137.25
+     - 138.25
 
 4.3 Monte Carlo of the currents
 -------------------------------
@@ -191,7 +191,7 @@ The folding sources dominate, so a larger pair alone buys little. They would nee
 4.5 Stability
 -------------
 
-The sizing code predicts a unity-gain frequency of 5.45 MHz from the pairs' gm over both Miller capacitors, an output pole of 23.5 MHz from both output devices at 8 uA on DUM, and a right-half-plane zero at 52.6 MHz, so a phase margin of about 71 degrees at tt. The ``buffer_step`` bench reads at most 8.62% overshoot (sf_hot, OUT = 0.9 V), which a second-order loop reaches at about 60 degrees, and at most 0.092 mV left over the last 100 ns of 500 ns (fs_hot, 0.45 V).
+The sizing code predicts a unity-gain frequency of 5.45 MHz from the pairs' gm over both Miller capacitors, an output pole of 26.4 MHz from both output devices at 9 uA on DUM, and a right-half-plane zero at 59.1 MHz, so a phase margin of about 73 degrees at tt. The ``buffer_step`` bench reads at most 8.62% overshoot (sf_hot, OUT = 0.9 V), which a second-order loop reaches at about 60 degrees, and at most 0.092 mV left over the last 100 ns of 500 ns (fs_hot, 0.45 V).
 
 5. Rows on the schematic
 ========================

@@ -196,6 +196,30 @@ def test_halved_source_reaches_the_netlist(table):
     assert devices["PR/0"].nf == table["mirror"]["fingers"]["p_reference"]
 
 
+def test_static_supply_against_the_budget(tmp_path, table):
+    # an operating point of the schematic at tt, idle, against the budget's branches
+    # without the drivers, which draw nothing at rest
+    deck = f"""* static supply current of the charge pump
+.lib {spice.model_library()} tt
+.temp 27
+{netlist.build(table).netlist()}
+Vdd vdd 0 1.8
+Iref vdd iref 5u
+Vout out 0 0.9
+Xdut vdd 0 0 0 iref out dum charge_pump
+.control
+op
+let supply_ua = -i(vdd) * 1e6
+print supply_ua
+.endc
+.end
+"""
+    simulated = spice.values(spice.run(deck, tmp_path, "supply"), ["supply_ua"])["supply_ua"]
+    budget = table["supply_ua"]
+    static = budget["total"] - budget["branches"]["drivers"]
+    assert simulated == pytest.approx(static, rel=0.02)
+
+
 def test_loop_and_dum_capacitors(table):
     units = [unit for unit in netlist.build(table).flat_capacitors() if unit.name.startswith("CLOOP")]
     assert sum(unit.top == "OUT" for unit in units) == table["capacitor"]["out_units"]
