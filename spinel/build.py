@@ -30,8 +30,7 @@ def main(argv=None):
 
     # the charge pump's schematic, from its sizing table
     if not args.cells:
-        table = sizing.size(sizing.load_or_measure(sizing.DATA))
-        sizing.write_table(table, out / "charge_pump" / "sizing.json")
+        table = sizing.write_table(out / "charge_pump" / "sizing.json")
         netlist.build(table).write_spice(out / "spice" / "charge_pump.spice")
         print(f"sized the charge pump into {out}/charge_pump/sizing.json and wrote {out}/spice/charge_pump.spice")
     return 0

@@ -171,6 +171,8 @@ def test_netlist_ports_and_no_ideal_element(table):
     for line in text.splitlines():
         if line and not line.startswith((".", "*")):
             assert line[0] == "X", f"not a subcircuit or kit device: {line}"
+    names = re.findall(r"^\.subckt (\w+)", text, re.M)
+    assert len(names) == len(set(names))
     models = set(re.findall(r" (sky130_fd_pr__\w+) ", text))
     assert models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
                       "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__cap_mim_m3_1"}

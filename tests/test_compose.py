@@ -168,3 +168,24 @@ def test_area_table_in_the_docs_is_current():
 
     committed = (Path(__file__).resolve().parent.parent / "doc" / "matched_area.rst").read_text()
     assert committed == area.table(), "run python -m spinel.area --out doc/matched_area.rst"
+
+
+# ----------------------------------------------------------------------
+# Netlist of a composed cell: one definition a subcircuit name
+# ----------------------------------------------------------------------
+
+def test_equal_children_are_defined_once():
+    top = Cell("top", ports=["A", "B"])
+    top.connect("X1", mosfet("nfet_01v8", 1.0, 0.15, 2), ["A", "A", "B", "B"])
+    top.connect("X2", mosfet("nfet_01v8", 1.0, 0.15, 2), ["B", "B", "A", "A"])
+    text = top.netlist()
+    assert text.count(".subckt nfet_01v8_w1_l0p15_nf2 ") == 1
+    assert "XX1 A A B B nfet_01v8_w1_l0p15_nf2" in text and "XX2 B B A A nfet_01v8_w1_l0p15_nf2" in text
+
+
+def test_different_children_of_one_name_fail():
+    top = Cell("top", ports=["A", "B"])
+    top.connect("X1", mosfet("nfet_01v8", 1.0, 0.15, 2, name="same"), ["A", "A", "B", "B"])
+    top.connect("X2", mosfet("nfet_01v8", 1.0, 0.15, 4, name="same"), ["A", "A", "B", "B"])
+    with pytest.raises(ValueError, match="two different subcircuits are named same"):
+        top.netlist()

@@ -380,7 +380,14 @@ class Cell:
                 order.append(cell)
 
         visit(self)
-        return "".join(cell.subckt() + "\n" for cell in order)
+        # one definition a name, as in write_gds
+        texts = {}
+        for cell in order:
+            text = cell.subckt()
+            seen = texts.setdefault(cell.name, text)
+            if seen != text:
+                raise ValueError(f"{self.name}: two different subcircuits are named {cell.name}")
+        return "".join(text + "\n" for text in texts.values())
 
     # output
     def write_gds(self, path):

@@ -16,10 +16,10 @@ NAME = "charge_pump"
 class Block:
     """The charge pump's subcircuit, device by device, from the primitives."""
 
-    def __init__(self, table):
-        self.table = table
+    def __init__(self):
         self.cell = Cell(NAME, ports=PORTS)
         self.labels = set()
+        self.drawn = {}
 
     def add(self, label, child, nets):
         if label in self.labels:
@@ -28,11 +28,15 @@ class Block:
         self.cell.connect(label, child, nets)
 
     def device(self, label, device, w, l, nf, drain, gate, source, body):
-        self.add(label, mosfet(device, w, l, nf), [drain, gate, source, body])
+        # each size is drawn once and placed as often as the block needs it
+        key = (device, w, l, nf)
+        if key not in self.drawn:
+            self.drawn[key] = mosfet(device, w, l, nf)
+        self.add(label, self.drawn[key], [drain, gate, source, body])
 
 
 def build(table):
-    block = Block(table)
+    block = Block()
     mirror, generator, switch = table["mirror"], table["generator"], table["switch"]
     fingers = mirror["fingers"]
     l, w_n, w_p = mirror["l"], mirror["w_n"], mirror["w_p"]

@@ -367,11 +367,13 @@ def load_or_measure(out):
     return data
 
 
-def write_table(table, path):
+def write_table(path):
+    """Size from the checkout's device data and write the table to path."""
+    table = size(load_or_measure(DATA))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(table, indent=1) + "\n")
-    return path
+    return table
 
 
 def main(argv=None):
@@ -379,8 +381,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/charge_pump", help="output folder (default build/charge_pump)")
     args = parser.parse_args(argv)
     out = Path(args.out)
-    table = size(load_or_measure(DATA))
-    write_table(table, out / "sizing.json")
+    table = write_table(out / "sizing.json")
     print(f"sized the charge pump from device data at {len(table['headroom'])} corners into {out}/sizing.json")
     return 0
 
