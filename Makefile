@@ -57,14 +57,14 @@ check-hand: signoff
 	$(PYTHON) -m spinel.checks.hand build/signoff/primitives/spec
 
 # ----------------------------------------------------------------------
-# More Monte Carlo samples of the charge pump's mismatch rows, at tt
+# More Monte Carlo samples of the charge pump's mismatch rows and timing error, at tt
 # ----------------------------------------------------------------------
 
 SAMPLES ?= 200
 
 mc: draw
 	@status=0; \
-	for bench in dc buffer_mc; do \
+	for bench in dc buffer_mc tran; do \
 	  signoff sim signoff/charge_pump.toml $$bench --corner tt --samples $(SAMPLES) || status=1; \
 	done; \
 	exit $$status

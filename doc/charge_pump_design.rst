@@ -46,14 +46,16 @@ The schematic is built and meets every static row of the specification at the el
 2.1 Sources and bias
 --------------------
 
-IREF enters a wide-swing (Sooch) reference: two NMOS fingers under a cascode, the gate of the lower finger tied to IREF at the top of the stack. The same gate drives the DN sink (20 fingers), the feed of the PMOS reference (5 fingers, 12.5 uA) and the feed of the PMOS cascode generator. The PMOS reference is built the same way and drives the UP source (20 fingers) and the feed of the NMOS cascode generator. Every mirror finger is 4 um (NMOS) or 8 um (PMOS) wide and 1 um long and carries 2.5 uA, and every cascode repeats its source's finger count. The cascode gates come from long diodes (NCAS from 3/6 um, PCAS from 6/4 um) at two finger currents.
+IREF enters a wide-swing (Sooch) reference: two NMOS fingers under a cascode, the gate of the lower finger tied to IREF at the top of the stack. The same gate drives the DN sink (20 fingers), the feed of the PMOS reference (4 fingers, 10 uA) and the feed of the PMOS cascode generator. The PMOS reference is built the same way and drives the UP source (20 fingers) and the feed of the NMOS cascode generator. Every mirror finger is 4 um (NMOS) or 8 um (PMOS) wide and 1 um long and carries 2.5 uA, and every cascode repeats its source's finger count. The cascode gates come from long diodes (NCAS from 1.5/6 um, PCAS from 3/4 um) at one finger current.
 
-The PMOS reference runs at a quarter of the output current rather than a tenth. Its devices and the NMOS feed are the only mirror devices that the UP and DN chains do not share, so they set most of the Monte Carlo spread. The extra 7.5 uA is paid from the supply row.
+The PMOS reference runs at a fifth of the output current rather than a tenth. Its devices and the NMOS feed are the only mirror devices that the UP and DN chains do not share, so they set most of the Monte Carlo spread. The extra 5 uA is paid from the supply row, which the switch drivers leave no room to raise (section 4.2).
 
 2.2 Switches and drivers
 ------------------------
 
-The PMOS switches are three fingers of 3.335 by 0.15 um (10 um in all) in the n-well at VDD, and the NMOS switches one finger of 2 by 0.15 um. No finger is wider than 4 um, because a 0.15 um poly finger of 8 um is about 2.6 kOhm, which C-only extraction leaves out. One inverter per input makes UPB and DNB, and a second one makes UPD and DND, which drive the DUM side. Delay-matched drivers with make-before-break overlap are the next part of the work.
+The PMOS switches are two fingers of 4 by 0.15 um in the n-well at VDD, and the NMOS switches one finger of 2 by 0.15 um. No finger is wider than 4 um, because a 0.15 um poly finger of 8 um is about 2.6 kOhm, which C-only extraction leaves out. The 8 um PMOS switch drops 50.5 mV at sf_cold, inside a 52 mV budget, and takes a fifth less gate charge than 10 um.
+
+Each input drives an inverter, which makes its complement, and a pass gate, which makes its delayed true level. A cross-coupled NAND pair per switch pair turns these into two gate signals that never release one switch before the other has closed. The UP pair's PMOS gates follow the latch through one inverter each and the DN pair's NMOS gates through two. Both pairs therefore change state on the falling edges of the same two kinds of signal, so a delay difference between the inverter and the pass gate shifts UP and DN alike and leaves the net charge. The gates of the PMOS pair cross at or under 0.30 V and those of the NMOS pair at or over 1.48 V in scratch runs at the process corners, so the current of each side never stops at an edge. The driver sizes are in ``DRIVERS`` of the sizing code.
 
 2.3 DUM buffer
 --------------
@@ -72,7 +74,7 @@ Each device line of a primitive is written as unit fingers (``w`` of one finger,
 4. Budgets and simulated figures
 ================================
 
-Every simulated figure below comes from one run: ``signoff run signoff/charge_pump.toml`` in the clean-clone CI run of commit 888bc76, which took 43 s. The budgets are those that the sizing code of this commit writes into its table.
+Every simulated figure below comes from one run: ``signoff run signoff/charge_pump.toml`` in the clean-clone CI run of commit 888bc76, which took 43 s. The budgets are those that the sizing code of this commit writes into its table. Sections 4.1 and 4.3 to 4.5 still give the figures of that commit, before the switch drivers moved the PMOS reference to 10 uA, the generators to one finger and the PMOS switches to 8 um. The run of the drivers' commit gives 7.50%, 7.39% and 7.33% for the three current stretch rows (sizing predicts 7.46%) and 9.69, 8.61 and 8.69 mV for the buffer offset; the rest of these sections was not run again.
 
 4.1 Headroom
 ------------
@@ -107,7 +109,7 @@ The simulated mismatch stays far inside the 1.5% design target. The largest diff
 4.2 Supply current
 ------------------
 
-The supply current by branch is shown in the following table. The drivers' line is the plan's estimate until the ``tran`` bench measures them. The other branches add up to 95.25 uA, and an operating point of the schematic at tt with UP and DN low draws 94.85 uA from VDD and IREF, which ``tests/test_charge_pump.py`` holds to 2%.
+The supply current by branch is shown in the following table. The drivers' line is the supply charge per cycle of each side's drivers into the chosen switches, simulated at every corner by the sizing code's driver deck at 625 MHz with X at 1.39 V and Y at 0.41 V, where the gates hold the most charge, and taken at the worst corner (ff_hot). The sizing code refuses a total over 150 uA. The PMOS switch gate takes 11.15 fC from off to on at ff_hot and the NMOS gate 2.16 fC (operating points of the kit's models).
 
 .. list-table::
    :header-rows: 1
@@ -120,17 +122,19 @@ The supply current by branch is shown in the following table. The drivers' line 
    * - IREF
      - 5
    * - PMOS reference
-     - 12.5
+     - 10
    * - NMOS cascode generator
-     - 5
+     - 2.5
    * - PMOS cascode generator
-     - 5
+     - 2.5
    * - buffer (tails, folding sources, control bias, output at 9 uA)
      - 17.75
-   * - drivers at 625 MHz (estimate)
-     - 43
+   * - drivers at 625 MHz, ff_hot (UP side 36.38, DN side 24.69)
+     - 61.07
    * - total
-     - 138.25
+     - 148.82
+
+The ``tran`` bench measured 148.50 uA at ff_hot and OUT = 1.35 V, the worst of 33 points (``signoff run signoff/charge_pump.toml``, run of this design's commit). ``tests/test_charge_pump.py`` compares the ``tran`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 1.5 uA below the row on the schematic, not the 10 uA that the extracted wiring will need.
 
 4.3 Monte Carlo of the currents
 -------------------------------
@@ -196,7 +200,7 @@ The sizing code predicts a unity-gain frequency of 5.45 MHz from the pairs' gm o
 5. Rows on the schematic
 ========================
 
-The worst schematic figure of each row is shown in the following table, from the run named in section 4. Every item is a ROW/schematic item, which passes. Each row itself stays open in ``signoff/pending`` until the layout exists.
+The worst schematic figure of each row is shown in the following table. Two items miss and are listed in ``signoff/pending`` with their figures. Each row itself stays open in ``signoff/pending`` until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -242,20 +246,45 @@ The worst schematic figure of each row is shown in the following table, from the
      - 1 mV
      - 0.092 mV
      - fs_hot, 0.45 V
+   * - timing_error
+     - tran.timing_error_ps
+     - 10 ps
+     - 16.18 ps (missed)
+     - ss_hot, 0.45 V
+   * - supply_current
+     - tran.supply_ua
+     - 150 uA
+     - 148.50 uA
+     - ff_hot, 1.35 V
+   * - dum_step
+     - tran.dum_step_mv
+     - 5 mV
+     - 2.26 mV
+     - ss_hot, 0.45 V
+   * - skew_error
+     - skew.skew_error_ps
+     - 10 ps
+     - 41.94 ps (missed)
+     - ff_hot, 1.35 V
+
+The figures of the first seven rows come from the run named in section 4 of the earlier schematic; the last four come from ``signoff run signoff/charge_pump.toml`` on this design's commit, whose other rows were run again and still pass. The timing error misses at ss_hot only (16.18 ps at 0.45 V, 13.40 ps at 0.9 V, 7.56 ps at 1.35 V). The skew error misses at 28 of 33 points, while the equal-pulse timing error at the same points stays within 7.6 ps, so the 200 ps in which UP alone is high is the cause. Neither has been studied term by term yet.
 
 6. Benches
 ==========
 
 The benches in ``benches/charge_pump/`` feed IREF from an ideal 5 uA source and hold UP and DN at ideal levels. The ``dc`` and ``buffer`` benches ramp OUT instead of sweeping it. A DC sweep of this block falls back to gmin stepping at every point and takes about a minute a run. ``dc`` ramps at 50 mV/us, so the loop capacitor takes 0.1 uA from both currents alike, which leaves the mismatch and moves the current error by 0.2% at most. ``buffer`` ramps at 5 mV/us, where the buffer lags OUT by about 0.2 mV, which its figure keeps. ``leak`` and ``buffer_mc`` stay DC sweeps, of one corner and of three points.
 
-``tests/test_charge_pump.py`` runs ``dc``, ``buffer``, ``leak``, ``buffer_step`` and ``slope`` on a stand-in block of behavioural sources with known currents and offsets. It covers each worst-of pick in both orders, values just past each limit, and a stand-in without its output current, which must fail. ``make mc SAMPLES=N`` runs the two Monte Carlo benches at tt with N samples.
+``tests/test_charge_pump.py`` runs ``dc``, ``buffer``, ``leak``, ``buffer_step`` and ``slope`` on a stand-in block of behavioural sources with known currents and offsets. It covers each worst-of pick in both orders, values just past each limit, and a stand-in without its output current, which must fail. ``make mc SAMPLES=N`` runs the two Monte Carlo benches and ``tran`` at tt with N samples.
+
+``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and pumps with 200 ps UP and DN pulses (30 ps edges) every 1.6 ns from the idle operating point. It measures cycles 6 to 10 and takes I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew`` is the same with a 400 ps UP pulse. The tests run both on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge) and run ``tran`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC).
 
 7. Not covered yet
 ==================
 
 The following are open and listed in ``signoff/pending``.
 
-- The ``tran`` and ``skew`` benches, the drivers sized for 625 MHz with make-before-break overlap, and the ``timing_error``, ``supply_current``, ``dum_step`` and ``skew_error`` rows.
+- The timing error at ss_hot (16.18 ps) and the skew error (41.94 ps worst), with the timing error broken down by term (static mismatch, charge shared from X and Y, DUM transient, injection and feedthrough residue) at the worst corner, which is not done yet.
+- The 3 sigma timing error of 40 mismatch samples (``make mc SAMPLES=40``), not run yet.
 - The layout, and every row on the extracted netlist. No figure above comes from an extracted netlist.
 - The faults ``up_source_half_width`` and ``no_dummy_switch``, the LEF, the Verilog-A model and its ``model_error`` row, and the datasheet.
-- The Monte Carlo stretch rows of the currents (6.87% against 6%) and of the buffer offset (10.08 mV against 3 mV).
+- The Monte Carlo stretch rows of the currents (7.50% against 6%) and of the buffer offset (9.69 mV against 3 mV).

@@ -62,12 +62,30 @@ def _with(data, key, value, corner="ss_cold"):
     return changed
 
 
+def _same_drive(data):
+    # every candidate switch costs the drivers what the narrowest does, so a test of
+    # the switch choice is not stopped by the supply budget
+    changed = copy.deepcopy(data)
+    for corner in changed.values():
+        for side in ("p", "n"):
+            for w in sizing.SWITCH_W[side]:
+                corner[f"drive_{side}{w:g}_ua"] = corner[f"drive_{side}{sizing.SWITCH_W[side][0]:g}_ua"]
+    return changed
+
+
 def test_switch_width_just_past_the_budget(data):
     narrow = f"swn{sizing.SWITCH_W['n'][0]:g}_mv"
-    inside = sizing.size(_with(data, narrow, sizing.SWITCH_DROP_MV - 0.01))
+    inside = sizing.size(_with(_same_drive(data), narrow, sizing.SWITCH_DROP_MV - 0.01))
     assert inside["switch"]["n"]["w"] == sizing.SWITCH_W["n"][0]
-    past = sizing.size(_with(data, narrow, sizing.SWITCH_DROP_MV + 0.01))
+    past = sizing.size(_with(_same_drive(data), narrow, sizing.SWITCH_DROP_MV + 0.01))
     assert past["switch"]["n"]["w"] > sizing.SWITCH_W["n"][0]
+
+
+def test_wider_switch_costs_its_measured_drive(data, table):
+    # the next NMOS width brings its own driver charge, which the supply budget refuses
+    narrow = f"swn{sizing.SWITCH_W['n'][0]:g}_mv"
+    with pytest.raises(ValueError, match="supply budget"):
+        sizing.size(_with(data, narrow, sizing.SWITCH_DROP_MV + 0.01))
 
 
 def test_switch_width_with_no_candidate_fails(data):
@@ -99,11 +117,11 @@ def test_generator_with_too_little_margin_fails(data):
         sizing.size(changed)
 
 
-def test_worst_corner_is_taken_in_both_orders(data):
-    key = f"swp{sizing.SWITCH_W['p'][-1]:g}_mv"
-    high = sizing.size(_with(data, key, 49.0, "tt"))["switch"]["p"]["drop_mv"]
+def test_worst_corner_is_taken_in_both_orders(data, table):
+    key = table["switch"]["p"]["key"]
+    high = sizing.size(_with(data, key, 51.5, "tt"))["switch"]["p"]["drop_mv"]
     low = sizing.size(_with(data, key, 1.0, "tt"))["switch"]["p"]["drop_mv"]
-    assert high == pytest.approx(49.0)
+    assert high == pytest.approx(51.5)
     assert low == pytest.approx(max(c[key] for name, c in data.items() if name != "tt"), abs=0.01)
 
 
@@ -129,11 +147,43 @@ def test_missing_or_garbled_data_fails(data):
         sizing.size(garbled)
 
 
-def test_supply_budget_just_past_the_limit(data, monkeypatch):
-    total = sizing.size(data)["supply_ua"]["total"]
-    monkeypatch.setattr(sizing, "DRIVERS_UA", sizing.DRIVERS_UA + sizing.SUPPLY_LIMIT_UA - total + 0.01)
+def test_supply_budget_just_past_the_limit(data, table):
+    worst = table["drivers"]["worst_corner"]
+    key = f"drive_p{table['switch']['p']['w_key']}_ua"
+    room = sizing.SUPPLY_LIMIT_UA - table["supply_ua"]["total"]
+    inside = sizing.size(_with(data, key, data[worst][key] + room - 0.01, worst))
+    assert inside["supply_ua"]["total"] <= sizing.SUPPLY_LIMIT_UA
     with pytest.raises(ValueError, match="supply budget"):
-        sizing.size(data)
+        sizing.size(_with(data, key, data[worst][key] + room + 0.01, worst))
+
+
+@pytest.mark.parametrize("first, second", [("ss_cold", "tt_hot"), ("tt_hot", "ss_cold")])
+def test_driver_budget_takes_the_worst_corner_in_both_orders(data, table, first, second):
+    key = f"drive_n{table['switch']['n']['w_key']}_ua"
+    changed = copy.deepcopy(data)
+    for corner in changed.values():
+        corner[key] = 10.0
+        corner[f"drive_p{table['switch']['p']['w_key']}_ua"] = 30.0
+    changed = _with(changed, key, 14.0, first)
+    changed = _with(changed, key, 13.0, second)
+    drivers = sizing.size(changed)["drivers"]
+    assert drivers["worst_corner"] == first
+    assert drivers["budget_ua"] == pytest.approx(44.0, abs=0.01)
+
+
+def test_driver_budget_without_its_data_fails(data):
+    changed = copy.deepcopy(data)
+    del changed["ff_hot"]["drive_p8_ua"]
+    with pytest.raises(KeyError):
+        sizing.size(changed)
+
+
+def test_gate_charge_by_hand(table, data):
+    # an on 8 um PMOS of L = 0.15 um holds about Cox W L of channel charge over the
+    # overdrive; Cox of the 4.1 nm oxide is about 8.4 fF/um2, and the swing adds the overlaps
+    charge = data["tt"][f"qp{table['switch']['p']['w_key']}_fc"]
+    channel = 8.4 * table["switch"]["p"]["w"] * 0.15 * (sizing.OUT_HIGH + 0.04)
+    assert 0.5 * channel < charge < 2 * channel
 
 
 def test_pelgrom_prediction_by_hand(table):
@@ -314,3 +364,128 @@ def test_bench_without_its_figure_fails(tmp_path):
     block = _stand_in(50, 50).replace("Bout VSS OUT", "* Bout VSS OUT")
     with pytest.raises(spice.SpiceError):
         _run_bench(tmp_path, "dc", block, ["mismatch_pct"])
+
+
+# ----------------------------------------------------------------------
+# Pumping benches, on the stand-in
+# ----------------------------------------------------------------------
+
+TRAN = ["timing_error_ps", "supply_ua", "dum_step_mv", "net_charge_fc", "i_up_ua", "i_dn_ua"]
+
+
+@pytest.mark.parametrize("i_up, i_dn", [(52.0, 48.0), (48.0, 52.0)])
+def test_tran_charge_both_orders(tmp_path, i_up, i_dn):
+    found = _run_bench(tmp_path, "tran", _stand_in(i_up, i_dn), TRAN, ".param vout=0.9\n")
+    # the stand-in switches at 0.9 V, the 50% points of 200 ps pulses
+    charge = (i_up - i_dn) * 1e-6 * 200e-12
+    assert found["net_charge_fc"] == pytest.approx(charge * 1e15, rel=2e-3)
+    assert found["timing_error_ps"] == pytest.approx(abs(charge) / 50e-6 * 1e12, rel=2e-3)
+
+
+def test_tran_timing_just_past_the_row(tmp_path):
+    # 2.52 uA for 200 ps over the 50 uA mean is 10.08 ps
+    found = _run_bench(tmp_path, "tran", _stand_in(51.26, 48.74), TRAN, ".param vout=0.9\n")
+    assert found["timing_error_ps"] > 10.0
+
+
+def test_tran_supply_just_past_the_row(tmp_path):
+    block = _stand_in(50, 50).replace("Rref IREF VSS 100k", "Rref IREF VSS 100k\nIload VDD VSS 145.01u")
+    found = _run_bench(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
+    # the 5 uA of IREF comes from VDD too
+    assert found["supply_ua"] == pytest.approx(150.01, abs=1e-3)
+
+
+@pytest.mark.parametrize("slope", [1.3, -1.3])
+def test_dum_step_takes_the_worst_edge_in_both_orders(tmp_path, slope):
+    # DUM drifts from OUT by slope mV a cycle from the first measured edge at 8.5 ns,
+    # so the worst edge is the last one or, with the sign turned, the first
+    start = 0.0 if slope > 0 else -4 * slope
+    block = _stand_in(50, 50).replace(
+        "Bdum DUM VSS v = {v(out) + ", f"Bdum DUM VSS v = {{v(out) + ({start} + {slope}*(time-8.5e-9)/1.6e-9)*1e-3 + ")
+    found = _run_bench(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
+    assert found["dum_step_mv"] == pytest.approx(5.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("up_level, dn_level, sign", [(1.2, 0.9, -1), (0.9, 1.2, 1)])
+def test_skew_reads_a_shortened_pulse_both_orders(tmp_path, up_level, dn_level, sign):
+    # a threshold 0.3 V above the 50% point shortens a pulse of 30 ps edges by
+    # 2 x 30 ps x 0.3 / 1.8 = 10 ps
+    block = _stand_in(50, 50).replace("v(up) > 0.9 ?", f"v(up) > {up_level} ?").replace(
+        "v(dn) > 0.9 ?", f"v(dn) > {dn_level} ?")
+    found = _run_bench(tmp_path, "skew", block, ["skew_error_ps", "skew_charge_fc"], ".param vout=0.9\n")
+    # the behavioural threshold is crossed within one 2 ps time step
+    assert found["skew_error_ps"] == pytest.approx(10.0, abs=1.0)
+    assert found["skew_charge_fc"] == pytest.approx(sign * 0.5, abs=0.05)
+
+
+def test_tran_without_its_current_fails(tmp_path):
+    block = _stand_in(50, 50).replace("Bout VSS OUT", "* Bout VSS OUT")
+    with pytest.raises(spice.SpiceError):
+        _run_bench(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
+
+
+# ----------------------------------------------------------------------
+# Pumping benches on the schematic at tt: the short form, the supply by
+# hand and the timing against a known charge
+# ----------------------------------------------------------------------
+
+def _schematic_bench(tmp_path, bench, table, names, edits=()):
+    deck = (BENCHES / f"{bench}.sp").read_text()
+    for old, new in edits:
+        assert old in deck, f"{bench}.sp has no line {old!r}"
+        deck = deck.replace(old, new)
+    title, body = deck.split("\n", 1)
+    deck = (f"{title}\n.lib {spice.model_library()} tt\n.temp 27\n.param vdd=1.8 vout=0.9\n"
+            f"{netlist.build(table).netlist()}{body}")
+    return spice.values(spice.run(deck, tmp_path, bench), names)
+
+
+def test_short_form_against_forty_cycles(tmp_path, table):
+    # one run of 40 cycles: the deck's own window (cycles 6 to 10) against cycles 36 to 40
+    found = _schematic_bench(tmp_path, "tran", table, ["timing_error_ps", "late_error_ps"], [
+        ("tran 1p 16.2n 0 2p", "tran 1p 64.2n 0 2p"),
+        ("let net_charge_fc", "meas tran late integ vout#branch from=56.1n to=64.1n\n"
+                              "let late_error_ps = abs(late / 5) / current * 1e12\nprint late_error_ps\n"
+                              "let net_charge_fc")])
+    assert found["timing_error_ps"] == pytest.approx(found["late_error_ps"], abs=0.5)
+
+
+def test_supply_against_a_hand_sum(tmp_path, table, data):
+    # the idle operating point's supply current, which holds every static branch,
+    # plus the drivers' measured charge per cycle at tt
+    deck = f"""* static supply current of the charge pump
+.lib {spice.model_library()} tt
+.temp 27
+{netlist.build(table).netlist()}
+Vdd vdd 0 1.8
+Iref vdd iref 5u
+Vout out 0 0.9
+Xdut vdd 0 0 0 iref out dum charge_pump
+.control
+op
+let static_ua = -i(vdd) * 1e6
+print static_ua
+.endc
+.end
+"""
+    static = spice.values(spice.run(deck, tmp_path / "op", "supply"), ["static_ua"])["static_ua"]
+    drivers = table["drivers"]["supply_ua_by_corner"]["tt"]
+    hand = static + drivers["p"] + drivers["n"]
+    found = _schematic_bench(tmp_path / "tran", "tran", table, ["supply_ua"])
+    assert found["supply_ua"] == pytest.approx(hand, rel=0.10)
+
+
+@pytest.mark.parametrize("up_high, dn_high", [("210p", "170p"), ("170p", "210p")])
+def test_timing_against_a_known_charge(tmp_path, table, up_high, dn_high):
+    # pulses of 240 and 200 ps at the 50% points: 40 ps of the longer current, less
+    # the few picoseconds that the equal-pulse row allows
+    found = _schematic_bench(tmp_path, "tran", table, ["net_charge_fc", "timing_error_ps", "i_up_ua", "i_dn_ua"], [
+        ("Vup   up   uph pulse(0 {vdd} 0.5n 30p 30p 170p 1.6n)", f"Vup   up   uph pulse(0 {{vdd}} 0.5n 30p 30p {up_high} 1.6n)"),
+        ("Vdn   dn   dnh pulse(0 {vdd} 0.5n 30p 30p 170p 1.6n)", f"Vdn   dn   dnh pulse(0 {{vdd}} 0.5n 30p 30p {dn_high} 1.6n)")])
+    up_width = 240e-12 if up_high == "210p" else 200e-12
+    dn_width = 240e-12 if dn_high == "210p" else 200e-12
+    hand = (found["i_up_ua"] * up_width - found["i_dn_ua"] * dn_width) * 1e-6 * 1e15
+    assert abs(hand) == pytest.approx(2.0, rel=0.05)
+    assert found["net_charge_fc"] == pytest.approx(hand, abs=0.4)
+    mean = (found["i_up_ua"] + found["i_dn_ua"]) / 2 * 1e-6
+    assert found["timing_error_ps"] == pytest.approx(abs(found["net_charge_fc"]) * 1e-15 / mean * 1e12, rel=1e-3)

@@ -16,14 +16,15 @@ NAME = "charge_pump"
 class Block:
     """The charge pump's subcircuit, device by device, from the primitives."""
 
-    def __init__(self):
-        self.cell = Cell(NAME, ports=PORTS)
+    def __init__(self, name=NAME, ports=PORTS):
+        self.name = name
+        self.cell = Cell(name, ports=ports)
         self.labels = set()
         self.drawn = {}
 
     def add(self, label, child, nets):
         if label in self.labels:
-            raise ValueError(f"{NAME}: two instances are labelled {label}")
+            raise ValueError(f"{self.name}: two instances are labelled {label}")
         self.labels.add(label)
         self.cell.connect(label, child, nets)
 
@@ -67,12 +68,7 @@ def build(table):
     block.device("SDN", "nfet_01v8", sn["finger_w"], sn["l"], sn["nf"], "OUT", "DND", "Y", "VSS")
     block.device("SDND", "nfet_01v8", sn["finger_w"], sn["l"], sn["nf"], "DUM", "DNB", "Y", "VSS")
 
-    # first switch drivers: one inverter to the complement, a second back to the true level
-    inverter = table["inverter"]
-    for label, source, target in (("IUP1", "UP", "UPB"), ("IUP2", "UPB", "UPD"),
-                                  ("IDN1", "DN", "DNB"), ("IDN2", "DNB", "DND")):
-        block.device(f"{label}N", "nfet_01v8", inverter["n"], inverter["l"], 1, target, source, "VSS", "VSS")
-        block.device(f"{label}P", "pfet_01v8", inverter["p"], inverter["l"], 1, target, source, "VDD", "VDD")
+    _drivers(block, table["drivers"])
 
     _buffer(block, table["buffer"], w_n, w_p, l, table["targets"]["finger_ua"])
 
@@ -83,6 +79,53 @@ def build(table):
     block.add("CLOOP", mim_array(cap["unit"], cap["unit"], cap["rows"], cap["columns"], nets=nets, bottom="VSS",
                                  name="cp_loop_cap"), ["OUT", "DUM", "VSS"])
     return block.cell
+
+
+def _drivers(block, d):
+    """Make-before-break drivers of both switch pairs. Each input makes its complement
+    in an inverter and its delayed true level in a pass gate, and a cross-coupled NAND
+    pair lets a switch open only once the other of its pair is closing. Both pairs
+    are set by the falling edges of the same kind of signal, so the inverter and the
+    pass gate may differ in delay without changing UP against DN: the UP pair's gates
+    follow the latch through one inverter, the DN pair's through two."""
+    driver_side(block, d, "UP")
+    driver_side(block, d, "DN")
+
+
+def driver_side(block, d, source):
+    l = d["l"]
+    side = source[0]
+
+    def inverter(label, gate, target, size):
+        block.device(f"{label}N", "nfet_01v8", size["n"], l, 1, target, gate, "VSS", "VSS")
+        block.device(f"{label}P", "pfet_01v8", size["p"], l, 1, target, gate, "VDD", "VDD")
+
+    def nand(label, first, feedback, target, size):
+        inner = f"{target.lower()}_n"
+        block.device(f"{label}PA", "pfet_01v8", size["p"], l, 1, target, first, "VDD", "VDD")
+        block.device(f"{label}PB", "pfet_01v8", size["p_feedback"], l, 1, target, feedback, "VDD", "VDD")
+        block.device(f"{label}NA", "nfet_01v8", size["n"], l, 1, target, first, inner, "VSS")
+        block.device(f"{label}NB", "nfet_01v8", size["n_feedback"], l, 1, inner, feedback, "VSS", "VSS")
+
+    # complement from an inverter, delayed true level from a pass gate
+    complement, delayed = f"{source}C", f"{source}T"
+    inverter(f"I{side}C", source, complement, d["inverter"])
+    gate = d["pass_gate"]
+    block.device(f"I{side}TN", "nfet_01v8", gate["n"], l, 1, delayed, "VDD", source, "VSS")
+    block.device(f"I{side}TP", "pfet_01v8", gate["p"], l, 1, delayed, "VSS", source, "VDD")
+
+    if side == "U":
+        nand("LU1", complement, "UZ2", "UZ1", d["up_latch"])
+        nand("LU2", delayed, "UZ1", "UZ2", d["up_latch"])
+        inverter("GUO", "UZ1", "UPB", d["up_final"])
+        inverter("GUD", "UZ2", "UPD", d["up_final"])
+    else:
+        nand("LD1", complement, "DZ2", "DZ1", d["dn_latch"])
+        nand("LD2", delayed, "DZ1", "DZ2", d["dn_latch"])
+        inverter("GDO1", "DZ1", "DY1", d["dn_buffer"])
+        inverter("GDD1", "DZ2", "DY2", d["dn_buffer"])
+        inverter("GDO2", "DY1", "DND", d["dn_final"])
+        inverter("GDD2", "DY2", "DNB", d["dn_final"])
 
 
 def _buffer(block, b, w_n, w_p, l, finger_ua):

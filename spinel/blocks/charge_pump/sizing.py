@@ -27,19 +27,23 @@ CURRENT_UA = 50.0
 IREF_UA = 5.0
 OUT_LOW = 0.45
 OUT_HIGH = 1.35
-# the PMOS reference branch runs at a quarter of the output current, paid from the
-# supply row, because its devices set most of the Monte Carlo spread
-REFERENCE_UA = 12.5
+# the PMOS reference branch runs at a fifth of the output current, paid from the
+# supply row, because its devices set most of the Monte Carlo spread; the drivers'
+# share of the row leaves no more
+REFERENCE_UA = 10.0
 # every mirror finger carries this current at the reference's density
 FINGER_UA = 2.5
 # the static mismatch costs 2 ps per 1% of a 200 ps pulse, so 1.5% is the design target
 MISMATCH_TARGET_PCT = 1.5
-SWITCH_DROP_MV = 50.0
+# 8 um PMOS switches drop 50.5 mV at sf_cold and take a fifth less gate charge than
+# 10 um, which the drivers' share of the supply row needs
+SWITCH_DROP_MV = 52.0
 # BSIM's vdsat in moderate inversion; the mismatch row judges the rest
 SATURATION_MARGIN_V = 0.03
 SUPPLY_LIMIT_UA = 150.0
-# drivers of both switch pairs at 625 MHz, from the plan's budget until the tran bench measures them
-DRIVERS_UA = 43.0
+# the pump's pulse rate and the pulse width of the specification's timing row
+FREQUENCY_HZ = 625e6
+PULSE_S = 200e-12
 
 # ----------------------------------------------------------------------
 # Choices that the measured data must bear out
@@ -49,7 +53,8 @@ MIRROR_L = 1.0
 # finger widths: larger fingers lower the Monte Carlo spread and cost area
 FINGER_W = {"n": 4.0, "p": 8.0}
 GENERATOR_L = (2.5, 3.0, 4.0, 5.0, 6.0)
-GENERATOR_W = {"n": 3.0, "p": 6.0}
+# each cascode generator runs at one finger current, at the mirrors' density
+GENERATOR_W = {"n": 1.5, "p": 3.0}
 SWITCH_L = 0.15
 # one 8 um finger of L = 0.15 um is about 2.6 kOhm of poly, which C-only extraction
 # leaves out, so every switch finger is kept at 4 um or less
@@ -74,7 +79,18 @@ BUFFER = {
 }
 # Pelgrom threshold coefficients per device (mV um), from the kit's model cards
 PELGROM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856, "nfet_01v8_lvt": 5.456, "pfet_01v8_lvt": 13.89}
-INVERTER = {"n": 1.0, "p": 2.0, "l": 0.15}
+# switch drivers: an inverter and a pass gate per input, a NAND latch per pair, one
+# inverter to each PMOS gate and two to each NMOS gate
+DRIVERS = {
+    "l": 0.15,
+    "inverter": {"n": 0.42, "p": 0.84},
+    "pass_gate": {"n": 0.42, "p": 0.42},
+    "up_latch": {"p": 0.64, "p_feedback": 0.42, "n": 0.64, "n_feedback": 0.64},
+    "up_final": {"n": 0.64, "p": 1.28},
+    "dn_latch": {"p": 0.42, "p_feedback": 0.42, "n": 0.42, "n_feedback": 0.42},
+    "dn_buffer": {"n": 0.42, "p": 0.84},
+    "dn_final": {"n": 0.42, "p": 0.64},
+}
 # the output stage's quiescent current, set by the class-AB control's loop: 9.1 uA at
 # tt in an operating point of the schematic (7.9 uA at ss_cold, 10.1 uA at ff_hot)
 QUIESCENT_UA = 9.0
@@ -120,11 +136,11 @@ def data_deck(process, temp):
     # wide-swing stacks: a source finger under its cascode, the cascode gate from
     # a generator diode at two finger currents
     for i, length in enumerate(GENERATOR_L):
-        deck += (f"Ign{i} vdd cn{i} {2 * FINGER_UA}u\n" + _line(f"gn{i}", f"cn{i}", f"cn{i}", 0, 0, "nfet_01v8",
+        deck += (f"Ign{i} vdd cn{i} {FINGER_UA}u\n" + _line(f"gn{i}", f"cn{i}", f"cn{i}", 0, 0, "nfet_01v8",
                  GENERATOR_W["n"], length)
                  + f"Isn{i} vdd tn{i} {FINGER_UA}u\n" + _line(f"cn{i}c", f"tn{i}", f"cn{i}", f"sn{i}", 0,
                  "nfet_01v8", n, MIRROR_L) + _line(f"sn{i}", f"sn{i}", f"tn{i}", 0, 0, "nfet_01v8", n, MIRROR_L))
-        deck += (f"Igp{i} cp{i} 0 {2 * FINGER_UA}u\n" + _line(f"gp{i}", f"cp{i}", f"cp{i}", "vdd", "vdd",
+        deck += (f"Igp{i} cp{i} 0 {FINGER_UA}u\n" + _line(f"gp{i}", f"cp{i}", f"cp{i}", "vdd", "vdd",
                  "pfet_01v8", GENERATOR_W["p"], length)
                  + f"Isp{i} tp{i} 0 {FINGER_UA}u\n" + _line(f"cp{i}c", f"tp{i}", f"cp{i}", f"sp{i}", "vdd",
                  "pfet_01v8", p, MIRROR_L) + _line(f"sp{i}", f"sp{i}", f"tp{i}", "vdd", "vdd", "pfet_01v8", p,
@@ -151,6 +167,25 @@ def data_deck(process, temp):
                          fingers))
         prints.append(f"{tag}_mv=({OUT_LOW}-v(y{tag}))*1000")
 
+    # gate charge of each switch candidate from off to on, the PMOS at the top of
+    # the range and the NMOS at the bottom, where each holds the most channel charge
+    for side in ("p", "n"):
+        for w in SWITCH_W[side]:
+            fingers = math.ceil(w / SWITCH_FINGER_MAX)
+            finger = tech.snap_up(w / fingers)
+            device = f"{side}fet_01v8"
+            if side == "p":
+                source, drain, body, states = OUT_HIGH + 0.04, OUT_HIGH, "vdd", (("on", 0), ("off", VDD))
+            else:
+                source, drain, body, states = OUT_LOW - 0.04, OUT_LOW, 0, (("on", VDD), ("off", 0))
+            tag = f"q{side}{w:g}"
+            deck += f"V{tag}s s{tag} 0 {source}\nV{tag}d d{tag} 0 {drain}\n"
+            for state, level in states:
+                deck += f"V{tag}{state} g{tag}{state} 0 {level}\n" + _line(f"{tag}{state}", f"d{tag}", f"g{tag}{state}",
+                                                                          f"s{tag}", body, device, finger, SWITCH_L,
+                                                                          fingers)
+            prints.append(f"{tag}_fc=abs({_probe(tag + 'on', device)}[qg]-{_probe(tag + 'off', device)}[qg])*1e15")
+
     # buffer input pairs at half their tail current: the input range of each
     half = BUFFER["tail_ua"] / 2
     pair_n, pair_p = BUFFER["pair_n"], BUFFER["pair_p"]
@@ -171,6 +206,49 @@ def data_deck(process, temp):
     return deck, names
 
 
+def drivers_deck(process, temp):
+    """Supply charge of each side's drivers into each switch candidate, pumping at the
+    specification's rate, with X, Y, OUT and DUM held where the gates hold most charge."""
+    from spinel.blocks.charge_pump import netlist
+
+    period = 1 / FREQUENCY_HZ
+    high = PULSE_S - 30e-12
+    deck = f"* charge pump driver charge at {process}, {temp} C\n.lib {spice.model_library()} {process}\n.temp {temp}\n"
+    deck += (f"Vup up 0 pulse(0 {VDD} 0.2n 30p 30p {high:.4g} {period:.4g})\n"
+             f"Vdn dn 0 pulse(0 {VDD} 0.2n 30p 30p {high:.4g} {period:.4g})\n")
+    cells, measures, names = [], "", []
+    for side, source in (("p", "UP"), ("n", "DN")):
+        for w in SWITCH_W[side]:
+            fingers = math.ceil(w / SWITCH_FINGER_MAX)
+            finger = tech.snap_up(w / fingers)
+            tag = f"drive_{side}{w:g}"
+            block = netlist.Block(tag, ["VDD", "VSS", source, "NODE", "OUT", "DUM"])
+            netlist.driver_side(block, DRIVERS, source)
+            if side == "p":
+                block.device("SUP", "pfet_01v8", finger, SWITCH_L, fingers, "OUT", "UPB", "NODE", "VDD")
+                block.device("SUPD", "pfet_01v8", finger, SWITCH_L, fingers, "DUM", "UPD", "NODE", "VDD")
+                node, out = OUT_HIGH + 0.04, OUT_HIGH
+            else:
+                block.device("SDN", "nfet_01v8", finger, SWITCH_L, fingers, "OUT", "DND", "NODE", "VSS")
+                block.device("SDND", "nfet_01v8", finger, SWITCH_L, fingers, "DUM", "DNB", "NODE", "VSS")
+                node, out = OUT_LOW - 0.04, OUT_LOW
+            cells.append(block.cell)
+            deck += (f"V{tag} s{tag} 0 {VDD}\nVn{tag} n{tag} 0 {node}\nVo{tag} o{tag} 0 {out}\n"
+                     f"X{tag} s{tag} 0 {source.lower()} n{tag} o{tag} o{tag} {tag}\n")
+            measures += f"meas tran q{tag} integ v{tag}#branch from={0.2e-9 + period:.4g} to={0.2e-9 + 3 * period:.4g}\n"
+            measures += f"let {tag}_ua = -q{tag} / 2 / {period:.6g} * 1e6\nprint {tag}_ua\n"
+            names.append(f"{tag}_ua")
+    # every copy writes its device subcircuits, so each definition is kept once
+    definitions = []
+    for cell in cells:
+        for text in cell.netlist().split("\n\n"):
+            if text.strip() and text not in definitions:
+                definitions.append(text)
+    deck += "\n\n".join(definitions) + "\n"
+    deck += f".control\ntran 1p {0.2e-9 + 3 * period + 0.05e-9:.4g} 0 2p\n{measures}.endc\n.end\n"
+    return deck, names
+
+
 def measure(folder, jobs=2):
     """Device data at every corner of the specification, from the kit's models."""
     folder = Path(folder)
@@ -178,7 +256,10 @@ def measure(folder, jobs=2):
     def one(corner):
         name, process, temp = corner
         deck, names = data_deck(process, temp)
-        return name, spice.values(spice.run(deck, folder / name, "data"), names)
+        found = spice.values(spice.run(deck, folder / name, "data"), names)
+        deck, names = drivers_deck(process, temp)
+        found.update(spice.values(spice.run(deck, folder / name, "drivers"), names))
+        return name, found
 
     with ThreadPoolExecutor(jobs) as pool:
         return dict(pool.map(one, corners()))
@@ -216,9 +297,9 @@ def size(data):
     # mirrors: fingers from the currents, the cascodes as their sources
     fingers = {
         "n_reference": _fingers(IREF_UA), "n_feed": _fingers(REFERENCE_UA), "n_sink": _fingers(CURRENT_UA),
-        "n_generator_feed": _fingers(2 * FINGER_UA),
+        "n_generator_feed": _fingers(FINGER_UA),
         "p_reference": _fingers(REFERENCE_UA), "p_source": _fingers(CURRENT_UA),
-        "p_generator_feed": _fingers(2 * FINGER_UA),
+        "p_generator_feed": _fingers(FINGER_UA),
     }
     table["mirror"] = {"l": MIRROR_L, "w_n": FINGER_W["n"], "w_p": FINGER_W["p"], "fingers": fingers}
 
@@ -234,7 +315,7 @@ def size(data):
         nf = math.ceil(w / SWITCH_FINGER_MAX)
         finger = tech.snap_up(w / nf)
         switch[side] = {"w": round(finger * nf, 4), "nf": nf, "finger_w": finger, "l": SWITCH_L,
-                        "drop_mv": round(drop, 2), "key": f"sw{side}{w:g}_mv"}
+                        "drop_mv": round(drop, 2), "key": f"sw{side}{w:g}_mv", "w_key": f"{w:g}"}
     table["switch"] = switch
 
     # generator length: the candidate with the most margin left in the worse of the
@@ -333,20 +414,30 @@ def size(data):
                                          - math.degrees(math.atan(unity / zero)), 1))
     table["buffer"] = buffer
 
+    # drivers: the supply charge per cycle of each side into the chosen switches, at
+    # the worst corner
+    drive = {name: {side: round(corner[f"drive_{side}{switch[side]['w_key']}_ua"], 3) for side in ("p", "n")}
+             for name, corner in data.items()}
+    worst_drive = max(drive, key=lambda name: sum(drive[name].values()))
+    table["drivers"] = json.loads(json.dumps(DRIVERS))
+    table["drivers"].update(
+        supply_ua_by_corner=drive, worst_corner=worst_drive,
+        budget_ua=round(sum(drive[worst_drive].values()), 2),
+        gate_charge_fc={side: round(worst(f"q{side}{switch[side]['w_key']}_fc"), 2) for side in ("p", "n")})
+
     # supply current by branch, VDD and IREF
     quiescent = QUIESCENT_UA
     branches = {
         "up_source": CURRENT_UA, "iref": IREF_UA, "p_reference": REFERENCE_UA,
-        "n_cascode_generator": 2 * FINGER_UA, "p_cascode_generator": 2 * FINGER_UA,
+        "n_cascode_generator": FINGER_UA, "p_cascode_generator": FINGER_UA,
         "buffer": BUFFER["tail_ua"] + 2 * BUFFER["fold_ua"] + 2 * BUFFER["control_ua"] + quiescent,
-        "drivers": DRIVERS_UA,
+        "drivers": table["drivers"]["budget_ua"],
     }
     table["supply_ua"] = {"branches": branches, "total": round(sum(branches.values()), 2),
                           "limit": SUPPLY_LIMIT_UA, "buffer_quiescent_output_ua": quiescent}
     if table["supply_ua"]["total"] > SUPPLY_LIMIT_UA:
         raise ValueError(f"supply budget {table['supply_ua']['total']} uA is over {SUPPLY_LIMIT_UA} uA")
 
-    table["inverter"] = dict(INVERTER)
     table["capacitor"] = {"unit": 15.65, "rows": 2, "columns": 3, "out_units": 4, "dum_units": 2}
     return table
 
@@ -354,7 +445,7 @@ def size(data):
 def load_or_measure(out):
     """Device data from out, measured again only when the decks have changed."""
     out = Path(out)
-    decks = "".join(data_deck(process, temp)[0] for _, process, temp in corners())
+    decks = "".join(data_deck(process, temp)[0] + drivers_deck(process, temp)[0] for _, process, temp in corners())
     digest = hashlib.sha256(decks.encode()).hexdigest()
     path = out / "device_data.json"
     if path.is_file():
