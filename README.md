@@ -8,7 +8,7 @@ On a fresh machine, from the project's root:
 
     make          # installs the Python packages into .venv, draws every sweep cell into build/gds, build/spice and build/geometry, sizes the charge pump and writes build/spice/charge_pump.spice
     make test     # pytest, the ring and geometry checks on every sweep cell, signoff run on every configuration in signoff/, then the hand figures
-    make mc SAMPLES=N   # the charge pump's Monte Carlo rows at tt with N samples (default 200)
+    make mc SAMPLES=N   # the charge pump's Monte Carlo rows and timing error at tt with N samples (default 200)
 
 `make` creates a virtual environment in `.venv` inside the checkout and installs there the packages that `pyproject.toml` lists. The package itself is not installed, and every Python step runs from the checkout's root, so each checkout imports its own `spinel`. CI runs `.ci/run`, which runs the same two commands and prints `signoff/pending`.
 
