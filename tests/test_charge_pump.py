@@ -248,9 +248,8 @@ def test_halved_source_reaches_the_netlist(table):
     assert devices["PR/0"].nf == table["mirror"]["fingers"]["p_reference"]
 
 
-def test_static_supply_against_the_budget(tmp_path, table):
-    # an operating point of the schematic at tt, idle, against the budget's branches
-    # without the drivers, which draw nothing at rest
+def _idle_supply(folder, table):
+    """VDD and IREF current of the schematic at tt, UP and DN low, OUT at 0.9 V."""
     deck = f"""* static supply current of the charge pump
 .lib {spice.model_library()} tt
 .temp 27
@@ -266,7 +265,13 @@ print supply_ua
 .endc
 .end
 """
-    simulated = spice.values(spice.run(deck, tmp_path, "supply"), ["supply_ua"])["supply_ua"]
+    return spice.values(spice.run(deck, folder, "supply"), ["supply_ua"])["supply_ua"]
+
+
+def test_static_supply_against_the_budget(tmp_path, table):
+    # an operating point of the schematic at tt, idle, against the budget's branches
+    # without the drivers, which draw nothing at rest
+    simulated = _idle_supply(tmp_path, table)
     budget = table["supply_ua"]
     static = budget["total"] - budget["branches"]["drivers"]
     assert simulated == pytest.approx(static, rel=0.02)
@@ -453,22 +458,7 @@ def test_short_form_against_forty_cycles(tmp_path, table):
 def test_supply_against_a_hand_sum(tmp_path, table, data):
     # the idle operating point's supply current, which holds every static branch,
     # plus the drivers' measured charge per cycle at tt
-    deck = f"""* static supply current of the charge pump
-.lib {spice.model_library()} tt
-.temp 27
-{netlist.build(table).netlist()}
-Vdd vdd 0 1.8
-Iref vdd iref 5u
-Vout out 0 0.9
-Xdut vdd 0 0 0 iref out dum charge_pump
-.control
-op
-let static_ua = -i(vdd) * 1e6
-print static_ua
-.endc
-.end
-"""
-    static = spice.values(spice.run(deck, tmp_path / "op", "supply"), ["static_ua"])["static_ua"]
+    static = _idle_supply(tmp_path / "op", table)
     drivers = table["drivers"]["supply_ua_by_corner"]["tt"]
     hand = static + drivers["p"] + drivers["n"]
     found = _schematic_bench(tmp_path / "tran", "tran", table, ["supply_ua"])

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from spinel import spice, tech
+from spinel.blocks.charge_pump import netlist
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "charge_pump.limits.toml"
@@ -209,42 +210,36 @@ def data_deck(process, temp):
 def drivers_deck(process, temp):
     """Supply charge of each side's drivers into each switch candidate, pumping at the
     specification's rate, with X, Y, OUT and DUM held where the gates hold most charge."""
-    from spinel.blocks.charge_pump import netlist
-
     period = 1 / FREQUENCY_HZ
     high = PULSE_S - 30e-12
+    candidates = [(side, w, f"drive_{side}{w:g}") for side in ("p", "n") for w in SWITCH_W[side]]
+    # every copy sits in one parent, which writes each device subcircuit once
+    nets = [f"{kind}{tag}" for _, _, tag in candidates for kind in ("s", "n", "o")]
+    copies = netlist.Block("driver_copies", ["VSS", "UP", "DN"] + nets)
     deck = f"* charge pump driver charge at {process}, {temp} C\n.lib {spice.model_library()} {process}\n.temp {temp}\n"
     deck += (f"Vup up 0 pulse(0 {VDD} 0.2n 30p 30p {high:.4g} {period:.4g})\n"
              f"Vdn dn 0 pulse(0 {VDD} 0.2n 30p 30p {high:.4g} {period:.4g})\n")
-    cells, measures, names = [], "", []
-    for side, source in (("p", "UP"), ("n", "DN")):
-        for w in SWITCH_W[side]:
-            fingers = math.ceil(w / SWITCH_FINGER_MAX)
-            finger = tech.snap_up(w / fingers)
-            tag = f"drive_{side}{w:g}"
-            block = netlist.Block(tag, ["VDD", "VSS", source, "NODE", "OUT", "DUM"])
-            netlist.driver_side(block, DRIVERS, source)
-            if side == "p":
-                block.device("SUP", "pfet_01v8", finger, SWITCH_L, fingers, "OUT", "UPB", "NODE", "VDD")
-                block.device("SUPD", "pfet_01v8", finger, SWITCH_L, fingers, "DUM", "UPD", "NODE", "VDD")
-                node, out = OUT_HIGH + 0.04, OUT_HIGH
-            else:
-                block.device("SDN", "nfet_01v8", finger, SWITCH_L, fingers, "OUT", "DND", "NODE", "VSS")
-                block.device("SDND", "nfet_01v8", finger, SWITCH_L, fingers, "DUM", "DNB", "NODE", "VSS")
-                node, out = OUT_LOW - 0.04, OUT_LOW
-            cells.append(block.cell)
-            deck += (f"V{tag} s{tag} 0 {VDD}\nVn{tag} n{tag} 0 {node}\nVo{tag} o{tag} 0 {out}\n"
-                     f"X{tag} s{tag} 0 {source.lower()} n{tag} o{tag} o{tag} {tag}\n")
-            measures += f"meas tran q{tag} integ v{tag}#branch from={0.2e-9 + period:.4g} to={0.2e-9 + 3 * period:.4g}\n"
-            measures += f"let {tag}_ua = -q{tag} / 2 / {period:.6g} * 1e6\nprint {tag}_ua\n"
-            names.append(f"{tag}_ua")
-    # every copy writes its device subcircuits, so each definition is kept once
-    definitions = []
-    for cell in cells:
-        for text in cell.netlist().split("\n\n"):
-            if text.strip() and text not in definitions:
-                definitions.append(text)
-    deck += "\n\n".join(definitions) + "\n"
+    measures, names = "", []
+    for side, w, tag in candidates:
+        source = "UP" if side == "p" else "DN"
+        fingers = math.ceil(w / SWITCH_FINGER_MAX)
+        finger = tech.snap_up(w / fingers)
+        block = netlist.Block(tag, ["VDD", "VSS", source, "NODE", "OUT", "DUM"])
+        netlist.driver_side(block, DRIVERS, source)
+        if side == "p":
+            block.device("SUP", "pfet_01v8", finger, SWITCH_L, fingers, "OUT", "UPB", "NODE", "VDD")
+            block.device("SUPD", "pfet_01v8", finger, SWITCH_L, fingers, "DUM", "UPD", "NODE", "VDD")
+            node, out = OUT_HIGH + 0.04, OUT_HIGH
+        else:
+            block.device("SDN", "nfet_01v8", finger, SWITCH_L, fingers, "OUT", "DND", "NODE", "VSS")
+            block.device("SDND", "nfet_01v8", finger, SWITCH_L, fingers, "DUM", "DNB", "NODE", "VSS")
+            node, out = OUT_LOW - 0.04, OUT_LOW
+        copies.add(tag, block.cell, [f"s{tag}", "VSS", source, f"n{tag}", f"o{tag}", f"o{tag}"])
+        deck += f"V{tag} s{tag} 0 {VDD}\nVn{tag} n{tag} 0 {node}\nVo{tag} o{tag} 0 {out}\n"
+        measures += f"meas tran q{tag} integ v{tag}#branch from={0.2e-9 + period:.4g} to={0.2e-9 + 3 * period:.4g}\n"
+        measures += f"let {tag}_ua = -q{tag} / 2 / {period:.6g} * 1e6\nprint {tag}_ua\n"
+        names.append(f"{tag}_ua")
+    deck += copies.cell.netlist() + f"Xcopies 0 up dn {' '.join(nets)} driver_copies\n"
     deck += f".control\ntran 1p {0.2e-9 + 3 * period + 0.05e-9:.4g} 0 2p\n{measures}.endc\n.end\n"
     return deck, names
 
