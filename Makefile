@@ -9,7 +9,7 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all draw test pytest check-rings check-geometry signoff check-hand mc clean
+.PHONY: all draw test pytest check-rings check-geometry signoff check-hand mc terms clean
 
 all: draw
 
@@ -62,12 +62,21 @@ check-hand: signoff
 
 SAMPLES ?= 200
 
+# tran is run at the three output voltages of its rows, which signoff sim takes from --at
 mc: draw
 	@status=0; \
-	for bench in dc buffer_mc tran; do \
+	for bench in dc buffer_mc; do \
 	  signoff sim signoff/charge_pump.toml $$bench --corner tt --samples $(SAMPLES) || status=1; \
 	done; \
+	signoff sim signoff/charge_pump.toml tran --corner tt --samples $(SAMPLES) --at vout=0.45,0.9,1.35 || status=1; \
 	exit $$status
+
+# the timing error split into its terms at one corner (default ss_hot, where the
+# schematic's timing error was worst in the signoff run of the present drivers)
+CORNER ?= ss_hot
+
+terms: draw
+	$(PYTHON) -m spinel.blocks.charge_pump.terms --corner $(CORNER)
 
 clean:
 	rm -rf build spec $(VENV)

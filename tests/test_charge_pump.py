@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from spinel import spice
-from spinel.blocks.charge_pump import netlist, sizing
+from spinel.blocks.charge_pump import netlist, sizing, terms
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "charge_pump"
@@ -82,10 +82,24 @@ def test_switch_width_just_past_the_budget(data):
 
 
 def test_wider_switch_costs_its_measured_drive(data, table):
-    # the next NMOS width brings its own driver charge, which the supply budget refuses
+    # the next NMOS width brings its own measured driver charge into the budget
     narrow = f"swn{sizing.SWITCH_W['n'][0]:g}_mv"
+    wider = sizing.size(_with(data, narrow, sizing.SWITCH_DROP_MV + 0.01))
+    w = wider["switch"]["n"]["w"]
+    assert w == sizing.SWITCH_W["n"][1]
+    worst = wider["drivers"]["worst_corner"]
+    assert wider["drivers"]["supply_ua_by_corner"][worst]["n"] == pytest.approx(data[worst][f"drive_n{w:g}_ua"], abs=1e-3)
+    assert wider["drivers"]["budget_ua"] > table["drivers"]["budget_ua"]
+
+
+def test_wider_switch_past_the_supply_budget_fails(data):
+    # the same wider switch with its drivers' charge raised until the total passes 150 uA
+    narrow = f"swn{sizing.SWITCH_W['n'][0]:g}_mv"
+    changed = _with(data, narrow, sizing.SWITCH_DROP_MV + 0.01)
+    for corner in changed.values():
+        corner[f"drive_n{sizing.SWITCH_W['n'][1]:g}_ua"] += 20.0
     with pytest.raises(ValueError, match="supply budget"):
-        sizing.size(_with(data, narrow, sizing.SWITCH_DROP_MV + 0.01))
+        sizing.size(changed)
 
 
 def test_switch_width_with_no_candidate_fails(data):
@@ -429,6 +443,51 @@ def test_tran_without_its_current_fails(tmp_path):
         _run_bench(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
 
 
+def _gates_stand_in(p_lead, p_trail, n_lead, n_trail):
+    """A charge_pump whose internal switch gates cross at known levels: the PMOS
+    gates UPB and UPD at p_lead on UP's leading edge and p_trail on its trailing
+    edge, the NMOS gates DND and DNB at n_lead and n_trail (V). The gates follow
+    copies of UP and DN 150 ps late, as the drivers do, so the last measured
+    cycle's crossings lie either side of 15.19 ns, at 15.065 and 15.265 ns."""
+    p = f"(time < 15.19e-9 ? {p_lead} : {p_trail})"
+    n = f"(time < 15.19e-9 ? {n_lead} : {n_trail})"
+    return f""".subckt charge_pump VDD VSS UP DN IREF OUT DUM
+Vlate LATE VSS pulse(0 1.8 0.65n 30p 30p 170p 1.6n)
+Bupb UPB VSS v = {{1.8 - v(late)}}
+Bupd UPD VSS v = {{max(0, v(late) - 1.8 + 2 * {p})}}
+Bdnd DND VSS v = {{v(late)}}
+Bdnb DNB VSS v = {{min(1.8, 2 * {n} - v(late))}}
+Bout VSS OUT i = {{(v(up) > 0.9 ? 50e-6 : 0) - (v(dn) > 0.9 ? 50e-6 : 0)}}
+Bdum DUM VSS v = {{v(out)}}
+Rref IREF VSS 100k
+.ends
+"""
+
+
+GATES = ["p_cross_v", "n_cross_v"]
+
+
+@pytest.mark.parametrize("p_lead, p_trail", [(0.31, 0.1), (0.1, 0.31)])
+def test_gates_take_the_higher_pmos_crossing_in_both_orders(tmp_path, p_lead, p_trail):
+    found = _run_bench(tmp_path, "gates", _gates_stand_in(p_lead, p_trail, 1.7, 1.7), GATES, ".param vout=0.9\n")
+    # 0.31 V is just past the row's 0.3 V; the stand-in's edges are 2 ps steps of 60 mV
+    assert found["p_cross_v"] == pytest.approx(0.31, abs=0.03)
+    assert found["p_cross_v"] > 0.3
+
+
+@pytest.mark.parametrize("n_lead, n_trail", [(1.49, 1.7), (1.7, 1.49)])
+def test_gates_take_the_lower_nmos_crossing_in_both_orders(tmp_path, n_lead, n_trail):
+    found = _run_bench(tmp_path, "gates", _gates_stand_in(0.1, 0.1, n_lead, n_trail), GATES, ".param vout=0.9\n")
+    assert found["n_cross_v"] == pytest.approx(1.49, abs=0.03)
+    assert found["n_cross_v"] < 1.5
+
+
+def test_gates_without_the_gate_nets_fail(tmp_path):
+    block = _gates_stand_in(0.1, 0.1, 1.7, 1.7).replace("Bdnb DNB", "Bdnb DNX")
+    with pytest.raises(spice.SpiceError):
+        _run_bench(tmp_path, "gates", block, GATES, ".param vout=0.9\n")
+
+
 # ----------------------------------------------------------------------
 # Pumping benches on the schematic at tt: the short form, the supply by
 # hand and the timing against a known charge
@@ -479,3 +538,78 @@ def test_timing_against_a_known_charge(tmp_path, table, up_high, dn_high):
     assert found["net_charge_fc"] == pytest.approx(hand, abs=0.4)
     mean = (found["i_up_ua"] + found["i_dn_ua"]) / 2 * 1e-6
     assert found["timing_error_ps"] == pytest.approx(abs(found["net_charge_fc"]) * 1e-15 / mean * 1e12, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Timing error by term: the split of four runs, on made-up figures
+# ----------------------------------------------------------------------
+
+def _runs(full=-0.30, held=-0.20, offset=0.10, half=-0.15, i_up=50.5, i_dn=49.5, dum=-1.0):
+    """Four runs of one voltage: net charge per cycle (fC), the held currents
+    (uA, halved in the half run) and the signed DUM offset (mV)."""
+    def run(charge, scale=1.0):
+        return {"net_charge_fc": charge, "i_up_ua": i_up * scale, "i_dn_ua": i_dn * scale, "dum_signed_mv": dum}
+    return {"full": run(full), "held": run(held), "offset": run(offset), "half": run(half, 0.5)}
+
+
+def test_terms_by_hand():
+    found = terms.split(_runs())
+    # static: 1 uA for 200 ps is 0.2 fC; held - static is -0.4 fC at 50 uA and
+    # -0.25 fC at 25 uA, so dw is -0.006 fC/uA and the residue -0.1 fC
+    # sharing: (0.10 + 0.20) / 5 mV is 60 fF, times -1 mV is -0.06 fC
+    fc = {"static": 0.2, "drivers": -0.3, "residue": -0.1, "sharing": -0.06, "transient": -0.04}
+    for term, charge in fc.items():
+        assert found["terms_ps"][term] == pytest.approx(charge / 50.0 * 1000.0, abs=1e-9), term
+    assert found["c_xy_ff"] == pytest.approx(60.0)
+    assert sum(found["terms_ps"].values()) == pytest.approx(found["full_ps"])
+    assert found["full_ps"] == pytest.approx(-6.0)
+
+
+@pytest.mark.parametrize("i_up, i_dn", [(50.5, 49.5), (49.5, 50.5)])
+def test_static_term_keeps_its_sign_in_both_orders(i_up, i_dn):
+    found = terms.split(_runs(i_up=i_up, i_dn=i_dn))
+    assert found["terms_ps"]["static"] == pytest.approx((i_up - i_dn) * 200.0 / 50.0)
+
+
+@pytest.mark.parametrize("dum", [2.0, -2.0])
+def test_sharing_term_follows_the_dum_offset_in_both_orders(dum):
+    found = terms.split(_runs(dum=dum))
+    # 60 fF times 2 mV is 0.12 fC, 2.4 ps at 50 uA
+    assert found["terms_ps"]["sharing"] == pytest.approx(2.4 if dum > 0 else -2.4)
+
+
+def test_terms_without_a_run_or_a_figure_fail():
+    runs = _runs()
+    del runs["half"]
+    with pytest.raises(terms.TermsError, match="no half run"):
+        terms.split(runs)
+    runs = _runs()
+    del runs["offset"]["dum_signed_mv"]
+    with pytest.raises(terms.TermsError, match="offset run printed no dum_signed_mv"):
+        terms.split(runs)
+
+
+def test_terms_without_a_smaller_current_fail():
+    runs = _runs()
+    runs["half"]["i_up_ua"], runs["half"]["i_dn_ua"] = 50.5, 49.5
+    with pytest.raises(terms.TermsError, match="not well below"):
+        terms.split(runs)
+
+
+def test_terms_deck_without_its_line_fails():
+    with pytest.raises(terms.TermsError, match="has no line"):
+        terms.deck("tt", 27, 0.9, [("no such line", "x")], "")
+
+
+def test_terms_of_an_unknown_corner_fail(tmp_path, table):
+    with pytest.raises(terms.TermsError, match="no corner 'nokit_hot'"):
+        terms.study("nokit_hot", table, tmp_path)
+
+
+def test_static_term_against_the_dc_bench(tmp_path, table):
+    # the held currents of the tran deck against the dc bench's signed mismatch at
+    # tt and 0.9 V: 1% of mismatch is 2 ps of a 200 ps pulse
+    full = _schematic_bench(tmp_path / "tran", "tran", table, ["i_up_ua", "i_dn_ua"])
+    dc = _schematic_bench(tmp_path / "dc", "dc", table, ["mismatch_mid_pct"])
+    static_ps = (full["i_up_ua"] - full["i_dn_ua"]) * 200.0 / ((full["i_up_ua"] + full["i_dn_ua"]) / 2)
+    assert static_ps == pytest.approx(2.0 * dc["mismatch_mid_pct"], abs=0.05)

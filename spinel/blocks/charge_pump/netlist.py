@@ -82,50 +82,46 @@ def build(table):
 
 
 def _drivers(block, d):
-    """Make-before-break drivers of both switch pairs. Each input makes its complement
-    in an inverter and its delayed true level in a pass gate, and a cross-coupled NAND
-    pair lets a switch open only once the other of its pair is closing. Both pairs
-    are set by the falling edges of the same kind of signal, so the inverter and the
-    pass gate may differ in delay without changing UP against DN: the UP pair's gates
-    follow the latch through one inverter, the DN pair's through two."""
+    """Make-before-break drivers of both switch pairs. Each input makes a true level A
+    through two inverters and a complement B through a pass gate and an inverter, so
+    that A and B change at about the same time. Each switch gate follows A or B through
+    one inverter. The second inverters of the UP side pass falling edges late and those
+    of the DN side rising edges, so the gate that opens a switch moves after the gate
+    that closes the other switch of its pair, and both conduct at the crossing. A gate
+    that opens a switch is moved by the same kind of edge at both ends of a pulse, so
+    the late edges shift the start and the end of each current alike."""
     driver_side(block, d, "UP")
     driver_side(block, d, "DN")
 
 
 def driver_side(block, d, source):
-    l = d["l"]
     side = source[0]
 
     def inverter(label, gate, target, size):
-        block.device(f"{label}N", "nfet_01v8", size["n"], l, 1, target, gate, "VSS", "VSS")
-        block.device(f"{label}P", "pfet_01v8", size["p"], l, 1, target, gate, "VDD", "VDD")
+        block.device(f"{label}N", "nfet_01v8", size["n"], size.get("l_n", d["l"]), 1, target, gate, "VSS", "VSS")
+        block.device(f"{label}P", "pfet_01v8", size["p"], size.get("l_p", d["l"]), 1, target, gate, "VDD", "VDD")
 
-    def nand(label, first, feedback, target, size):
-        inner = f"{target.lower()}_n"
-        block.device(f"{label}PA", "pfet_01v8", size["p"], l, 1, target, first, "VDD", "VDD")
-        block.device(f"{label}PB", "pfet_01v8", size["p_feedback"], l, 1, target, feedback, "VDD", "VDD")
-        block.device(f"{label}NA", "nfet_01v8", size["n"], l, 1, target, first, inner, "VSS")
-        block.device(f"{label}NB", "nfet_01v8", size["n_feedback"], l, 1, inner, feedback, "VSS", "VSS")
-
-    # complement from an inverter, delayed true level from a pass gate
-    complement, delayed = f"{source}C", f"{source}T"
-    inverter(f"I{side}C", source, complement, d["inverter"])
+    # A: the true level through two inverters; B: the complement through a pass
+    # gate and an inverter
+    first, passed = f"{side}N1", f"{side}T1"
+    true, complement = f"{side}A", f"{side}B"
+    second = d["up_second"] if side == "U" else d["dn_second"]
+    inverter(f"I{side}1", source, first, d["inverter"])
+    inverter(f"I{side}2", first, true, second)
     gate = d["pass_gate"]
-    block.device(f"I{side}TN", "nfet_01v8", gate["n"], l, 1, delayed, "VDD", source, "VSS")
-    block.device(f"I{side}TP", "pfet_01v8", gate["p"], l, 1, delayed, "VSS", source, "VDD")
+    block.device(f"I{side}GN", "nfet_01v8", gate["n"], d["l"], 1, passed, "VDD", source, "VSS")
+    block.device(f"I{side}GP", "pfet_01v8", gate["p"], d["l"], 1, passed, "VSS", source, "VDD")
+    inverter(f"I{side}3", passed, complement, second)
 
+    # each switch gate from A or B through one inverter: UPB (OUT switch) low and
+    # UPD (DUM switch) high while UP is high; DND (OUT switch) high and DNB (DUM
+    # switch) low while DN is high
     if side == "U":
-        nand("LU1", complement, "UZ2", "UZ1", d["up_latch"])
-        nand("LU2", delayed, "UZ1", "UZ2", d["up_latch"])
-        inverter("GUO", "UZ1", "UPB", d["up_final"])
-        inverter("GUD", "UZ2", "UPD", d["up_final"])
+        inverter("GUB", true, "UPB", d["up_final"])
+        inverter("GUD", complement, "UPD", d["up_final"])
     else:
-        nand("LD1", complement, "DZ2", "DZ1", d["dn_latch"])
-        nand("LD2", delayed, "DZ1", "DZ2", d["dn_latch"])
-        inverter("GDO1", "DZ1", "DY1", d["dn_buffer"])
-        inverter("GDD1", "DZ2", "DY2", d["dn_buffer"])
-        inverter("GDO2", "DY1", "DND", d["dn_final"])
-        inverter("GDD2", "DY2", "DNB", d["dn_final"])
+        inverter("GDD", complement, "DND", d["dn_final"])
+        inverter("GDB", true, "DNB", d["dn_final"])
 
 
 def _buffer(block, b, w_n, w_p, l, finger_ua):

@@ -80,17 +80,21 @@ BUFFER = {
 }
 # Pelgrom threshold coefficients per device (mV um), from the kit's model cards
 PELGROM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856, "nfet_01v8_lvt": 5.456, "pfet_01v8_lvt": 13.89}
-# switch drivers: an inverter and a pass gate per input, a NAND latch per pair, one
-# inverter to each PMOS gate and two to each NMOS gate
+# switch drivers: per input an inverter and a second inverter to the true level A, a
+# pass gate and a second inverter to the complement B, and one inverter from A or B
+# to each switch gate. The second inverters' long device (falling edges late on the
+# UP side, rising edges late on the DN side) makes each pair's gates cross low (PMOS)
+# or high (NMOS). In scratch sweeps of the eleven corners at 0.45, 0.9 and 1.35 V,
+# NAND-latch drivers met the timing row only with 0.52 um NMOS stacks in the DN
+# latch and lost the pulse at the slow corners with 1 fF more on each latch net.
 DRIVERS = {
     "l": 0.15,
     "inverter": {"n": 0.42, "p": 0.84},
     "pass_gate": {"n": 0.42, "p": 0.42},
-    "up_latch": {"p": 0.64, "p_feedback": 0.42, "n": 0.64, "n_feedback": 0.64},
-    "up_final": {"n": 0.64, "p": 1.28},
-    "dn_latch": {"p": 0.42, "p_feedback": 0.42, "n": 0.42, "n_feedback": 0.42},
-    "dn_buffer": {"n": 0.42, "p": 0.84},
-    "dn_final": {"n": 0.42, "p": 0.64},
+    "up_second": {"n": 0.42, "p": 1.28, "l_n": 0.32},
+    "dn_second": {"n": 0.64, "p": 0.42, "l_p": 0.3},
+    "up_final": {"n": 0.84, "p": 1.28},
+    "dn_final": {"n": 0.42, "p": 1.0},
 }
 # the output stage's quiescent current, set by the class-AB control's loop: 9.1 uA at
 # tt in an operating point of the schematic (7.9 uA at ss_cold, 10.1 uA at ff_hot)

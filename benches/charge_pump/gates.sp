@@ -1,0 +1,39 @@
+gates: where the gates of each switch pair cross while pumping at 625 MHz, OUT held at {vout}
+* ======================================================================
+* gates.sp   make before break: the crossing level of each switch pair
+* ======================================================================
+* As tran, without the held currents. Each pair's two gates cross once at
+* each edge. The PMOS pair (UPB to the OUT switch, UPD to the DUM switch)
+* conducts at the crossing only if the gates cross low, and the NMOS pair
+* (DND, DNB) only if they cross high. The crossing level is the lowest
+* point of the upper of the two PMOS gates and the highest point of the
+* lower of the two NMOS gates, read at both edges of the last measured
+* cycle, which leads at 14.9 ns and trails at 15.1 ns (50% points at
+* 14.915 and 15.115 ns). The bench reads the block's internal gate nets.
+* In scratch runs of the schematic at the eleven corners the leading
+* crossings fell between 15.04 and 15.16 ns and the trailing ones between
+* 15.23 and 15.33 ns, so the windows part at 15.19 ns.
+
+Vdd   vdd  0 {vdd}
+Iref  vdd  iref dc 5u
+Vout  out  0 {vout}
+Vup   up   0 pulse(0 {vdd} 0.5n 30p 30p 170p 1.6n)
+Vdn   dn   0 pulse(0 {vdd} 0.5n 30p 30p 170p 1.6n)
+
+Xdut vdd 0 up dn iref out dum charge_pump
+
+.control
+tran 1p 16.2n 0 2p
+let p_upper = (v(xdut.upb) + v(xdut.upd) + abs(v(xdut.upb) - v(xdut.upd))) / 2
+let n_lower = (v(xdut.dnd) + v(xdut.dnb) - abs(v(xdut.dnd) - v(xdut.dnb))) / 2
+* each window holds one crossing
+meas tran p_lead min p_upper from=14.85n to=15.19n
+meas tran p_trail min p_upper from=15.19n to=15.9n
+meas tran n_lead max n_lower from=14.85n to=15.19n
+meas tran n_trail max n_lower from=15.19n to=15.9n
+let p_cross_v = max(p_lead, p_trail)
+let n_cross_v = min(n_lead, n_trail)
+print p_cross_v n_cross_v p_lead p_trail n_lead n_trail
+.endc
+
+.end

@@ -9,6 +9,7 @@ On a fresh machine, from the project's root:
     make          # installs the Python packages into .venv, draws every sweep cell into build/gds, build/spice and build/geometry, sizes the charge pump and writes build/spice/charge_pump.spice
     make test     # pytest, the ring and geometry checks on every sweep cell, signoff run on every configuration in signoff/, then the hand figures
     make mc SAMPLES=N   # the charge pump's Monte Carlo rows and timing error at tt with N samples (default 200)
+    make terms CORNER=C # the charge pump's timing error split into its terms at corner C (default ss_hot)
 
 `make` creates a virtual environment in `.venv` inside the checkout and installs there the packages that `pyproject.toml` lists. The package itself is not installed, and every Python step runs from the checkout's root, so each checkout imports its own `spinel`. CI runs `.ci/run`, which runs the same two commands and prints `signoff/pending`.
 
@@ -35,7 +36,7 @@ The tools the project needs are listed in the following table.
 |---|---|
 | `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py` (MOSFETs, pairs, mirrors, via stacks, MIM arrays and lone rings, each device in its own ring), at tt, ss_cold and ff_hot, the library's rows (extracted 1:4 mirror ratio error, extracted MIM net capacitance against the kit's expression) with their benches in `benches/primitives/`, and the two faults that the geometry check must catch (`abab_mirror`, `ring_gap`) |
 | `signoff/charge_pump.limits.toml` | the locked specification of the charge pump, copied unchanged |
-| `signoff/charge_pump.toml` | the charge pump on its schematic (no layout yet) at the eleven corners of the specification, with its benches in `benches/charge_pump/` and the project's own rows (slope, tracking, buffer step and buffer offset) |
+| `signoff/charge_pump.toml` | the charge pump on its schematic (no layout yet) at the eleven corners of the specification, with its benches in `benches/charge_pump/` and the project's own rows (slope, tracking, buffer step, buffer offset, DUM step, skew and the switch gates' crossings) |
 
 ## 4. Layout
 
@@ -48,11 +49,11 @@ The tools the project needs are listed in the following table.
 | `spinel/checks/rings.py` | guard ring check (`make check-rings`): closed tap, implant, connection of port B to every tap; no tap or diffusion in a cell that declares no ring |
 | `spinel/checks/geometry.py` | geometry check (`make check-geometry`): finger counts and sizes of every declared device and dummy, centroids of matched groups, declared rings, MIM units |
 | `spinel/checks/hand.py` | hand figures from the kit's files beside the library benches at tt (`make check-hand`, after signoff) |
-| `spinel/blocks/charge_pump/` | `sizing.py` (device data at every corner, the sizing table `build/charge_pump/sizing.json`) and `netlist.py` (the block's subcircuit from the primitives) |
+| `spinel/blocks/charge_pump/` | `sizing.py` (device data at every corner, the sizing table `build/charge_pump/sizing.json`), `netlist.py` (the block's subcircuit from the primitives) and `terms.py` (the timing error by term, `make terms`) |
 | `spinel/spice.py` | ngspice runs of the project, each in its own folder with `benches/.spiceinit` |
 | `benches/.spiceinit` | the kit's ngspice behaviour (`ngbehavior=hsa`) and one thread, for every project run |
 | `benches/primitives/` | benches of the library's rows: `mirror.sp` (1:4 mirror ratio) and `mim.sp` (MIM net capacitance) |
-| `benches/charge_pump/` | `dc`, `leak`, `slope`, `buffer`, `buffer_step` and `buffer_mc` |
+| `benches/charge_pump/` | `dc`, `leak`, `slope`, `buffer`, `buffer_step`, `buffer_mc`, `tran`, `skew` and `gates` |
 | `signoff/` | configurations, the locked limits copy, the pending list |
 | `doc/` | primitives datasheet, design review table, charge pump design note |
 | `tests/` | pytest files, `cases/` for inputs written here, `faults/` for the planted faults of `signoff/primitives.toml` |
