@@ -38,7 +38,7 @@ The block's ports are listed in the following table.
      - output
      - dummy node, held at OUT by the buffer
 
-The schematic is built and meets every static row of the specification at the eleven corners. Its switch drivers are first drivers only (one inverter to each complement), so the ``tran`` and ``skew`` rows, the layout and the rows on the extracted netlist are still open.
+The schematic is built, with its switch drivers, and meets every row of the specification at the eleven corners on the schematic. The project's own ``skew`` row misses (section 5). The layout and every row on the extracted netlist are still open.
 
 2. Circuit
 ==========
@@ -55,7 +55,11 @@ The PMOS reference runs at a fifth of the output current rather than a tenth. It
 
 The PMOS switches are two fingers of 4 by 0.15 um in the n-well at VDD, and the NMOS switches one finger of 2 by 0.15 um. No finger is wider than 4 um, because a 0.15 um poly finger of 8 um is about 2.6 kOhm, which C-only extraction leaves out. The 8 um PMOS switch drops 50.5 mV at sf_cold, inside a 52 mV budget, and takes a fifth less gate charge than 10 um.
 
-Each input drives an inverter, which makes its complement, and a pass gate, which makes its delayed true level. A cross-coupled NAND pair per switch pair turns these into two gate signals that never release one switch before the other has closed. The UP pair's PMOS gates follow the latch through one inverter each and the DN pair's NMOS gates through two. Both pairs therefore change state on the falling edges of the same two kinds of signal, so a delay difference between the inverter and the pass gate shifts UP and DN alike and leaves the net charge. The gates of the PMOS pair cross at or under 0.30 V and those of the NMOS pair at or over 1.48 V in scratch runs at the process corners, so the current of each side never stops at an edge. The driver sizes are in ``DRIVERS`` of the sizing code.
+Each input makes a true level A through two inverters and a complement B through a pass gate and an inverter, so A and B change at about the same time. Each switch gate follows A or B through one inverter: UPB (the OUT switch of the UP pair) from A, UPD (its DUM switch) from B, DND (the OUT switch of the DN pair) from B and DNB (its DUM switch) from A. The second inverters of the UP side have a long NMOS (0.42/0.32 um) and pass falling edges late; those of the DN side have a long PMOS (0.42/0.30 um) and pass rising edges late. So the gate that opens a switch moves after the gate that closes the other switch of its pair, and both switches conduct at the crossing (make before break). A gate that opens a switch moves on the same kind of edge at both ends of a pulse (UPD on a falling B when UP rises, UPB on a falling A when UP falls), so the late edges shift the start and the end of each current alike, and the widths of the UP and DN currents depend on the alignment of A and B rather than on the speed of either pair. The driver sizes are in ``DRIVERS`` of the sizing code.
+
+The ``gates`` bench reads where each pair's gates cross: the PMOS gates at most 0.280 V (fs_hot, OUT = 1.35 V) against the 0.3 V row and the NMOS gates at least 1.715 V (ff_hot, 0.45 V) against the 1.5 V row (the signoff run of section 4).
+
+Two driver designs came before this one. Inverters and skewed inverters after an inverter and a pass gate missed the timing row by the delay difference between the two paths, which changes across corners. NAND latches (a cross-coupled pair for each switch pair) met the timing row on the schematic only with a DN latch tuned to 0.52 um NMOS stacks. In scratch runs, 1 fF more on each latch net took them past 60 ps at the slow corners, because each latch event waited on the last one and the chain was as long as the pulse at ss_hot. The present drivers draw 7.5 uA less at ff_hot. In scratch runs of the schematic with 1 fF more on each of their twelve nets the timing error reaches 9.3 ps (ss_cold, 0.45 V), and with 2 fF 23.6 ps (ss_cold, 0.9 V). The late edges come from weak devices that slow with load, so the drivers are sized again on the extracted steering core (``checks:charge_pump:driver_wiring`` in ``signoff/pending``).
 
 2.3 DUM buffer
 --------------
@@ -74,7 +78,7 @@ Each device line of a primitive is written as unit fingers (``w`` of one finger,
 4. Budgets and simulated figures
 ================================
 
-Every simulated figure below comes from one run: ``signoff run signoff/charge_pump.toml`` in the clean-clone CI run of commit 888bc76, which took 43 s. The budgets are those that the sizing code of this commit writes into its table. Sections 4.1 and 4.3 to 4.5 still give the figures of that commit, before the switch drivers moved the PMOS reference to 10 uA, the generators to one finger and the PMOS switches to 8 um. The run of the drivers' commit gives 7.50%, 7.39% and 7.33% for the three current stretch rows (sizing predicts 7.46%) and 9.69, 8.61 and 8.69 mV for the buffer offset; the rest of these sections was not run again.
+Every simulated figure below comes from one run unless it names another: ``signoff run signoff/charge_pump.toml`` on the tree of commit bda090b, whose spec check took 331 s. The budgets are those that the sizing code of that commit writes into its table.
 
 4.1 Headroom
 ------------
@@ -93,18 +97,18 @@ The headroom at each range end is what the supply or ground leaves for the outpu
      - margin (mV)
    * - OUT = 1.35 V, PMOS
      - ss_hot
-     - 31.8
-     - 186.9
-     - 117.5
-     - 69.4
+     - 50.5 (8 um, worst at sf_cold)
+     - 192.0
+     - 117.3
+     - 74.7
    * - OUT = 0.45 V, NMOS
      - ss_hot
-     - 40.8
-     - 223.1
-     - 95.9
-     - 127.2
+     - 40.8 (2 um, worst corner)
+     - 210.5
+     - 96.1
+     - 114.4
 
-The simulated mismatch stays far inside the 1.5% design target. The largest difference of I_UP and I_DN over the range is 0.157% of their mean (sf_cold) and the largest current error 0.360% (ss_cold).
+The switch drop is the largest over the corners, from the sizing code's data deck; the cascode figures are those of ss_hot. The simulated mismatch stays far inside the 1.5% design target. The largest difference of I_UP and I_DN over the range is 0.158% of their mean (sf_cold) and the largest current error 0.343% (ss_cold).
 
 4.2 Supply current
 ------------------
@@ -129,12 +133,12 @@ The supply current by branch is shown in the following table. The drivers' line 
      - 2.5
    * - buffer (tails, folding sources, control bias, output at 9 uA)
      - 17.75
-   * - drivers at 625 MHz, ff_hot (UP side 36.38, DN side 24.69)
-     - 61.07
+   * - drivers at 625 MHz, ff_hot (UP side 35.64, DN side 17.92)
+     - 53.55
    * - total
-     - 148.82
+     - 141.30
 
-The ``tran`` bench measured 148.50 uA at ff_hot and OUT = 1.35 V, the worst of 33 points (``signoff run signoff/charge_pump.toml``, run of this design's commit). ``tests/test_charge_pump.py`` compares the ``tran`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 1.5 uA below the row on the schematic, not the 10 uA that the extracted wiring will need.
+The ``tran`` bench measured 140.97 uA at ff_hot and OUT = 1.35 V, the worst of 33 points. ``tests/test_charge_pump.py`` compares the ``tran`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 9.0 uA below the row on the schematic, 1 uA short of the 10 uA that the plan keeps for the extracted wiring.
 
 4.3 Monte Carlo of the currents
 -------------------------------
@@ -149,29 +153,29 @@ The sizing code predicts the UP/DN mismatch from the devices that the two chains
      - gate area (um2)
      - sigma of current (%)
    * - NMOS feed of the PMOS reference
-     - 20
-     - 1.51
+     - 16
+     - 1.688
    * - DN sink
      - 80
      - 0.755
    * - PMOS reference
-     - 40
-     - 1.359
+     - 32
+     - 1.519
    * - UP source
      - 160
      - 0.679
    * - UP/DN mismatch, predicted
      - 
-     - 2.27 (3 sigma 6.81)
+     - 2.49 (3 sigma 7.46)
 
-The three stretch rows read 6.87% at 0.45 V, 6.75% at 0.9 V and 6.69% at 1.35 V (the larger end of mean plus or minus 3 sigma), against 6%. The sizing code's prediction, run with NMOS fingers of 6 um and a 15 uA reference branch but the gm/Id measured for the 4 um finger, gives 5.7%. That route adds half of the NMOS mirror area and 2.5 uA, and a wider finger has a somewhat higher gm/Id, so it needs its own measurement. That choice waits for the layout, because the area row is binding and these rows are stretch rows.
+The three stretch rows read 7.50% at 0.45 V, 7.39% at 0.9 V and 7.33% at 1.35 V (the larger end of mean plus or minus 3 sigma), against 6%. The PMOS reference went from 12.5 to 10 uA to pay for the NAND-latch drivers, which the present drivers no longer need. The sizing code's prediction, run with a 15 uA reference branch, gives 5.7%, at 5 uA more supply than now. That choice is left to the layout's first step, because the area row is binding and these rows are stretch rows.
 
 4.4 Buffer offset
 -----------------
 
-The offset budget adds the input pairs' threshold spread, weighted by their transconductance, and the folding sources' current spread over the pairs' transconductance. At tt both pairs conduct over the whole range. The sizing code predicts 1.64 mV sigma from the pairs and 2.86 mV from the folding sources, 9.9 mV at 3 sigma. The 40-sample rows read 10.08 mV at 0.45 V, 9.17 mV at 0.9 V and 9.30 mV at 1.35 V against the 3 mV stretch bound, and the systematic offset is the tracking figure, at most 0.249 mV (ss_cold).
+The offset budget adds the input pairs' threshold spread, weighted by their transconductance, and the folding sources' current spread over the pairs' transconductance. At tt both pairs conduct over the whole range. The sizing code predicts 1.64 mV sigma from the pairs and 2.86 mV from the folding sources, 9.9 mV at 3 sigma. The 40-sample rows read -8.94 mV at 0.45 V, -7.96 mV at 0.9 V and -8.08 mV at 1.35 V against the 3 mV stretch bound, and the systematic offset is the tracking figure, at most 0.308 mV (ss_hot).
 
-Through the plan's 65 fF of C_X + C_Y, 1 mV costs about 1.3 ps, so the systematic offset costs 0.3 ps and the random offset 13 ps at 3 sigma. The trade of the PMOS pair's area is shown in the following table. The input capacitance is 2/3 of its gate oxide (8.3 fF/um2), an upper bound, because the tail follows OUT.
+Through the plan's 65 fF of C_X + C_Y, 1 mV costs about 1.3 ps. The schematic shares more than that: section 4.6 reads 40 to 118 fF of charge per volt of DUM offset at ss_hot, because both switches of a pair conduct for a while at each edge and pass charge between OUT and DUM. The 40-sample timing error of section 4.6 shows the cost. The trade of the PMOS pair's area is shown in the following table. The input capacitance is 2/3 of its gate oxide (8.3 fF/um2), an upper bound, because the tail follows OUT.
 
 .. list-table::
    :header-rows: 1
@@ -195,12 +199,109 @@ The folding sources dominate, so a larger pair alone buys little. They would nee
 4.5 Stability
 -------------
 
-The sizing code predicts a unity-gain frequency of 5.45 MHz from the pairs' gm over both Miller capacitors, an output pole of 26.4 MHz from both output devices at 9 uA on DUM, and a right-half-plane zero at 59.1 MHz, so a phase margin of about 73 degrees at tt. The ``buffer_step`` bench reads at most 8.62% overshoot (sf_hot, OUT = 0.9 V), which a second-order loop reaches at about 60 degrees, and at most 0.092 mV left over the last 100 ns of 500 ns (fs_hot, 0.45 V).
+The sizing code predicts a unity-gain frequency of 5.45 MHz from the pairs' gm over both Miller capacitors, an output pole of 26.4 MHz from both output devices at 9 uA on DUM, and a right-half-plane zero at 59.1 MHz, so a phase margin of about 73 degrees at tt. The ``buffer_step`` bench reads at most 8.62% overshoot (sf_hot, OUT = 0.9 V), which a second-order loop reaches at about 60 degrees, and at most 0.083 mV left over the last 100 ns of 500 ns (fs_hot, 0.45 V).
+
+4.6 Timing error by term
+------------------------
+
+``make terms`` (``spinel/blocks/charge_pump/terms.py``) runs the ``tran`` deck on the schematic at one corner, with the kit's process section and temperature of that corner (not signoff's resistor and capacitor corners), four times at each voltage. The first run is the bench as it is. The second holds DUM at OUT by an ideal source, and the third 5 mV above it. The fourth is the second with every current halved. From these it splits the net charge per cycle into five terms:
+
+- the static mismatch, (I_UP - I_DN) times 200 ps;
+- the drivers' share, the current times the difference of the two currents' effective widths;
+- the residue of charge injection and feedthrough;
+- the charge shared from X and Y, the charge per mV of DUM offset times the offset before the leading edges;
+- the DUM transient, which is what the buffer adds beyond its offset.
+
+The drivers' share and the residue are told apart on the assumption that neither the width difference nor the residue depends on the current. The terms at ss_hot, the corner of the worst timing error in the signoff run, are shown in the following table, in ps of the mean current with their signs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14
+
+   * - term
+     - 0.45 V
+     - 0.9 V
+     - 1.35 V
+     - budget
+   * - static mismatch
+     - 0.20
+     - -0.01
+     - -0.10
+     - 3.0
+   * - drivers (effective widths)
+     - -3.34
+     - -3.77
+     - -1.15
+     - none
+   * - injection and feedthrough residue
+     - -1.38
+     - -2.70
+     - -7.77
+     - 2.3
+   * - charge shared from X and Y
+     - 1.07
+     - 0.73
+     - 2.14
+     - 2.6
+   * - DUM transient
+     - 0.72
+     - 0.02
+     - -0.49
+     - 1.4
+   * - sum (the full run)
+     - -2.73
+     - -5.72
+     - -7.38
+     - 10
+   * - charge per volt of DUM offset (fF)
+     - 117.6
+     - 40.0
+     - 99.8
+     - 65
+   * - DUM - OUT before the edges (mV)
+     - 0.46
+     - 0.91
+     - 1.07
+     - 
+
+The table comes from ``make terms CORNER=ss_hot`` on the same commit as the signoff run. Its full run gives 7.38 ps at 1.35 V, where the signoff run's ``tran`` item reads 7.41 ps at the same point with the cap corner. The plan names no budget for the drivers, which it took to match; they take 1.2 to 3.8 ps here. The residue misses its budget at 1.35 V. There the PMOS switch that turns on holds about 9 fC of channel charge (1.39 V of gate drive over 8 by 0.15 um), so a few percent more of it going one way at one edge than the other way at the other edge is several picoseconds. The charge per volt of DUM offset is more than C_X + C_Y at both ends of the range, because the pair that conducts best there (NMOS at 0.45 V, PMOS at 1.35 V) joins OUT to DUM through both switches while they overlap. It has no hand check: the junction and overlap capacitances of X and Y alone would not include that path. ``tests/test_charge_pump.py`` checks the split on made-up runs (each term by hand, both signs of the static and shared terms, a missing run or figure and a half run without a smaller current) and the static term against the ``dc`` bench's signed mismatch at tt and 0.9 V (2 ps per 1%, within 0.05 ps).
+
+4.7 Timing error over mismatch
+------------------------------
+
+``make mc SAMPLES=40`` runs ``tran`` at tt at 0.45, 0.9 and 1.35 V with 40 mismatch samples (``signoff sim signoff/charge_pump.toml tran --corner tt --samples 40 --at vout=0.45,0.9,1.35``, on the same commit). Its signed net charge per cycle, over each sample's mean current, is shown in the following table. The timing error is the absolute value of this figure, so its 3 sigma figure is the larger end of the mean plus or minus 3 sigma. The static part is (I_UP - I_DN) times 200 ps from the same samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 20 20
+
+   * - OUT
+     - mean (ps)
+     - sigma (ps)
+     - 3 sigma figure (ps)
+     - sigma of the static part (ps)
+   * - 0.45 V
+     - -2.10
+     - 8.09
+     - 26.4
+     - 4.69
+   * - 0.9 V
+     - -2.27
+     - 10.61
+     - 34.1
+     - 4.69
+   * - 1.35 V
+     - -2.24
+     - 14.21
+     - 44.9
+     - 4.69
+
+The static part is the 2.35% sigma of the current mismatch at 2 ps per 1%, as the plan expects. The rest grows with OUT and is the buffer's random offset (2.6 to 2.9 mV sigma, section 4.4) through the charge per volt of section 4.6. Taken as independent of the static part, it costs about 2.2 ps per mV at 0.45 V and 5 ps per mV at 1.35 V, not the 1.3 ps of the plan. So the 6% current rows and the 3 mV buffer offset row, both stretch rows, bound the timing error over mismatch together. The buffer offset bounds it more at 1.35 V.
 
 5. Rows on the schematic
 ========================
 
-The worst schematic figure of each row is shown in the following table. Two items miss and are listed in ``signoff/pending`` with their figures. Each row itself stays open in ``signoff/pending`` until the layout exists.
+The worst schematic figure of each row is shown in the following table. One row misses and is listed in ``signoff/pending`` with its figure. Each row itself stays open in ``signoff/pending`` until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -214,17 +315,17 @@ The worst schematic figure of each row is shown in the following table. Two item
    * - updn_mismatch
      - dc.mismatch_pct
      - 4 %
-     - 0.157 %
+     - 0.158 %
      - sf_cold
    * - current_accuracy
      - dc.current_error_pct
      - 10 %
-     - 0.360 %
+     - 0.343 %
      - ss_cold
    * - leakage
      - leak.leakage_na
      - 1 nA
-     - 0.0040 nA
+     - 0.0015 nA
      - ff_hot
    * - slope_error
      - slope.slope_error_pct
@@ -234,8 +335,8 @@ The worst schematic figure of each row is shown in the following table. Two item
    * - tracking
      - buffer.tracking_mv
      - 5 mV
-     - 0.249 mV
-     - ss_cold
+     - 0.308 mV
+     - ss_hot
    * - buffer_overshoot
      - buffer_step.buffer_overshoot_pct
      - 15 %
@@ -244,47 +345,57 @@ The worst schematic figure of each row is shown in the following table. Two item
    * - buffer_ringing
      - buffer_step.buffer_ringing_mv
      - 1 mV
-     - 0.092 mV
+     - 0.083 mV
      - fs_hot, 0.45 V
    * - timing_error
      - tran.timing_error_ps
      - 10 ps
-     - 16.18 ps (missed)
-     - ss_hot, 0.45 V
+     - 7.41 ps
+     - ss_hot, 1.35 V
    * - supply_current
      - tran.supply_ua
      - 150 uA
-     - 148.50 uA
+     - 140.97 uA
      - ff_hot, 1.35 V
    * - dum_step
      - tran.dum_step_mv
      - 5 mV
-     - 2.26 mV
-     - ss_hot, 0.45 V
+     - 1.14 mV
+     - ss_hot, 1.35 V
+   * - gate_cross_p
+     - gates.p_cross_v
+     - at most 0.3 V
+     - 0.280 V
+     - fs_hot, 1.35 V
+   * - gate_cross_n
+     - gates.n_cross_v
+     - at least 1.5 V
+     - 1.715 V
+     - ff_hot, 0.45 V
    * - skew_error
      - skew.skew_error_ps
      - 10 ps
-     - 41.94 ps (missed)
-     - ff_hot, 1.35 V
+     - 56.50 ps (missed)
+     - sf_cold, 0.45 V
 
-The figures of the first seven rows come from the run named in section 4 of the earlier schematic; the last four come from ``signoff run signoff/charge_pump.toml`` on this design's commit, whose other rows were run again and still pass. The timing error misses at ss_hot only (16.18 ps at 0.45 V, 13.40 ps at 0.9 V, 7.56 ps at 1.35 V). The skew error misses at 28 of 33 points, while the equal-pulse timing error at the same points stays within 7.6 ps, so the 200 ps in which UP alone is high is the cause. Neither has been studied term by term yet.
+The timing error passes at all 33 points, from 0.11 to 7.41 ps. The skew error misses at 31 of 33 points (best 9.94 ps at tt_cold, 0.9 V). Its equal-pulse twin stays within 7.41 ps at the same points, so the 200 ps in which UP alone is high is the cause. In that time DUM gives the DN sink's 50 uA, 6.25 uA on average over a cycle. The buffer answers that within the bench's 16 ns only through its output stage's conductance (about 0.27 mS; the loop's unity-gain frequency is 5.45 MHz), so DUM settles 21 to 25 mV under OUT, which the charge per volt of section 4.6 turns into tens of picoseconds. A 200 ns scratch run at ff_hot and 1.35 V with the NAND-latch drivers ends at 4 ps, once the loop has taken the offset back. Twice the output stage's width gave 30.7 ps (sf_cold, 0.45 V) and 28.7 ps (ff_hot, 1.35 V) in scratch runs, for 10 uA more supply than the row leaves. Miller units of 10 um instead of 14 um changed nothing. ``signoff/pending`` lists the row with these attempts.
 
 6. Benches
 ==========
 
 The benches in ``benches/charge_pump/`` feed IREF from an ideal 5 uA source and hold UP and DN at ideal levels. The ``dc`` and ``buffer`` benches ramp OUT instead of sweeping it. A DC sweep of this block falls back to gmin stepping at every point and takes about a minute a run. ``dc`` ramps at 50 mV/us, so the loop capacitor takes 0.1 uA from both currents alike, which leaves the mismatch and moves the current error by 0.2% at most. ``buffer`` ramps at 5 mV/us, where the buffer lags OUT by about 0.2 mV, which its figure keeps. ``leak`` and ``buffer_mc`` stay DC sweeps, of one corner and of three points.
 
-``tests/test_charge_pump.py`` runs ``dc``, ``buffer``, ``leak``, ``buffer_step`` and ``slope`` on a stand-in block of behavioural sources with known currents and offsets. It covers each worst-of pick in both orders, values just past each limit, and a stand-in without its output current, which must fail. ``make mc SAMPLES=N`` runs the two Monte Carlo benches and ``tran`` at tt with N samples.
+``tests/test_charge_pump.py`` runs ``dc``, ``buffer``, ``leak``, ``buffer_step`` and ``slope`` on a stand-in block of behavioural sources with known currents and offsets. It covers each worst-of pick in both orders, values just past each limit, and a stand-in without its output current, which must fail. ``make mc SAMPLES=N`` runs the two Monte Carlo benches and ``tran`` at tt with N samples, ``tran`` at its three voltages. ``make terms CORNER=name`` runs the study of section 4.6.
 
-``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and pumps with 200 ps UP and DN pulses (30 ps edges) every 1.6 ns from the idle operating point. It measures cycles 6 to 10 and takes I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew`` is the same with a 400 ps UP pulse. The tests run both on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge) and run ``tran`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC).
+``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and pumps with 200 ps UP and DN pulses (30 ps edges) every 1.6 ns from the idle operating point. It measures cycles 6 to 10 and takes I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew`` is the same with a 400 ps UP pulse. ``gates`` pumps as ``tran`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle, in windows that part at 15.19 ns between the leading crossings (15.04 to 15.16 ns in scratch runs at the eleven corners) and the trailing ones (15.23 to 15.33 ns). The tests run ``tran`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge) and run ``tran`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels 150 ps after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, and a stand-in without DNB, which must fail.
 
 7. Not covered yet
 ==================
 
 The following are open and listed in ``signoff/pending``.
 
-- The timing error at ss_hot (16.18 ps) and the skew error (41.94 ps worst), with the timing error broken down by term (static mismatch, charge shared from X and Y, DUM transient, injection and feedthrough residue) at the worst corner, which is not done yet.
-- The 3 sigma timing error of 40 mismatch samples (``make mc SAMPLES=40``), not run yet.
+- The skew error (56.50 ps worst), which needs a buffer with several times the output conductance or a faster loop within the supply row.
+- The drivers' margin for wiring: 1 fF more on each driver net takes the timing error to 9.3 ps, 2 fF to 23.6 ps (scratch runs), so they are sized again on the extracted steering core.
 - The layout, and every row on the extracted netlist. No figure above comes from an extracted netlist.
 - The faults ``up_source_half_width`` and ``no_dummy_switch``, the LEF, the Verilog-A model and its ``model_error`` row, and the datasheet.
-- The Monte Carlo stretch rows of the currents (7.50% against 6%) and of the buffer offset (9.69 mV against 3 mV).
+- The Monte Carlo stretch rows of the currents (7.50% against 6%) and of the buffer offset (8.94 mV against 3 mV), which together set the timing error over mismatch (section 4.7).

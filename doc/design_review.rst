@@ -20,12 +20,12 @@ The plan of the charge pump and its library had two reviews before any design wo
      - PMOS switches of L = 0.35 um and about 20 um width need driver currents that take the supply to 161 to 214 uA against the 150 uA row.
      - serious
      - Switches of L = 0.15 um and 8 to 10 um width; drivers budgeted from simulated gate charge (123 uA in all).
-     - Half, on the schematic: the switches are L = 0.15 um, 10 um (PMOS) and 2 um (NMOS), and ``leak.leakage_na`` reads 0.0040 nA at ff_hot in the clean-clone CI run of commit 888bc76. The switches are now 8 um (PMOS) and 2 um (NMOS), and the drivers are budgeted from their simulated supply charge per cycle at every corner (61.07 uA at ff_hot, 148.82 uA in all). ``tran.supply_ua`` reads at most 148.50 uA (ff_hot, 1.35 V) in ``signoff run signoff/charge_pump.toml`` on the drivers' commit, which passes on the schematic with 1.5 uA to spare. The extracted netlist is not covered yet.
+     - Half, on the schematic: the switches are L = 0.15 um, 10 um (PMOS) and 2 um (NMOS), and ``leak.leakage_na`` reads 0.0040 nA at ff_hot in the clean-clone CI run of commit 888bc76. The switches are now 8 um (PMOS) and 2 um (NMOS), and the drivers are budgeted from their simulated supply charge per cycle at every corner (53.55 uA at ff_hot, 141.30 uA in all). ``tran.supply_ua`` reads at most 140.97 uA (ff_hot, 1.35 V) in ``signoff run signoff/charge_pump.toml`` on commit bda090b, which passes on the schematic with 9.0 uA to spare. The extracted netlist is not covered yet.
    * - 1.2
      - A 10 uA buffer lets DUM swing 116 to 214 mV on every steering edge, giving 8 to 19 ps of timing error at OUT = 1.35 V, and cannot carry the 55 uA of the UP-only and DN-only states.
      - serious
      - About 1 pF of MIM on DUM, a two-stage buffer with a class-AB output, tracking measured in all four states.
-     - Half, on the schematic: 1 pF of MIM on DUM, a two-stage class-AB buffer, and ``buffer.tracking_mv`` in all four states at most 0.249 mV (ss_cold) in the clean-clone CI run of commit 888bc76. On the drivers' commit ``tran.dum_step_mv`` reads at most 2.26 mV (ss_hot, 0.45 V) and passes. ``tran.timing_error_ps`` misses at ss_hot (16.18 ps at 0.45 V, 13.40 ps at 0.9 V) and ``skew.skew_error_ps`` misses at 28 of 33 points (41.94 ps at ff_hot, 1.35 V), both pending. The extracted netlist is not covered yet.
+     - Half, on the schematic: 1 pF of MIM on DUM, a two-stage class-AB buffer, and ``buffer.tracking_mv`` in all four states at most 0.249 mV (ss_cold) in the clean-clone CI run of commit 888bc76. In ``signoff run signoff/charge_pump.toml`` on commit bda090b, ``tran.dum_step_mv`` reads at most 1.14 mV (ss_hot, 1.35 V) and ``tran.timing_error_ps`` at most 7.41 ps (ss_hot, 1.35 V), both passing at the 33 points. ``skew.skew_error_ps`` misses at 31 of 33 points (56.50 ps at sf_cold, 0.45 V) and is pending: while UP alone is high the buffer holds DUM only through its output conductance within the bench's 16 ns, and DUM settles 21 to 25 mV under OUT. The extracted netlist is not covered yet.
    * - 1.3
      - A complementary input pair of plain devices has a dead band near 0.5 to 0.85 V at ss_cold.
      - serious
@@ -50,7 +50,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - At the row's 4% mismatch the static term alone is 8 ps of the 10 ps timing budget.
      - serious
      - Design target of 1.5% mismatch at every voltage and corner; the row is unchanged.
-     - Half, on the schematic: ``dc.mismatch_pct`` reads at most 0.157% (sf_cold) over 0.45 to 1.35 V at the eleven corners in the clean-clone CI run of commit 888bc76, inside the 1.5% target. On the drivers' commit the ``tran`` half reads 0.64 to 7.56 ps at 31 of 33 points and misses at ss_hot (16.18 ps at 0.45 V), pending with the term-by-term study. The extracted netlist is not covered yet (no layout).
+     - Half, on the schematic: ``dc.mismatch_pct`` reads at most 0.157% (sf_cold) over 0.45 to 1.35 V at the eleven corners in the clean-clone CI run of commit 888bc76, inside the 1.5% target. In ``signoff run signoff/charge_pump.toml`` on commit bda090b the ``tran`` half reads 0.11 to 7.41 ps at the 33 points. ``make terms CORNER=ss_hot`` on the same commit puts the static mismatch at 0.20 ps or less at each voltage, against 7.38 ps for the whole error at 1.35 V, and 40 mismatch samples at tt give a 3 sigma timing error of 26.4 to 44.9 ps, of which the current mismatch is 4.69 ps sigma and the rest the buffer's random offset (Charge pump: design note, sections 4.6 and 4.7). The extracted netlist is not covered yet (no layout).
    * - 1.8
      - Mirrors at L = 0.5 um give a 3 sigma mismatch of about 24%, far over the 6% stretch rows.
      - serious
