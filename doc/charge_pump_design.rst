@@ -59,7 +59,7 @@ Each input makes a true level A through two inverters and a complement B through
 
 The ``gates`` bench reads where each pair's gates cross: the PMOS gates at most 0.280 V (fs_hot, OUT = 1.35 V) against the 0.3 V row and the NMOS gates at least 1.715 V (ff_hot, 0.45 V) against the 1.5 V row (the signoff run of section 4).
 
-Two driver designs came before this one. Inverters and skewed inverters after an inverter and a pass gate missed the timing row by the delay difference between the two paths, which changes across corners. NAND latches (a cross-coupled pair for each switch pair) met the timing row on the schematic only with a DN latch tuned to 0.52 um NMOS stacks. In scratch runs, 1 fF more on each latch net took them past 60 ps at the slow corners, because each latch event waited on the last one and the chain was as long as the pulse at ss_hot. The present drivers draw 7.5 uA less at ff_hot. In scratch runs of the schematic with 1 fF more on each of their twelve nets the timing error reaches 9.3 ps (ss_cold, 0.45 V), and with 2 fF 23.6 ps (ss_cold, 0.9 V). The late edges come from weak devices that slow with load, so the drivers are sized again on the extracted steering core (``checks:charge_pump:driver_wiring`` in ``signoff/pending``).
+Two driver designs came before this one. Inverters and skewed inverters after an inverter and a pass gate missed the timing row by the delay difference between the two paths, which changes across corners. NAND latches (a cross-coupled pair for each switch pair) met the timing row on the schematic only with a DN latch tuned to 0.52 um NMOS stacks. In scratch runs, 1 fF more on each latch net took them to 75 ps at ss_cold and 53 ps at ss_hot, because each latch event waited on the last one and the chain was as long as the pulse at ss_hot. The present drivers draw 7.5 uA less at ff_hot. In scratch runs of the schematic with 1 fF more on each of their twelve nets the timing error reaches 9.3 ps (ss_cold, 0.45 V), and with 2 fF 23.6 ps (ss_cold, 0.9 V). The late edges come from weak devices that slow with load, so the drivers are sized again on the extracted steering core (``checks:charge_pump:driver_wiring`` in ``signoff/pending``).
 
 2.3 DUM buffer
 --------------
@@ -175,7 +175,7 @@ The three stretch rows read 7.50% at 0.45 V, 7.39% at 0.9 V and 7.33% at 1.35 V 
 
 The offset budget adds the input pairs' threshold spread, weighted by their transconductance, and the folding sources' current spread over the pairs' transconductance. At tt both pairs conduct over the whole range. The sizing code predicts 1.64 mV sigma from the pairs and 2.86 mV from the folding sources, 9.9 mV at 3 sigma. The 40-sample rows read -8.94 mV at 0.45 V, -7.96 mV at 0.9 V and -8.08 mV at 1.35 V against the 3 mV stretch bound, and the systematic offset is the tracking figure, at most 0.308 mV (ss_hot).
 
-Through the plan's 65 fF of C_X + C_Y, 1 mV costs about 1.3 ps. The schematic shares more than that: section 4.6 reads 40 to 118 fF of charge per volt of DUM offset at ss_hot, because both switches of a pair conduct for a while at each edge and pass charge between OUT and DUM. The 40-sample timing error of section 4.6 shows the cost. The trade of the PMOS pair's area is shown in the following table. The input capacitance is 2/3 of its gate oxide (8.3 fF/um2), an upper bound, because the tail follows OUT.
+Through the plan's 65 fF of C_X + C_Y, 1 mV costs about 1.3 ps. The schematic shares more than that: section 4.6 reads 40 to 118 fF of charge per volt of DUM offset at ss_hot, because both switches of a pair conduct for a while at each edge and pass charge between OUT and DUM. The 40-sample timing error of section 4.7 shows the cost. The trade of the PMOS pair's area is shown in the following table. The input capacitance is 2/3 of its gate oxide (8.3 fF/um2), an upper bound, because the tail follows OUT.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +296,7 @@ The table comes from ``make terms CORNER=ss_hot`` on the same commit as the sign
      - 44.9
      - 4.69
 
-The static part is the 2.35% sigma of the current mismatch at 2 ps per 1%, as the plan expects. The rest grows with OUT and is the buffer's random offset (2.6 to 2.9 mV sigma, section 4.4) through the charge per volt of section 4.6. Taken as independent of the static part, it costs about 2.2 ps per mV at 0.45 V and 5 ps per mV at 1.35 V, not the 1.3 ps of the plan. So the 6% current rows and the 3 mV buffer offset row, both stretch rows, bound the timing error over mismatch together. The buffer offset bounds it more at 1.35 V.
+The static part is the 2.35% sigma of the current mismatch at 2 ps per 1%, as the plan expects. The rest grows with OUT. The buffer's random offset (2.6 to 2.9 mV sigma, section 4.4), through the charge per volt of section 4.6, is the likely source; no run here separates it. If the rest is independent of the static part and comes from the offset alone, the offset costs about 2.2 ps per mV at 0.45 V and 5 ps per mV at 1.35 V, not the 1.3 ps of the plan. So the 6% current rows and the 3 mV buffer offset row, both stretch rows, bound the timing error over mismatch together. The buffer offset bounds it more at 1.35 V.
 
 5. Rows on the schematic
 ========================
@@ -387,7 +387,7 @@ The benches in ``benches/charge_pump/`` feed IREF from an ideal 5 uA source and 
 
 ``tests/test_charge_pump.py`` runs ``dc``, ``buffer``, ``leak``, ``buffer_step`` and ``slope`` on a stand-in block of behavioural sources with known currents and offsets. It covers each worst-of pick in both orders, values just past each limit, and a stand-in without its output current, which must fail. ``make mc SAMPLES=N`` runs the two Monte Carlo benches and ``tran`` at tt with N samples, ``tran`` at its three voltages. ``make terms CORNER=name`` runs the study of section 4.6.
 
-``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and pumps with 200 ps UP and DN pulses (30 ps edges) every 1.6 ns from the idle operating point. It measures cycles 6 to 10 and takes I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew`` is the same with a 400 ps UP pulse. ``gates`` pumps as ``tran`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle, in windows that part at 15.19 ns between the leading crossings (15.04 to 15.16 ns in scratch runs at the eleven corners) and the trailing ones (15.23 to 15.33 ns). The tests run ``tran`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge) and run ``tran`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels 150 ps after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, and a stand-in without DNB, which must fail.
+``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and pumps with 200 ps UP and DN pulses (30 ps edges) every 1.6 ns from the idle operating point. It measures cycles 6 to 10 and takes I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew`` is the same with a 400 ps UP pulse. ``gates`` pumps as ``tran`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle, in windows that part at 15.15 ns between the leading crossings (15.00 to 15.08 ns in scratch runs of these drivers at the eleven corners) and the trailing ones (15.20 to 15.27 ns). Where the windows part, both pairs must stand near their rails (the upper PMOS gate over 1.2 V, the lower NMOS gate under 0.6 V), or both figures read the far rail and fail, so a crossing that moves to the edge of a window cannot pass unseen. The tests run ``tran`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge) and run ``tran`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels 150 ps after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, a stand-in whose crossings fall where the windows part, whose figures must read the far rails, and a stand-in without DNB, which must fail.
 
 7. Not covered yet
 ==================

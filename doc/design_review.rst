@@ -50,7 +50,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - At the row's 4% mismatch the static term alone is 8 ps of the 10 ps timing budget.
      - serious
      - Design target of 1.5% mismatch at every voltage and corner; the row is unchanged.
-     - Half, on the schematic: ``dc.mismatch_pct`` reads at most 0.157% (sf_cold) over 0.45 to 1.35 V at the eleven corners in the clean-clone CI run of commit 888bc76, inside the 1.5% target. In ``signoff run signoff/charge_pump.toml`` on commit bda090b the ``tran`` half reads 0.11 to 7.41 ps at the 33 points. ``make terms CORNER=ss_hot`` on the same commit puts the static mismatch at 0.20 ps or less at each voltage, against 7.38 ps for the whole error at 1.35 V, and 40 mismatch samples at tt give a 3 sigma timing error of 26.4 to 44.9 ps, of which the current mismatch is 4.69 ps sigma and the rest the buffer's random offset (Charge pump: design note, sections 4.6 and 4.7). The extracted netlist is not covered yet (no layout).
+     - Half, on the schematic: ``dc.mismatch_pct`` reads at most 0.157% (sf_cold) over 0.45 to 1.35 V at the eleven corners in the clean-clone CI run of commit 888bc76, inside the 1.5% target. In ``signoff run signoff/charge_pump.toml`` on commit bda090b the ``tran`` half reads 0.11 to 7.41 ps at the 33 points. ``make terms CORNER=ss_hot`` on the same commit puts the static mismatch at 0.20 ps or less at each voltage, against 7.38 ps for the whole error at 1.35 V, and 40 mismatch samples at tt give a 3 sigma timing error of 26.4 to 44.9 ps, of which the current mismatch is 4.69 ps sigma; the rest grows with OUT and is likely the buffer's random offset (Charge pump: design note, sections 4.6 and 4.7). The extracted netlist is not covered yet (no layout).
    * - 1.8
      - Mirrors at L = 0.5 um give a 3 sigma mismatch of about 24%, far over the 6% stretch rows.
      - serious

@@ -443,25 +443,24 @@ def test_tran_without_its_current_fails(tmp_path):
         _run_bench(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
 
 
-def _gates_stand_in(p_lead, p_trail, n_lead, n_trail):
-    """A charge_pump whose internal switch gates cross at known levels: the PMOS
-    gates UPB and UPD at p_lead on UP's leading edge and p_trail on its trailing
-    edge, the NMOS gates DND and DNB at n_lead and n_trail (V). The gates follow
-    copies of UP and DN 150 ps late, as the drivers do, so the last measured
-    cycle's crossings lie either side of 15.19 ns, at 15.065 and 15.265 ns."""
-    p = f"(time < 15.19e-9 ? {p_lead} : {p_trail})"
-    n = f"(time < 15.19e-9 ? {n_lead} : {n_trail})"
-    return f""".subckt charge_pump VDD VSS UP DN IREF OUT DUM
-Vlate LATE VSS pulse(0 1.8 0.65n 30p 30p 170p 1.6n)
+def _gates_stand_in(p_lead, p_trail, n_lead, n_trail, late_ps=150):
+    """The stand-in charge_pump with internal switch gates that cross at known
+    levels: the PMOS gates UPB and UPD at p_lead on UP's leading edge and p_trail
+    on its trailing edge, the NMOS gates DND and DNB at n_lead and n_trail (V).
+    The gates follow a copy of UP and DN late_ps late, as the drivers do; at
+    150 ps the last measured cycle's crossings lie at 15.065 and 15.265 ns,
+    either side of the bench's 15.15 ns. On the copy's edges the two gates of a
+    pair move alike and meet at the set level; once the copy is high, the gate
+    that opens a switch is at its rail too."""
+    p = f"(time < 15.15e-9 ? {p_lead} : {p_trail})"
+    n = f"(time < 15.15e-9 ? {n_lead} : {n_trail})"
+    return _stand_in(50, 50).replace("Rref IREF VSS 100k\n", f"""Rref IREF VSS 100k
+Vlate LATE VSS pulse(0 1.8 {(500 + late_ps) * 1e-3:g}n 30p 30p 170p 1.6n)
 Bupb UPB VSS v = {{1.8 - v(late)}}
-Bupd UPD VSS v = {{max(0, v(late) - 1.8 + 2 * {p})}}
+Bupd UPD VSS v = {{v(late) < 1.799 ? max(0, v(late) - 1.8 + 2 * {p}) : 1.8}}
 Bdnd DND VSS v = {{v(late)}}
-Bdnb DNB VSS v = {{min(1.8, 2 * {n} - v(late))}}
-Bout VSS OUT i = {{(v(up) > 0.9 ? 50e-6 : 0) - (v(dn) > 0.9 ? 50e-6 : 0)}}
-Bdum DUM VSS v = {{v(out)}}
-Rref IREF VSS 100k
-.ends
-"""
+Bdnb DNB VSS v = {{v(late) < 1.799 ? min(1.8, 2 * {n} - v(late)) : 0}}
+""")
 
 
 GATES = ["p_cross_v", "n_cross_v"]
@@ -482,6 +481,15 @@ def test_gates_take_the_lower_nmos_crossing_in_both_orders(tmp_path, n_lead, n_t
     assert found["n_cross_v"] < 1.5
 
 
+def test_gates_with_a_crossing_at_the_window_edge_fail(tmp_path):
+    # 235 ps late, the leading crossings fall at 15.15 ns, where the windows part:
+    # both figures read the far rail and fail their rows
+    block = _gates_stand_in(0.1, 0.1, 1.7, 1.7, late_ps=235)
+    found = _run_bench(tmp_path, "gates", block, GATES, ".param vout=0.9\n")
+    assert found["p_cross_v"] == pytest.approx(1.8)
+    assert found["n_cross_v"] == pytest.approx(0.0)
+
+
 def test_gates_without_the_gate_nets_fail(tmp_path):
     block = _gates_stand_in(0.1, 0.1, 1.7, 1.7).replace("Bdnb DNB", "Bdnb DNX")
     with pytest.raises(spice.SpiceError):
@@ -494,13 +502,7 @@ def test_gates_without_the_gate_nets_fail(tmp_path):
 # ----------------------------------------------------------------------
 
 def _schematic_bench(tmp_path, bench, table, names, edits=()):
-    deck = (BENCHES / f"{bench}.sp").read_text()
-    for old, new in edits:
-        assert old in deck, f"{bench}.sp has no line {old!r}"
-        deck = deck.replace(old, new)
-    title, body = deck.split("\n", 1)
-    deck = (f"{title}\n.lib {spice.model_library()} tt\n.temp 27\n.param vdd=1.8 vout=0.9\n"
-            f"{netlist.build(table).netlist()}{body}")
+    deck = terms.bench_deck(bench, "tt", 27, 0.9, list(edits), netlist.build(table).netlist())
     return spice.values(spice.run(deck, tmp_path, bench), names)
 
 

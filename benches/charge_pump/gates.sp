@@ -10,9 +10,15 @@ gates: where the gates of each switch pair cross while pumping at 625 MHz, OUT h
 * lower of the two NMOS gates, read at both edges of the last measured
 * cycle, which leads at 14.9 ns and trails at 15.1 ns (50% points at
 * 14.915 and 15.115 ns). The bench reads the block's internal gate nets.
-* In scratch runs of the schematic at the eleven corners the leading
-* crossings fell between 15.04 and 15.16 ns and the trailing ones between
-* 15.23 and 15.33 ns, so the windows part at 15.19 ns.
+* In scratch runs of the present drivers at the eleven corners the
+* leading crossings fell between 15.00 and 15.08 ns and the trailing ones
+* between 15.20 and 15.27 ns, so the windows part at 15.15 ns, where the
+* upper PMOS gate stood at 1.66 V or more and the lower NMOS gate at
+* 0.10 V or less. Should a crossing come near 15.15 ns, the end of a
+* window would stand in for it; the bench then reads both figures at the
+* far rail (1.8 V and 0 V), which fails both rows.
+
+.csparam high = 'vdd'
 
 Vdd   vdd  0 {vdd}
 Iref  vdd  iref dc 5u
@@ -27,13 +33,17 @@ tran 1p 16.2n 0 2p
 let p_upper = (v(xdut.upb) + v(xdut.upd) + abs(v(xdut.upb) - v(xdut.upd))) / 2
 let n_lower = (v(xdut.dnd) + v(xdut.dnb) - abs(v(xdut.dnd) - v(xdut.dnb))) / 2
 * each window holds one crossing
-meas tran p_lead min p_upper from=14.85n to=15.19n
-meas tran p_trail min p_upper from=15.19n to=15.9n
-meas tran n_lead max n_lower from=14.85n to=15.19n
-meas tran n_trail max n_lower from=15.19n to=15.9n
-let p_cross_v = max(p_lead, p_trail)
-let n_cross_v = min(n_lead, n_trail)
-print p_cross_v n_cross_v p_lead p_trail n_lead n_trail
+meas tran p_lead min p_upper from=14.85n to=15.15n
+meas tran p_trail min p_upper from=15.15n to=15.9n
+meas tran n_lead max n_lower from=14.85n to=15.15n
+meas tran n_trail max n_lower from=15.15n to=15.9n
+* between the crossings both pairs sit at their rails, or the windows fail
+meas tran p_apart find p_upper at=15.15n
+meas tran n_apart find n_lower at=15.15n
+let apart = (p_apart gt 1.2) * (n_apart lt 0.6)
+let p_cross_v = apart * max(p_lead, p_trail) + (1 - apart) * high
+let n_cross_v = apart * min(n_lead, n_trail)
+print p_cross_v n_cross_v p_lead p_trail n_lead n_trail p_apart n_apart
 .endc
 
 .end

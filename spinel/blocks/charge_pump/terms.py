@@ -33,7 +33,7 @@ from pathlib import Path
 from spinel import spice
 from spinel.blocks.charge_pump import netlist, sizing
 
-BENCH = sizing.ROOT / "benches" / "charge_pump" / "tran.sp"
+BENCHES = sizing.ROOT / "benches" / "charge_pump"
 VOUTS = (0.45, 0.9, 1.35)
 OFFSET_MV = 5.0
 PULSE_PS = sizing.PULSE_S * 1e12
@@ -57,15 +57,23 @@ class TermsError(Exception):
     """A run that gave no figure, or figures that cannot be split."""
 
 
-def deck(process, temp, vout, edits, block):
-    text = BENCH.read_text()
-    for old, new in [("let net_charge_fc", SIGNED)] + edits:
+def bench_deck(bench, process, temp, vout, edits, block):
+    """A charge pump bench with its lines edited, ahead of it the kit's process
+    section, the temperature, VDD, OUT and the block's netlist."""
+    path = BENCHES / f"{bench}.sp"
+    text = path.read_text()
+    for old, new in edits:
         if old not in text:
-            raise TermsError(f"{BENCH.name} has no line {old!r}, so the study cannot edit it")
+            raise TermsError(f"{path.name} has no line {old!r}, so it cannot be edited")
         text = text.replace(old, new, 1)
     title, body = text.split("\n", 1)
     return (f"{title}\n.lib {spice.model_library()} {process}\n.temp {temp}\n"
             f".param vdd={sizing.VDD} vout={vout}\n{block}{body}")
+
+
+def deck(process, temp, vout, edits, block):
+    """The study's tran deck, which also prints the signed DUM offset."""
+    return bench_deck("tran", process, temp, vout, [("let net_charge_fc", SIGNED)] + edits, block)
 
 
 def split(runs):
