@@ -3,10 +3,11 @@
 # ======================================================================
 
 from spinel import tech
-from spinel.primitives import Box, Cell, current_mirror, guard_ring, matched_pair, mim_array, via_stack
+from spinel.primitives import (Box, Cell, current_mirror, guard_ring, matched_array, matched_pair, mim_array,
+                               via_stack)
 from spinel.primitives.finger_row import LATCHUP_REACH, ring_reach
 from spinel.primitives.guard_ring import MIN_WIDTH
-from spinel.primitives.matched import mirror_name, pair_name
+from spinel.primitives.matched import array_name, mirror_name, pair_name
 from spinel.primitives.mim import cell_name as mim_name
 from spinel.primitives.mosfet import cell_name, mosfet
 from spinel.primitives.via_stack import cell_name as via_stack_name
@@ -41,6 +42,18 @@ MIRROR_SIZE = {"w": 1.0, "l": 0.5}
 PUMP_MIRRORS = [("pfet_01v8", 1.2), ("nfet_01v8", 0.75)]
 VIA_STACKS = [("li1", "met4", Box(0, 0, 2.0, 2.0)), ("met1", "met3", Box(0, 0, 1.5, 1.5))]
 
+# matched arrays: three devices of 2, 4 and 6 fingers in one row without a cascode
+# and in two rows with one, and four devices of an odd count in each of two rows;
+# the charge pump's two arrays (cp_array_n and cp_array_p) follow its sizing table
+ARRAY_SIZE = {"w": 1.0, "l": 0.5}
+ARRAYS = [
+    ("nfet_01v8", {"A": (2, "G", "DA"), "B": (4, "G", "DB"), "C": (6, "H", "DC")}, None, 1),
+    ("pfet_01v8", {"A": (2, "G", "NA", "DA"), "B": (4, "G", "NB", "DB"), "C": (6, "H", "NC", "DC")}, "K", 2),
+    ("nfet_01v8", {"A": (2, "G", "NA", "DA"), "B": (2, "G", "NB", "DB"), "C": (6, "G", "NC", "DC"),
+                   "D": (6, "G", "ND", "DD")}, "K", 2),
+]
+PUMP_ARRAYS = ("cp_array_n", "cp_array_p")
+
 # MIM arrays of 1, 4 (inside a ring of dummies) and 10 units, and the charge pump's loop and DUM
 # capacitors: four 15.65 um units for 2 pF on OUT, two for 1 pF on DUM, over VSS
 MIMS = [
@@ -61,10 +74,11 @@ def contact_hole(ring):
     return inner.grow((width - tech.RULES["licon.1"]) / 2)
 
 
-def in_ring(device_cell, name, kind=None, label=True):
+def in_ring(device_cell, name, kind=None, label=True, tie=None):
     """The cell centred in the ring of its polarity (or of kind), with its ports
     labelled on top unless label is false; refused where the ring leaves diffusion
-    out of latch-up reach."""
+    out of latch-up reach. With tie, the ring and the cell's body are on the cell's
+    met1 port of that name (a source rail), joined by a strap down to the ring."""
     kind = kind or ring_kind(device_cell.geometry["device"])
     drawn = device_cell.bbox(["diff", "poly", "li1", "met1", "met2", "met3", "met4"])
     inner = Box(tech.snap_down(drawn.x0 - RING_CLEARANCE), tech.snap_down(drawn.y0 - RING_CLEARANCE),
@@ -74,21 +88,44 @@ def in_ring(device_cell, name, kind=None, label=True):
     if reach > LATCHUP_REACH:
         raise ValueError(f"{name}: diffusion lies {reach} um from the ring's taps, over the "
                          f"{LATCHUP_REACH} um latch-up reach")
-    top = Cell(name, ports=list(device_cell.port_order))
+    body = "B"
+    if tie is not None:
+        port = device_cell.ports.get(tie)
+        if port is None or port.layer != "met1" or tie == "B":
+            raise ValueError(f"tie: {name} has no met1 port {tie!r} to put its ring on")
+        if "B" in device_cell.ports:
+            raise ValueError(f"tie: {name} has a body rail of its own (port B), which its ring would short")
+        body = tie
+    ports = [port for port in device_cell.port_order if port != "B" or tie is None]
+    top = Cell(name, ports=ports)
     top.place(device_cell)
     top.place(ring)
     if "B" in device_cell.ports:
         rail = device_cell.ports["B"].box
         top.rect("met1", Box(rail.x0, inner.y0 - ring.geometry["width"] / 2, rail.x1, rail.y0))
-    top.connect("0", device_cell, device_cell.port_order)
+    if tie is not None:
+        rail = device_cell.ports[tie].box
+        top.rect("met1", Box(rail.x0, inner.y0 - ring.geometry["width"] / 2, rail.x1, rail.y0))
+    top.connect("0", device_cell, [body if port == "B" else port for port in device_cell.port_order])
     for port in device_cell.ports.values():
-        top.add_port(port.name, port.layer, port.box)
-    top.add_port("B", "met1", ring.ports["B"].box)
+        if port.name != "B" or tie is None:
+            top.add_port(port.name, port.layer, port.box)
+    if tie is None:
+        top.add_port("B", "met1", ring.ports["B"].box)
     if label:
         top.label()
-    top.rings.append({"name": ring.name, "kind": kind, "net": "B",
+    top.rings.append({"name": ring.name, "kind": kind, "net": body,
                       "guards": [transistor.name for transistor in top.flat_transistors()]})
     return top
+
+
+def pump_array(name):
+    """cp_array_n or cp_array_p at the charge pump's sizing table, in its ring on
+    the array's source rail (VSS, or VDD for the n-well)."""
+    from spinel.blocks.charge_pump import netlist, sizing
+    table = sizing.size(sizing.load_or_measure(sizing.DATA))
+    array = netlist.array_n(table) if name == "cp_array_n" else netlist.array_p(table)
+    return in_ring(array, name, tie=array.geometry["rail"])
 
 
 def alone(cell, name):
@@ -164,6 +201,14 @@ def _cells():
         name = f"sweep_{mirror_name(device, w, MIRROR_SIZE['l'], ratio, nf, rows)}"
         items.append((name, ring_kind(device), lambda device=device, ratio=ratio, rows=rows, w=w, nf=nf, name=name:
                       in_ring(current_mirror(device, w, MIRROR_SIZE["l"], ratio, nf=nf, rows=rows), name)))
+    for device, devices, cascode, rows in ARRAYS:
+        counts = [entry[0] for entry in devices.values()]
+        name = f"sweep_{array_name(device, ARRAY_SIZE['w'], ARRAY_SIZE['l'], counts, rows, cascode)}"
+        items.append((name, ring_kind(device), lambda device=device, devices=devices, cascode=cascode, rows=rows,
+                      name=name: in_ring(matched_array(device, devices=devices, rail="S", cascode=cascode, rows=rows,
+                                                       **ARRAY_SIZE), name)))
+    for name in PUMP_ARRAYS:
+        items.append((name, "substrate" if name == "cp_array_n" else "nwell", lambda name=name: pump_array(name)))
     for bottom, top, box in VIA_STACKS:
         name = f"sweep_{via_stack_name(bottom, top, box)}"
         items.append((name, "substrate", lambda bottom=bottom, top=top, box=box, name=name:

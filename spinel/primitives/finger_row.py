@@ -10,6 +10,8 @@ from spinel.primitives.cell import Box, Cell, Transistor
 R = tech.RULES
 DUMMY = "d"
 BODY = "B"
+# a diffusion break between two fingers: each side ends its own diffusion
+BREAK = "|"
 
 # ----------------------------------------------------------------------
 # Fixed dimensions of the row
@@ -74,19 +76,28 @@ def _check_pattern(pattern, devices, rail):
     if not isinstance(pattern, str) or not pattern:
         raise ValueError(f"pattern: expected a string of finger keys, got {pattern!r}")
     for key in pattern:
-        if key != DUMMY and not (key.isascii() and (key.isupper() or key.isdigit())):
-            raise ValueError(f"pattern: finger key {key!r} is not an upper-case letter, a digit or "
-                             f"{DUMMY!r} for a dummy")
-    if pattern.strip(DUMMY) == "":
+        if key not in (DUMMY, BREAK) and not (key.isascii() and (key.isupper() or key.isdigit())):
+            raise ValueError(f"pattern: finger key {key!r} is not an upper-case letter, a digit, "
+                             f"{DUMMY!r} for a dummy or {BREAK!r} for a diffusion break")
+    keys = pattern.replace(BREAK, "")
+    if keys.strip(DUMMY) == "":
         raise ValueError(f"pattern: {pattern!r} holds no device finger")
-    if DUMMY in pattern.strip(DUMMY):
+    if DUMMY in pattern.strip(DUMMY).replace(BREAK, ""):
         raise ValueError(f"pattern: {pattern!r} has a dummy between device fingers; dummies stand only "
                          f"at the row's ends")
+    for index, key in enumerate(pattern):
+        if key != BREAK:
+            continue
+        if index in (0, len(pattern) - 1) or BREAK in (pattern[index - 1], pattern[index + 1]):
+            raise ValueError(f"pattern: {pattern!r} has a break that does not stand between two fingers")
+        if DUMMY in (pattern[index - 1], pattern[index + 1]):
+            raise ValueError(f"pattern: {pattern!r} has a break beside a dummy; dummies close the row's "
+                             f"ends, breaks stand between device fingers")
     if not isinstance(devices, dict) or not devices:
         raise ValueError(f"devices: expected a dict of key -> (drain, gate, source), got {devices!r}")
     nets = {}
     for key, terminals in devices.items():
-        if not isinstance(key, str) or len(key) != 1 or key == DUMMY or key not in pattern:
+        if not isinstance(key, str) or len(key) != 1 or key in (DUMMY, BREAK) or key not in keys:
             raise ValueError(f"devices: key {key!r} has no finger in pattern {pattern!r}")
         if not isinstance(terminals, (tuple, list)) or len(terminals) != 3:
             raise ValueError(f"devices: {key} needs (drain, gate, source), got {terminals!r}")
@@ -108,7 +119,7 @@ def _check_pattern(pattern, devices, rail):
         first = spelled.setdefault(net.upper(), net)
         if first != net:
             raise ValueError(f"devices: nets {first} and {net} differ only in case, which SPICE joins")
-    missing = sorted(set(pattern) - set(nets) - {DUMMY})
+    missing = sorted(set(keys) - set(nets) - {DUMMY})
     if missing:
         raise ValueError(f"devices: pattern {pattern!r} has fingers of {', '.join(missing)}, "
                          f"which have no nets")
@@ -131,10 +142,20 @@ def _check_pattern(pattern, devices, rail):
 # ----------------------------------------------------------------------
 
 def wire(pattern, devices, rail):
-    """The net of every S/D region (len(pattern) + 1 of them): each device finger
-    between its drain and its source, regions touched only by dummies on the rail.
-    Of all wirings the one with the fewest regions off the rail is taken, so drain
-    area stays small; a pattern that no wiring serves is refused."""
+    """The net of every S/D region: each device finger between its drain and its
+    source, regions touched only by dummies on the rail. Each diffusion between
+    breaks has one region more than it has fingers, and is wired on its own. Of all
+    wirings the one with the fewest regions off the rail is taken, so drain area
+    stays small; a pattern that no wiring serves is refused."""
+    nets = []
+    offset = 0
+    for segment in pattern.split(BREAK):
+        nets += _wire_segment(segment, devices, rail, offset, pattern)
+        offset += len(segment)
+    return nets
+
+
+def _wire_segment(pattern, devices, rail, offset, whole):
     count = len(pattern)
 
     def on_rail_only(region):
@@ -148,13 +169,20 @@ def wire(pattern, devices, rail):
         drain, _, source = devices[key]
         return [source, drain]
 
-    # net of the region -> (regions off the rail, order of preference, nets so far)
+    def beside_dummy(region):
+        return any(pattern[i] == DUMMY for i in (region - 1, region) if 0 <= i < count)
+
+    # net of the region -> (regions off the rail, of them those beside a dummy,
+    # order of preference, nets so far); a drain beside a dummy would put a device
+    # on that drain, so of two wirings with as few regions off the rail the one
+    # with fewer such regions is taken
     states = {}
     for net in choices(0):
-        states.setdefault(net, (int(net != rail), (int(net != rail),), [net]))
+        flag = int(net != rail)
+        states.setdefault(net, (flag, flag * beside_dummy(0), (flag,), [net]))
     for index, key in enumerate(pattern):
         following = {}
-        for net, (cost, order, path) in states.items():
+        for net, (cost, beside, order, path) in states.items():
             if key == DUMMY:
                 options = choices(index + 1)
             else:
@@ -167,19 +195,20 @@ def wire(pattern, devices, rail):
                     options = []
             for option in options:
                 flag = int(option != rail)
-                candidate = (cost + flag, order + (flag,), path + [option])
+                candidate = (cost + flag, beside + flag * beside_dummy(index + 1), order + (flag,),
+                             path + [option])
                 best = following.get(option)
-                if best is None or candidate[:2] < best[:2]:
+                if best is None or candidate[:3] < best[:3]:
                     following[option] = candidate
         if not following:
             drain, _, source = devices[key]
             left = ", ".join(sorted(states))
-            raise ValueError(f"pattern: {pattern!r} cannot be wired: finger {index} ({key}) needs its "
+            raise ValueError(f"pattern: {whole!r} cannot be wired: finger {offset + index} ({key}) needs its "
                              f"drain {drain} or source {source} on its left, where the fingers before "
                              f"it leave {left}")
         states = following
-    best = min(states.values(), key=lambda state: state[:2])
-    return best[2]
+    best = min(states.values(), key=lambda state: state[:3])
+    return best[3]
 
 
 # ----------------------------------------------------------------------
@@ -234,7 +263,7 @@ def segments(count, l, split):
 # ----------------------------------------------------------------------
 
 def cell_name(device, w, l, pattern):
-    return f"{device}_w{tech.name_text(w)}_l{tech.name_text(l)}_{pattern}"
+    return f"{device}_w{tech.name_text(w)}_l{tech.name_text(l)}_{pattern.replace(BREAK, '_')}"
 
 
 @dataclass
@@ -270,8 +299,28 @@ class Row:
     column_contacts: list = None
 
     @property
+    def keys(self):
+        """The finger keys, without the breaks."""
+        return self.pattern.replace(BREAK, "")
+
+    @property
     def count(self):
-        return len(self.pattern)
+        return len(self.keys)
+
+    @property
+    def last_region(self):
+        return len(self.nets) - 1
+
+    @property
+    def breaks(self):
+        """The indices of the fingers that begin a diffusion after a break."""
+        found, index = [], 0
+        for key in self.pattern:
+            if key == BREAK:
+                found.append(index)
+            else:
+                index += 1
+        return found
 
     @property
     def track_nets(self):
@@ -349,7 +398,7 @@ def _heights(row):
     top_centre = max(w - TRACK / 2, TRACK / 2 + (len(track_nets) - 1) * TRACK_PITCH)
     row.track_y = {net: tech.snap(top_centre - i * TRACK_PITCH) for i, net in enumerate(track_nets)}
 
-    gate_nets = list(dict.fromkeys(devices[key][1] for key in pattern if key != DUMMY))
+    gate_nets = list(dict.fromkeys(devices[key][1] for key in row.keys if key != DUMMY))
     row.level = {net: i for i, net in enumerate(gate_nets)}
 
     # the heights above the diffusion do not depend on the columns, so the
@@ -359,7 +408,7 @@ def _heights(row):
     row.base = tech.snap_up(max(w + GATE_CONTACT_GAP,
                                 strip_top + R["m1.2"] + R["m1.5"],
                                 track_top + R["m2.2"] + TRACK / 2 - CONTACT / 2))
-    row.dummy_level = _dummy_level(pattern, devices, row.level)
+    row.dummy_level = _dummy_level(row.keys, devices, row.level)
     levels = max(len(gate_nets), row.dummy_level + 1)
     row_top = row.base + (levels - 1) * LEVEL_PITCH + CONTACT + R["npc.grow"]
     row_bottom = -(SOURCE_BUS_GAP + SOURCE_BUS_HEIGHT)
@@ -373,30 +422,44 @@ def _heights(row):
 # ----------------------------------------------------------------------
 
 def _fingers(row):
-    w, l, pattern, count = row.w, row.l, row.pattern, row.count
+    """Fingers left to right. Diffusion ends at a break, which adds a region, and at
+    a tap column, whose two pieces keep one region."""
+    w, l, keys, count = row.w, row.l, row.keys, row.count
+    if row.breaks:
+        if row.split:
+            raise ValueError(f"w: {w} um fingers make the row too tall for its ring's reach and need tap "
+                             f"columns, which a row with diffusion breaks does not draw")
+        sizes = [len(part) for part in row.pattern.split(BREAK)]
+    else:
+        sizes = segments(count, l, row.split)
     fingers = []
     pieces = []          # (region, left, right, contact centre)
     spans = []           # diffusion segments
     columns = []         # tap columns between segments
     x = 0.0
     index = 0
-    for size in segments(count, l, row.split):
+    region = 0
+    for size in sizes:
         start = x
         for i in range(size):
             if i == 0:
-                pieces.append((index, start, x + END_DIFF, x + END_DIFF - R["licon.11"] - CONTACT / 2))
+                pieces.append((region, start, x + END_DIFF, x + END_DIFF - R["licon.11"] - CONTACT / 2))
                 x += END_DIFF
-            fingers.append(Finger(index, pattern[index], tech.snap(x), index, index + 1))
+            fingers.append(Finger(index, keys[index], tech.snap(x), region, region + 1))
             x += l
             index += 1
+            region += 1
             if i == size - 1:
-                pieces.append((index, x, x + END_DIFF, x + R["licon.11"] + CONTACT / 2))
+                pieces.append((region, x, x + END_DIFF, x + R["licon.11"] + CONTACT / 2))
                 x += END_DIFF
             else:
-                pieces.append((index, x, x + INNER_DIFF, x + INNER_DIFF / 2))
+                pieces.append((region, x, x + INNER_DIFF, x + INNER_DIFF / 2))
                 x += INNER_DIFF
         spans.append(Box(start, 0, x, w).snapped())
-        if index < count:
+        if index < count and row.breaks:
+            x += R["difftap.3"]
+            region += 1
+        elif index < count:
             column_x = x + R["difftap.3"]
             columns.append(Box(column_x, 0, column_x + TAP_WIDTH, w).snapped())
             x = column_x + TAP_WIDTH + R["difftap.3"]
@@ -467,9 +530,9 @@ def _source_drain(row):
 
 def _source_bus(row):
     """The rail on met1 below the diffusion, with a strip up to each of its regions."""
-    cell, count = row.cell, row.count
+    cell = row.cell
     bus_top = -SOURCE_BUS_GAP
-    dummy_ends = {0: row.pattern[0] == DUMMY, count: row.pattern[-1] == DUMMY}
+    dummy_ends = {0: row.keys[0] == DUMMY, row.last_region: row.keys[-1] == DUMMY}
     row.bus = Box(row.rail_columns[0][1] - SD_METAL / 2, bus_top - SOURCE_BUS_HEIGHT,
                   row.rail_columns[-1][1] + SD_METAL / 2, bus_top)
     cell.rect("met1", row.bus)
@@ -573,7 +636,7 @@ def _gates(row):
 
     # dummy gates reach the rail through the row's end strips
     for pad in dummy_pads:
-        region = 0 if pad.x0 < row.box.x1 / 2 else row.count
+        region = 0 if pad.x0 < row.box.x1 / 2 else row.last_region
         strip = row.end_strips[region]
         cell.rect("met1", Box(strip.x0, strip.y0, strip.x1, pad.y1))
         cell.rect("met1", Box(min(strip.x0, pad.x0), pad.y0, max(strip.x1, pad.x1), pad.y1))

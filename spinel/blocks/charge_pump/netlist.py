@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-from spinel.primitives import Cell, matched_pair, mim_array, mosfet
+from spinel.primitives import Cell, matched_array, matched_pair, mim_array, mosfet
 
 PORTS = ["VDD", "VSS", "UP", "DN", "IREF", "OUT", "DUM"]
 NAME = "charge_pump"
@@ -36,29 +36,57 @@ class Block:
         self.add(label, self.drawn[key], [drain, gate, source, body])
 
 
+# ----------------------------------------------------------------------
+# The two matched arrays: sources on one gate line, each under its cascode
+# ----------------------------------------------------------------------
+
+# label, finger count in the sizing table, node under the cascode, drain
+N_ARRAY = [("NR", "n_reference", "nr", "IREF"), ("NF", "n_feed", "nf", "PBIAS"),
+           ("NS", "n_sink", "ys", "Y"), ("NG", "n_generator_feed", "ng", "PCAS")]
+P_ARRAY = [("PR", "p_reference", "pr", "PBIAS"), ("PS", "p_source", "xs", "X"),
+           ("PG", "p_generator_feed", "pg", "NCAS")]
+ARRAY_ROWS = 2
+
+
+def array_n(table, name="cp_array_n_core"):
+    """NR (IREF's wide-swing reference), NF (the feed of the PMOS reference), NS
+    (the DN sink) and NG (the feed of the PMOS cascode generator) on IREF, each
+    under its cascode on NCAS, sources on VSS."""
+    mirror = table["mirror"]
+    devices = {label: (mirror["fingers"][count], "IREF", node, drain) for label, count, node, drain in N_ARRAY}
+    return matched_array("nfet_01v8", mirror["w_n"], mirror["l"], devices, "VSS", cascode="NCAS",
+                         rows=ARRAY_ROWS, name=name)
+
+
+def array_p(table, name="cp_array_p_core"):
+    """PR (the reference, a diode through its cascode), PS (the UP source) and PG
+    (the feed of the NMOS cascode generator) on PBIAS, each under its cascode on
+    PCAS, sources on VDD."""
+    mirror = table["mirror"]
+    devices = {label: (mirror["fingers"][count], "PBIAS", node, drain) for label, count, node, drain in P_ARRAY}
+    return matched_array("pfet_01v8", mirror["w_p"], mirror["l"], devices, "VDD", cascode="PCAS",
+                         rows=ARRAY_ROWS, name=name)
+
+
 def build(table):
     block = Block()
     mirror, generator, switch = table["mirror"], table["generator"], table["switch"]
     fingers = mirror["fingers"]
     l, w_n, w_p = mirror["l"], mirror["w_n"], mirror["w_p"]
 
-    # NMOS sources: IREF's wide-swing reference, the feed of the PMOS reference,
-    # the DN sink and the feed of the PMOS cascode generator, each under its cascode
-    for label, count, drain, top in (("NR", "n_reference", "nr", "IREF"), ("NF", "n_feed", "nf", "PBIAS"),
-                                     ("NS", "n_sink", "ys", "Y"), ("NG", "n_generator_feed", "ng", "PCAS")):
-        block.device(label, "nfet_01v8", w_n, l, fingers[count], drain, "IREF", "VSS", "VSS")
-        block.device(f"{label}C", "nfet_01v8", w_n, l, fingers[count], top, "NCAS", drain, "VSS")
+    # both arrays as the subcircuits that matched_array writes, dummies included;
+    # the NMOS bodies on VSS, the PMOS n-well on VDD
+    cell = array_n(table)
+    block.add("NA", cell, [{"B": "VSS"}.get(port, port) for port in cell.port_order])
+    cell = array_p(table)
+    block.add("PA", cell, [{"B": "VDD"}.get(port, port) for port in cell.port_order])
 
-    # PMOS sources: the reference (diode through its cascode), the UP source and
-    # the feed of the NMOS cascode generator
-    for label, count, drain, top in (("PR", "p_reference", "pr", "PBIAS"), ("PS", "p_source", "xs", "X"),
-                                     ("PG", "p_generator_feed", "pg", "NCAS")):
-        block.device(label, "pfet_01v8", w_p, l, fingers[count], drain, "PBIAS", "VDD", "VDD")
-        block.device(f"{label}C", "pfet_01v8", w_p, l, fingers[count], top, "PCAS", drain, "VDD")
-
-    # cascode gate generators: long diodes at two finger currents
-    block.device("NGEN", "nfet_01v8", generator["n"]["w"], generator["n"]["l"], 1, "NCAS", "NCAS", "VSS", "VSS")
-    block.device("PGEN", "pfet_01v8", generator["p"]["w"], generator["p"]["l"], 1, "PCAS", "PCAS", "VDD", "VDD")
+    # cascode gate generators: long diodes, a finger for each finger of their feed,
+    # so that each runs at the density of the sizing table's generator
+    block.device("NGEN", "nfet_01v8", generator["n"]["w"], generator["n"]["l"], fingers["p_generator_feed"],
+                 "NCAS", "NCAS", "VSS", "VSS")
+    block.device("PGEN", "pfet_01v8", generator["p"]["w"], generator["p"]["l"], fingers["n_generator_feed"],
+                 "PCAS", "PCAS", "VDD", "VDD")
 
     # steering switches: UP to OUT or DUM from X, DN from OUT or DUM into Y; the
     # PMOS pair's body is the shared n-well at VDD

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from spinel import spice, tech
 from spinel.blocks.charge_pump import netlist
+from spinel.primitives.matched import array_rows
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "charge_pump.limits.toml"
@@ -28,12 +29,18 @@ CURRENT_UA = 50.0
 IREF_UA = 5.0
 OUT_LOW = 0.45
 OUT_HIGH = 1.35
-# the PMOS reference branch runs at a fifth of the output current, paid from the
-# supply row, because its devices set most of the Monte Carlo spread; the drivers'
-# share of the row leaves no more
-REFERENCE_UA = 10.0
 # every mirror finger carries this current at the reference's density
 FINGER_UA = 2.5
+# the PMOS reference's finger counts tried (with its NMOS feed): its devices set
+# most of the Monte Carlo spread and every finger costs FINGER_UA of the supply
+# row; the matched arrays centre a stacked device only over an even count
+REFERENCE_FINGERS = (4, 6)
+# each cascode generator's feed: one finger would be a lone stack, which the
+# arrays cannot centre, so each feed has two and its generator twice the width
+GENERATOR_FEED_FINGERS = 2
+# finding 5.2 of the design review: the schematic's supply leaves this much of the
+# row for the extracted drivers' wiring
+WIRING_MARGIN_UA = 10.0
 # the static mismatch costs 2 ps per 1% of a 200 ps pulse, so 1.5% is the design target
 MISMATCH_TARGET_PCT = 1.5
 # 8 um PMOS switches drop 50.5 mV at sf_cold and take a fifth less gate charge than
@@ -54,7 +61,7 @@ MIRROR_L = 1.0
 # finger widths: larger fingers lower the Monte Carlo spread and cost area
 FINGER_W = {"n": 4.0, "p": 8.0}
 GENERATOR_L = (2.5, 3.0, 4.0, 5.0, 6.0)
-# each cascode generator runs at one finger current, at the mirrors' density
+# each finger of a cascode generator runs at one finger current, at the mirrors' density
 GENERATOR_W = {"n": 1.5, "p": 3.0}
 SWITCH_L = 0.15
 # one 8 um finger of L = 0.15 um is about 2.6 kOhm of poly, which C-only extraction
@@ -286,22 +293,62 @@ def _sigma_vth(device, w, l, m):
     return PELGROM[device] * factor / math.sqrt(w * l * m)
 
 
+def mirror_fingers(reference):
+    """The finger count of every mirror device, the PMOS reference (and its NMOS
+    feed) at reference fingers; refused by name where an array cannot centre it."""
+    fingers = {
+        "n_reference": _fingers(IREF_UA), "n_feed": reference, "n_sink": _fingers(CURRENT_UA),
+        "n_generator_feed": GENERATOR_FEED_FINGERS,
+        "p_reference": reference, "p_source": _fingers(CURRENT_UA),
+        "p_generator_feed": GENERATOR_FEED_FINGERS,
+    }
+    for side, layout in (("NMOS", netlist.N_ARRAY), ("PMOS", netlist.P_ARRAY)):
+        counts = {label: fingers[key] for label, key, _, _ in layout}
+        try:
+            array_rows(counts, True, netlist.ARRAY_ROWS)
+        except ValueError as error:
+            named = ", ".join(f"{key} = {fingers[key]} ({label})" for label, key, _, _ in layout)
+            raise ValueError(f"mirror fingers: the {side} array cannot centre {named}: {error}") from None
+    return fingers
+
+
+def monte_carlo(typical, fingers):
+    """The predicted spread of the UP/DN mismatch from the devices that the UP and
+    DN chains do not share, at tt."""
+    w_n, w_p = FINGER_W["n"], FINGER_W["p"]
+    parts = {
+        "n_feed": typical["un_gmid"] * _sigma_vth("nfet_01v8", w_n, MIRROR_L, fingers["n_feed"]),
+        "n_sink": typical["un_gmid"] * _sigma_vth("nfet_01v8", w_n, MIRROR_L, fingers["n_sink"]),
+        "p_reference": typical["up_gmid"] * _sigma_vth("pfet_01v8", w_p, MIRROR_L, fingers["p_reference"]),
+        "p_source": typical["up_gmid"] * _sigma_vth("pfet_01v8", w_p, MIRROR_L, fingers["p_source"]),
+    }
+    # mV times 1/V gives per mille; as a percentage of the current
+    parts = {key: value / 10 for key, value in parts.items()}
+    sigma = math.sqrt(sum(value ** 2 for value in parts.values()))
+    return {"sigma_pct_by_device": {k: round(v, 3) for k, v in parts.items()},
+            "sigma_pct": round(sigma, 3), "three_sigma_pct": round(3 * sigma, 3),
+            "area_um2": {key: round(FINGER_W[key[0]] * MIRROR_L * fingers[key], 2)
+                         for key in ("n_feed", "n_sink", "p_reference", "p_source")}}
+
+
+def branches(fingers, table):
+    """Supply current by branch from VDD, IREF's 5 uA included."""
+    return {
+        "up_source": CURRENT_UA, "iref": IREF_UA, "p_reference": fingers["p_reference"] * FINGER_UA,
+        "n_cascode_generator": fingers["p_generator_feed"] * FINGER_UA,
+        "p_cascode_generator": fingers["n_generator_feed"] * FINGER_UA,
+        "buffer": BUFFER["tail_ua"] + 2 * BUFFER["fold_ua"] + 2 * BUFFER["control_ua"] + QUIESCENT_UA,
+        "drivers": table["drivers"]["budget_ua"],
+    }
+
+
 def size(data):
     """The sizing table: every W, L and finger count, with the budgets behind them."""
     if not data:
         raise ValueError("no device data")
     worst = lambda key, pick=max: pick(corner[key] for corner in data.values())
-    table = {"targets": {"current_ua": CURRENT_UA, "iref_ua": IREF_UA, "reference_ua": REFERENCE_UA,
-                         "finger_ua": FINGER_UA, "out_low": OUT_LOW, "out_high": OUT_HIGH, "vdd": VDD}}
-
-    # mirrors: fingers from the currents, the cascodes as their sources
-    fingers = {
-        "n_reference": _fingers(IREF_UA), "n_feed": _fingers(REFERENCE_UA), "n_sink": _fingers(CURRENT_UA),
-        "n_generator_feed": _fingers(FINGER_UA),
-        "p_reference": _fingers(REFERENCE_UA), "p_source": _fingers(CURRENT_UA),
-        "p_generator_feed": _fingers(FINGER_UA),
-    }
-    table["mirror"] = {"l": MIRROR_L, "w_n": FINGER_W["n"], "w_p": FINGER_W["p"], "fingers": fingers}
+    table = {"targets": {"current_ua": CURRENT_UA, "iref_ua": IREF_UA, "finger_ua": FINGER_UA,
+                         "out_low": OUT_LOW, "out_high": OUT_HIGH, "vdd": VDD}}
 
     # switches: the narrowest that drops at most the budget at the worst corner
     switch = {}
@@ -350,23 +397,7 @@ def size(data):
             corner[f"gen_p{i}_casat"], 4), "n_cascode_vds": round(low, 4),
             "n_cascode_vdsat": round(corner[f"gen_n{j}_casat"], 4)}
 
-    # Monte Carlo: the devices that the UP and DN chains do not share, at tt
     typical = data.get("tt") or next(iter(data.values()))
-    w_n, w_p = FINGER_W["n"], FINGER_W["p"]
-    parts = {
-        "n_feed": typical["un_gmid"] * _sigma_vth("nfet_01v8", w_n, MIRROR_L, fingers["n_feed"]),
-        "n_sink": typical["un_gmid"] * _sigma_vth("nfet_01v8", w_n, MIRROR_L, fingers["n_sink"]),
-        "p_reference": typical["up_gmid"] * _sigma_vth("pfet_01v8", w_p, MIRROR_L, fingers["p_reference"]),
-        "p_source": typical["up_gmid"] * _sigma_vth("pfet_01v8", w_p, MIRROR_L, fingers["p_source"]),
-    }
-    # mV times 1/V gives per mille; as a percentage of the current
-    parts = {key: value / 10 for key, value in parts.items()}
-    sigma = math.sqrt(sum(value ** 2 for value in parts.values()))
-    table["monte_carlo"] = {"sigma_pct_by_device": {k: round(v, 3) for k, v in parts.items()},
-                            "sigma_pct": round(sigma, 3), "three_sigma_pct": round(3 * sigma, 3),
-                            "area_um2": {key: round(FINGER_W[key[0]] * MIRROR_L * fingers[key], 2)
-                                         for key in ("n_feed", "n_sink", "p_reference", "p_source")}}
-
     # buffer: input range of each pair and the offset budget
     buffer = json.loads(json.dumps(BUFFER))
     pair_n, pair_p = BUFFER["pair_n"], BUFFER["pair_p"]
@@ -425,18 +456,30 @@ def size(data):
         budget_ua=round(sum(drive[worst_drive].values()), 2),
         gate_charge_fc={side: round(worst(f"q{side}{switch[side]['w_key']}_fc"), 2) for side in ("p", "n")})
 
+    # the reference: of the counts tried, the one of least predicted Monte Carlo
+    # spread whose supply stays within the row
+    tried = {}
+    for count in REFERENCE_FINGERS:
+        fingers = mirror_fingers(count)
+        tried[count] = {"reference_ua": count * FINGER_UA, "three_sigma_pct": monte_carlo(typical, fingers)["three_sigma_pct"],
+                        "supply_ua": round(sum(branches(fingers, table).values()), 2)}
+    fitting = [count for count in REFERENCE_FINGERS if tried[count]["supply_ua"] <= SUPPLY_LIMIT_UA]
+    if not fitting:
+        raise ValueError(f"supply budget: every reference count tried ({tried}) is over {SUPPLY_LIMIT_UA} uA")
+    chosen = min(fitting, key=lambda count: tried[count]["three_sigma_pct"])
+    fingers = mirror_fingers(chosen)
+    table["targets"]["reference_ua"] = chosen * FINGER_UA
+    table["mirror"] = {"l": MIRROR_L, "w_n": FINGER_W["n"], "w_p": FINGER_W["p"], "fingers": fingers,
+                       "reference_tried": {str(count): figures for count, figures in tried.items()}}
+    table["monte_carlo"] = monte_carlo(typical, fingers)
+
     # supply current by branch, VDD and IREF
-    quiescent = QUIESCENT_UA
-    branches = {
-        "up_source": CURRENT_UA, "iref": IREF_UA, "p_reference": REFERENCE_UA,
-        "n_cascode_generator": FINGER_UA, "p_cascode_generator": FINGER_UA,
-        "buffer": BUFFER["tail_ua"] + 2 * BUFFER["fold_ua"] + 2 * BUFFER["control_ua"] + quiescent,
-        "drivers": table["drivers"]["budget_ua"],
-    }
-    table["supply_ua"] = {"branches": branches, "total": round(sum(branches.values()), 2),
-                          "limit": SUPPLY_LIMIT_UA, "buffer_quiescent_output_ua": quiescent}
-    if table["supply_ua"]["total"] > SUPPLY_LIMIT_UA:
-        raise ValueError(f"supply budget {table['supply_ua']['total']} uA is over {SUPPLY_LIMIT_UA} uA")
+    parts = branches(fingers, table)
+    total = round(sum(parts.values()), 2)
+    table["supply_ua"] = {"branches": parts, "total": total, "limit": SUPPLY_LIMIT_UA,
+                          "buffer_quiescent_output_ua": QUIESCENT_UA,
+                          "wiring_margin_ua": round(SUPPLY_LIMIT_UA - total, 2),
+                          "wiring_margin_wanted_ua": WIRING_MARGIN_UA}
 
     table["capacitor"] = {"unit": 15.65, "rows": 2, "columns": 3, "out_units": 4, "dum_units": 2}
     return table
