@@ -38,7 +38,7 @@ The block's ports are listed in the following table.
      - output
      - dummy node, held at OUT by the buffer
 
-The schematic is built, with its switch drivers, and meets every row of the specification at the eleven corners on the schematic. The project's own ``skew`` row misses (section 5). The layout and every row on the extracted netlist are still open.
+The schematic is built, with its switch drivers, and meets every row of the specification at the eleven corners on the schematic. The project's own ``skew`` row misses (section 6). The layout and every row on the extracted netlist are still open.
 
 2. Circuit
 ==========
@@ -46,9 +46,11 @@ The schematic is built, with its switch drivers, and meets every row of the spec
 2.1 Sources and bias
 --------------------
 
-IREF enters a wide-swing (Sooch) reference: two NMOS fingers under a cascode, the gate of the lower finger tied to IREF at the top of the stack. The same gate drives the DN sink (20 fingers), the feed of the PMOS reference (4 fingers, 10 uA) and the feed of the PMOS cascode generator. The PMOS reference is built the same way and drives the UP source (20 fingers) and the feed of the NMOS cascode generator. Every mirror finger is 4 um (NMOS) or 8 um (PMOS) wide and 1 um long and carries 2.5 uA, and every cascode repeats its source's finger count. The cascode gates come from long diodes (NCAS from 1.5/6 um, PCAS from 3/4 um) at one finger current.
+IREF enters a wide-swing (Sooch) reference: two NMOS fingers under a cascode, the gate of the lower finger tied to IREF at the top of the stack. The same gate drives the DN sink (20 fingers), the feed of the PMOS reference (4 fingers, 10 uA) and the feed of the PMOS cascode generator (2 fingers). The PMOS reference is built the same way and drives the UP source (20 fingers) and the feed of the NMOS cascode generator (2 fingers). Every mirror finger is 4 um (NMOS) or 8 um (PMOS) wide and 1 um long and carries 2.5 uA, and every cascode repeats its source's finger count. The cascode gates come from long diodes (NCAS from two 1.5/6 um fingers, PCAS from two 3/4 um fingers), one diode finger for each finger of its feed.
 
-The PMOS reference runs at a fifth of the output current rather than a tenth. Its devices and the NMOS feed are the only mirror devices that the UP and DN chains do not share, so they set most of the Monte Carlo spread. The extra 5 uA is paid from the supply row, which the switch drivers leave no room to raise (section 4.2).
+The NMOS sources and the PMOS sources are each one matched array (section 5), in which every finger carries its cascode. A device of one stacked finger cannot be centred there, because its source gate lies beside its cascode gate, so each generator feed has two fingers and each generator runs at 5 uA.
+
+The PMOS reference runs at a fifth of the output current rather than a tenth. Its devices and the NMOS feed are the only mirror devices that the UP and DN chains do not share, so they set most of the Monte Carlo spread. A larger reference is paid from the supply row, which the switch drivers and the generators leave no room to raise (sections 4.2 and 4.3).
 
 2.2 Switches and drivers
 ------------------------
@@ -127,18 +129,18 @@ The supply current by branch is shown in the following table. The drivers' line 
      - 5
    * - PMOS reference
      - 10
-   * - NMOS cascode generator
-     - 2.5
-   * - PMOS cascode generator
-     - 2.5
+   * - NMOS cascode generator (two fingers of its feed)
+     - 5
+   * - PMOS cascode generator (two fingers of its feed)
+     - 5
    * - buffer (tails, folding sources, control bias, output at 9 uA)
      - 17.75
    * - drivers at 625 MHz, ff_hot (UP side 35.64, DN side 17.92)
      - 53.55
    * - total
-     - 141.30
+     - 146.30
 
-The ``tran`` bench measured 140.97 uA at ff_hot and OUT = 1.35 V, the worst of 33 points. ``tests/test_charge_pump.py`` compares the ``tran`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 9.0 uA below the row on the schematic, 1 uA short of the 10 uA that the plan keeps for the extracted wiring.
+The ``tran`` bench measured 145.97 uA at ff_hot and OUT = 1.35 V, the worst of 33 points, in ``signoff run signoff/charge_pump.toml`` on the tree of the layout's first step (the matched arrays). ``tests/test_charge_pump.py`` compares the ``tran`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 4.03 uA below the row on the schematic, 6 uA short of the 10 uA that the plan keeps for the extracted wiring. Before the arrays it left 9.0 uA, and the two-finger generator feeds took 5 uA of it. The margin stays listed in ``signoff/pending`` (``checks:charge_pump:supply_margin``) until the drivers are sized again on the extracted steering core.
 
 4.3 Monte Carlo of the currents
 -------------------------------
@@ -168,7 +170,28 @@ The sizing code predicts the UP/DN mismatch from the devices that the two chains
      - 
      - 2.49 (3 sigma 7.46)
 
-The three stretch rows read 7.50% at 0.45 V, 7.39% at 0.9 V and 7.33% at 1.35 V (the larger end of mean plus or minus 3 sigma), against 6%. The PMOS reference went from 12.5 to 10 uA to pay for the NAND-latch drivers, which the present drivers no longer need. The sizing code's prediction, run with a 15 uA reference branch, gives 5.7%, at 5 uA more supply than now. That choice is left to the layout's first step, because the area row is binding and these rows are stretch rows.
+The three stretch rows read 8.10% at 0.45 V, 7.98% at 0.9 V and 7.93% at 1.35 V (the larger end of mean plus or minus 3 sigma), against 6%, in the signoff run of section 4.2. The run before the arrays read 7.50%, 7.39% and 7.33% with the same devices, and 40 samples leave the 3 sigma figure uncertain by about a tenth.
+
+The sizing code tries a PMOS reference of 4 and of 6 fingers, the even counts that the arrays centre, with the NMOS feed alike. It takes the count of least predicted spread whose supply prediction stays within the row, as shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - reference
+     - current (uA)
+     - 3 sigma predicted (%)
+     - supply predicted (uA)
+   * - 4 fingers
+     - 10
+     - 7.46
+     - 146.3
+   * - 6 fingers
+     - 15
+     - 6.34
+     - 151.3
+
+Six fingers would take the supply over the 150 uA row and still miss 6%, so the reference keeps 4 fingers.
 
 4.4 Buffer offset
 -----------------
@@ -298,10 +321,39 @@ The table comes from ``make terms CORNER=ss_hot`` on the same commit as the sign
 
 The static part is the 2.35% sigma of the current mismatch at 2 ps per 1%, as the plan expects. The rest grows with OUT. The buffer's random offset (2.6 to 2.9 mV sigma, section 4.4), through the charge per volt of section 4.6, is the likely source; no run here separates it. If the rest is independent of the static part and comes from the offset alone, the offset costs about 2.2 ps per mV at 0.45 V and 5 ps per mV at 1.35 V, not the 1.3 ps of the plan. So the 6% current rows and the 3 mV buffer offset row, both stretch rows, bound the timing error over mismatch together. The buffer offset bounds it more at 1.35 V.
 
-5. Rows on the schematic
+5. Layout
+=========
+
+The layout is drawn in three steps, and the first is built: the two matched arrays at the centre of the block, each drawn by ``matched_array`` from the sizing table and signed off as a sweep cell of ``signoff/primitives.toml`` in its ring (``cp_array_n`` in a substrate ring at VSS, ``cp_array_p`` in an n-well ring at VDD). Each holds its source devices on one gate line with the cascode stacked on every finger, in two rows, the second the first turned by 180 degrees. The node under each cascode is one net for each device (nr, nf, ys and ng, pr, xs and pg), joined on a met2 track, as the schematic holds it. The netlist places both arrays as the subcircuits that ``matched_array`` writes, dummies included.
+
+The arrays are listed in the following table with the plan's estimate for the floorplan's first column, which put one row of 16 stacked NMOS fingers at 44.1 by 5.6 um and one row of 14 stacked PMOS fingers at 39.1 by 9.6 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 16 20 20
+
+   * - array
+     - stacks (each row)
+     - breaks
+     - array (um)
+     - in its ring (um, um2)
+   * - NMOS
+     - NR 1, NF 2, NS 10, NG 1, 2 dummies
+     - 1 a row
+     - 43.79 by 11.66
+     - 45.10 by 13.09, 590.3
+   * - PMOS
+     - PR 2, PS 10, PG 1, 2 dummies
+     - 1 a row
+     - 40.49 by 19.66
+     - 41.85 by 21.20, 887.1
+
+NR and NG, and PG alone, have an odd count in each row. Their lone drains face each other, or a source, across one diffusion break. Both arrays are 40 to 44 um wide, as the plan's column is, and together 31.3 um tall without rings, against the plan's 30.4 um for both arrays' two rows. The column still holds the switch pairs and drivers, which the layout's second step draws. Every centroid of both arrays, source devices and cascodes alike, lies at the array's centre with 0 nm offset in the geometry check, and both cells are clean in signoff drc, lvs and pex.
+
+6. Rows on the schematic
 ========================
 
-The worst schematic figure of each row is shown in the following table. One row misses and is listed in ``signoff/pending`` with its figure. Each row itself stays open in ``signoff/pending`` until the layout exists.
+The worst schematic figure of each row is shown in the following table, from ``signoff run signoff/charge_pump.toml`` on the tree of the layout's first step, with both arrays in the netlist. One row misses and is listed in ``signoff/pending`` with its figure. Each row itself stays open in ``signoff/pending`` until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +367,7 @@ The worst schematic figure of each row is shown in the following table. One row 
    * - updn_mismatch
      - dc.mismatch_pct
      - 4 %
-     - 0.158 %
+     - 0.156 %
      - sf_cold
    * - current_accuracy
      - dc.current_error_pct
@@ -335,12 +387,12 @@ The worst schematic figure of each row is shown in the following table. One row 
    * - tracking
      - buffer.tracking_mv
      - 5 mV
-     - 0.308 mV
-     - ss_hot
+     - 0.259 mV
+     - tt
    * - buffer_overshoot
      - buffer_step.buffer_overshoot_pct
      - 15 %
-     - 8.62 %
+     - 8.49 %
      - sf_hot, 0.9 V
    * - buffer_ringing
      - buffer_step.buffer_ringing_mv
@@ -350,17 +402,17 @@ The worst schematic figure of each row is shown in the following table. One row 
    * - timing_error
      - tran.timing_error_ps
      - 10 ps
-     - 7.41 ps
+     - 7.39 ps
      - ss_hot, 1.35 V
    * - supply_current
      - tran.supply_ua
      - 150 uA
-     - 140.97 uA
+     - 145.97 uA
      - ff_hot, 1.35 V
    * - dum_step
      - tran.dum_step_mv
      - 5 mV
-     - 1.14 mV
+     - 1.13 mV
      - ss_hot, 1.35 V
    * - gate_cross_p
      - gates.p_cross_v
@@ -375,12 +427,12 @@ The worst schematic figure of each row is shown in the following table. One row 
    * - skew_error
      - skew.skew_error_ps
      - 10 ps
-     - 56.50 ps (missed)
+     - 56.61 ps (missed)
      - sf_cold, 0.45 V
 
-The timing error passes at all 33 points, from 0.11 to 7.41 ps. The skew error misses at 31 of 33 points (best 9.94 ps at tt_cold, 0.9 V). Its equal-pulse twin stays within 7.41 ps at the same points, so the 200 ps in which UP alone is high is the cause. In that time DUM gives the DN sink's 50 uA, 6.25 uA on average over a cycle. The buffer answers that within the bench's 16 ns only through its output stage's conductance (about 0.27 mS; the loop's unity-gain frequency is 5.45 MHz), so DUM settles 21 to 25 mV under OUT, which the charge per volt of section 4.6 turns into tens of picoseconds. A 200 ns scratch run at ff_hot and 1.35 V with the NAND-latch drivers ends at 4 ps, once the loop has taken the offset back. Twice the output stage's width gave 30.7 ps (sf_cold, 0.45 V) and 28.7 ps (ff_hot, 1.35 V) in scratch runs, for 10 uA more supply than the row leaves. Miller units of 10 um instead of 14 um changed nothing. ``signoff/pending`` lists the row with these attempts.
+The timing error passes at all 33 points, from 0.10 to 7.39 ps. The skew error misses at 31 of 33 points (best 9.95 ps at tt_cold, 0.9 V). Its equal-pulse twin stays within 7.39 ps at the same points, so the 200 ps in which UP alone is high is the cause. In that time DUM gives the DN sink's 50 uA, 6.25 uA on average over a cycle. The buffer answers that within the bench's 16 ns only through its output stage's conductance (about 0.27 mS; the loop's unity-gain frequency is 5.45 MHz), so DUM settles 21 to 25 mV under OUT, which the charge per volt of section 4.6 turns into tens of picoseconds. A 200 ns scratch run at ff_hot and 1.35 V with the NAND-latch drivers ends at 4 ps, once the loop has taken the offset back. Twice the output stage's width gave 30.7 ps (sf_cold, 0.45 V) and 28.7 ps (ff_hot, 1.35 V) in scratch runs, for 10 uA more supply than the row leaves. Miller units of 10 um instead of 14 um changed nothing. ``signoff/pending`` lists the row with these attempts.
 
-6. Benches
+7. Benches
 ==========
 
 The benches in ``benches/charge_pump/`` feed IREF from an ideal 5 uA source and hold UP and DN at ideal levels. The ``dc`` and ``buffer`` benches ramp OUT instead of sweeping it. A DC sweep of this block falls back to gmin stepping at every point and takes about a minute a run. ``dc`` ramps at 50 mV/us, so the loop capacitor takes 0.1 uA from both currents alike, which leaves the mismatch and moves the current error by 0.2% at most. ``buffer`` ramps at 5 mV/us, where the buffer lags OUT by about 0.2 mV, which its figure keeps. ``leak`` and ``buffer_mc`` stay DC sweeps, of one corner and of three points.
@@ -389,13 +441,14 @@ The benches in ``benches/charge_pump/`` feed IREF from an ideal 5 uA source and 
 
 ``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and pumps with 200 ps UP and DN pulses (30 ps edges) every 1.6 ns from the idle operating point. It measures cycles 6 to 10 and takes I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew`` is the same with a 400 ps UP pulse. ``gates`` pumps as ``tran`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle, in windows that part at 15.15 ns between the leading crossings (15.00 to 15.08 ns in scratch runs of these drivers at the eleven corners) and the trailing ones (15.20 to 15.27 ns). Where the windows part, both pairs must stand near their rails (the upper PMOS gate over 1.2 V, the lower NMOS gate under 0.6 V), or both figures read the far rail and fail, so a crossing that moves to the edge of a window cannot pass unseen. The tests run ``tran`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge) and run ``tran`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels 150 ps after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, a stand-in whose crossings fall where the windows part, whose figures must read the far rails, and a stand-in without DNB, which must fail.
 
-7. Not covered yet
+8. Not covered yet
 ==================
 
 The following are open and listed in ``signoff/pending``.
 
-- The skew error (56.50 ps worst), which needs a buffer with several times the output conductance or a faster loop within the supply row.
+- The skew error (56.61 ps worst), which needs a buffer with several times the output conductance or a faster loop within the supply row.
 - The drivers' margin for wiring: 1 fF more on each driver net takes the timing error to 9.3 ps, 2 fF to 23.6 ps (scratch runs), so they are sized again on the extracted steering core.
-- The layout, and every row on the extracted netlist. No figure above comes from an extracted netlist.
-- The faults ``up_source_half_width`` and ``no_dummy_switch``, the LEF, the Verilog-A model and its ``model_error`` row, and the datasheet.
-- The Monte Carlo stretch rows of the currents (7.50% against 6%) and of the buffer offset (8.94 mV against 3 mV), which together set the timing error over mismatch (section 4.7).
+- The supply's margin for wiring: 4.03 uA under the row against the 10 uA that the plan keeps (section 4.2).
+- The layout beyond the two matched arrays, and every row on the extracted netlist. No figure of the block comes from an extracted netlist.
+- The fault ``no_dummy_switch``, the LEF, the Verilog-A model and its ``model_error`` row, and the datasheet.
+- The Monte Carlo stretch rows of the currents (8.10% against 6%) and of the buffer offset (11.17 mV against 3 mV), which together set the timing error over mismatch (section 4.7).

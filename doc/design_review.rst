@@ -5,7 +5,7 @@ Design review: findings table
 1. Findings
 ===========
 
-The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. A third review read the landed primitives and a floorplan. Its findings 4.1 and 4.2 are M1 and M2 of section 3, and 4.3 and 4.4 stand at the end of this table. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
+The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. A third review read the landed primitives and a floorplan. Its findings 4.1 and 4.2 are M1 and M2 of section 3, and 4.3 and 4.4 stand at the end of this table. A fourth review read the layout plan, and its findings 5.1 and 5.3 follow them. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - PMOS switches of L = 0.35 um and about 20 um width need driver currents that take the supply to 161 to 214 uA against the 150 uA row.
      - serious
      - Switches of L = 0.15 um and 8 to 10 um width; drivers budgeted from simulated gate charge (123 uA in all).
-     - Half, on the schematic: the switches are L = 0.15 um, 10 um (PMOS) and 2 um (NMOS), and ``leak.leakage_na`` reads 0.0040 nA at ff_hot in the clean-clone CI run of commit 888bc76. The switches are now 8 um (PMOS) and 2 um (NMOS), and the drivers are budgeted from their simulated supply charge per cycle at every corner (53.55 uA at ff_hot, 141.30 uA in all). ``tran.supply_ua`` reads at most 140.97 uA (ff_hot, 1.35 V) in ``signoff run signoff/charge_pump.toml`` on commit bda090b, which passes on the schematic with 9.0 uA to spare. The extracted netlist is not covered yet.
+     - Half, on the schematic: the switches are L = 0.15 um, 10 um (PMOS) and 2 um (NMOS), and ``leak.leakage_na`` reads 0.0040 nA at ff_hot in the clean-clone CI run of commit 888bc76. The switches are now 8 um (PMOS) and 2 um (NMOS), and the drivers are budgeted from their simulated supply charge per cycle at every corner (53.55 uA at ff_hot, 146.30 uA in all with the two-finger generator feeds of the matched arrays). ``tran.supply_ua`` reads at most 145.97 uA (ff_hot, 1.35 V) in ``signoff run signoff/charge_pump.toml`` on the tree of the layout's first step, which passes on the schematic with 4.03 uA to spare, short of the 10 uA of finding 5.2 (``checks:charge_pump:supply_margin`` is pending). The extracted netlist is not covered yet.
    * - 1.2
      - A 10 uA buffer lets DUM swing 116 to 214 mV on every steering edge, giving 8 to 19 ps of timing error at OUT = 1.35 V, and cannot carry the 55 uA of the UP-only and DN-only states.
      - serious
@@ -40,7 +40,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - Halving "the UP source width" in a mirror with one W halves the reference too, and a two-row ABAB patch is still common-centroid.
      - serious
      - ``up_source_half_width`` halves the output device alone; ``abab_mirror`` places every row ABAB.
-     - The ABAB half: the ``abab_mirror`` fault of ``signoff/primitives.toml`` places every row of every mirror RROORROO, the same way in every row. The faults check of ``signoff run signoff/primitives.toml`` reports it caught, and its record shows all 8 sweep mirrors failing with "not common-centroid" and all 6 pairs passing. ``tests/test_geometry.py`` passes an ABAB row over a BABA row and fails an ABAB row over an ABAB row. The ``up_source_half_width`` half is not covered yet, because the charge pump is not built (``faults:charge_pump:up_source_half_width`` is pending).
+     - The ABAB half: the ``abab_mirror`` fault of ``signoff/primitives.toml`` places every row of every mirror RROORROO, the same way in every row. The faults check of ``signoff run signoff/primitives.toml`` reports it caught, and its record shows all 8 sweep mirrors failing with "not common-centroid" and all 6 pairs passing. ``tests/test_geometry.py`` passes an ABAB row over a BABA row and fails an ABAB row over an ABAB row. The ``up_source_half_width`` half is the fault of ``signoff/charge_pump.toml``, which halves the UP source's finger count and fails ``updn_mismatch`` with I_UP at 24.90 uA (finding 5.3 below).
    * - 1.6
      - Against W L 2 fF/um2, a 10 um MIM unit is +17% at cap high and -10% at cap low, so a 5% row fails at 4 of 11 corners.
      - serious
@@ -86,6 +86,16 @@ The plan of the charge pump and its library had two reviews before any design wo
      - serious
      - Plates over devices wired on met2 and below, accepted only where signoff's drc passes on the whole block; the input pair gives way to the area row before the stretch offset row.
      - The library half: ``mim_array`` draws both capacitors as one 49.49 by 33.0 um array, and ``sweep_mim_over_pair_nfet_01v8_w1_l0p5_nf4_r2_d1`` (one unit over a two-row pair in its ring, no via2) is clean in signoff drc, lvs and pex, with its top net 2.32% to 3.24% above the kit's expression. capm.8 (via2 kept 0.14 um from capm) and capm.11 (other met3 kept 1.34 um from capm) enter every keep-out. The block half is not covered yet: the charge pump has no layout (``charge_pump:drc``, ``charge_pump:spec:width`` and ``charge_pump:spec:height`` are pending).
+   * - 5.1
+     - With the node under each cascode left unwired, PS and PSC become 20 series pairs with 20 private nodes, while the schematic holds one node xs, so LVS cannot match device or net counts. Odd counts per row need a break or a dummy, and a dummy beside a lone drain is a device on IREF, PBIAS, PCAS or NCAS that the schematic does not hold.
+     - serious
+     - Every node under a cascode is contacted and joined for each device on a met2 track, lone drains stand beside breaks and dummies only at the rows' ends on the rail, and the netlist places the arrays as the subcircuits that ``matched_array`` writes.
+     - ``cp_array_n`` and ``cp_array_p``, sweep cells of ``signoff/primitives.toml`` in their rings at the sizing table's counts, pass signoff lvs against the subcircuits that ``matched_array`` writes, with one node a device, and drc and pex, in ``signoff run signoff/primitives.toml`` on the tree of the layout's first step. Each has one break a row (NR and NG, and PG alone, have an odd count in each row), and the geometry check puts every source and cascode centroid at the array's centre with 0 nm offset. ``tests/test_array.py`` refuses every count that no pattern centres, draws every other, and checks that no dummy touches a region off the rail and every lone drain stands beside a break. The block's layout is not built yet.
+   * - 5.3
+     - Every finger of the PMOS array has one W with its cascode stacked on it, so halving the W of PS alone cannot be drawn, and the planted run would stop at the build without showing I_UP near 25 uA.
+     - serious
+     - The fault halves the UP source's finger count in the sizing code (20 to 10), its cascode following from the same entry; the array takes the odd count of 5 a row beside a break.
+     - The ``up_source_half_width`` fault of ``signoff/charge_pump.toml``. In ``signoff run signoff/charge_pump.toml --only faults`` on the tree of the layout's first step it is caught by ``spec:updn_mismatch/schematic``, 66.99% against 4% at sf_cold and outside at all 11 corners. Its record's ``dc`` runs read I_UP 24.90 uA and I_DN 49.91 uA at tt (24.87 to 24.92 uA over the corners), and its netlist holds PS and PSC at m = 10, so the row fails because I_UP is halved. It is judged on the schematic, since the block's layout is not built yet.
 
 2. Review of the landed primitives
 ==================================

@@ -15,7 +15,7 @@ Matched devices are drawn as one shared diffusion, the finger row. A MOSFET is t
 2.1 Structure
 -------------
 
-``finger_row(device, w, l, pattern, devices, rail, ports, name)`` draws one diffusion with a finger for every key of ``pattern``. A key is an upper-case letter or a digit naming a device of ``devices`` (key to drain, gate and source nets), or ``d`` for a dummy. Dummies stand only at the row's ends. Every finger has width ``w`` and length ``l``, and the implant and threshold marker are drawn once over the whole diffusion.
+``finger_row(device, w, l, pattern, devices, rail, ports, name)`` draws one diffusion with a finger for every key of ``pattern``. A key is an upper-case letter or a digit naming a device of ``devices`` (key to drain, gate and source nets), ``d`` for a dummy, or ``|`` for a diffusion break. Dummies stand only at the row's ends, and a break only between two device fingers. At a break the diffusion ends and a new one begins 0.27 um away (difftap.3), so the regions on its two sides may carry different nets. Every finger has width ``w`` and length ``l``, and the implant and threshold marker are drawn once over the whole diffusion.
 
 The row is built upwards in the following order.
 
@@ -36,7 +36,7 @@ Fingers of one gate net next to each other share a poly strap. Neighbouring stra
 2.2 Wiring
 ----------
 
-Each S/D region carries one net, and each device finger lies between its device's drain and source. Of all wirings the one with the fewest regions off the rail is taken, which keeps the drain area small, and ties go to the wiring with the rail further left. A pattern that no wiring serves is refused by name, for example ``ABAB`` for a pair, where the region between the first B and the second A would have to carry both DB and the common source.
+Each S/D region carries one net, and each device finger lies between its device's drain and source. Of all wirings the one with the fewest regions off the rail is taken, which keeps the drain area small, and ties go first to the wiring with fewer drains beside a dummy, then to the one with the rail further left. Each diffusion between breaks is wired on its own. A pattern that no wiring serves is refused by name, for example ``ABAB`` for a pair, where the region between the first B and the second A would have to carry both DB and the common source.
 
 2.3 Body and latch-up
 ---------------------
@@ -70,6 +70,26 @@ mirror   2     R^(n/2) O^(Nn/2) over its reverse       other even nf
 =======  ====  ======================================  ==========================================
 
 Every other count is refused with its reason. In one row with uniform finger pitch, the finger positions of a pair's device would have to sum to a half-integer for an odd ``nf``. A reference run between output fingers must start and end on the common source, so the centred mirror row needs an even reference count. The two rows are of equal length, and each must hold half of each device for the centroids to agree in y, so an odd count is refused in two rows as well. Rows of unequal length, such as R O^12 over O^15 R^2 O^9 for a 1:12 mirror of three reference fingers, would centre some odd counts but are not drawn. In two rows the second row is reflected across x and placed above the first, so the gate levels of the rows face each other, and every net is joined by a met1 vertical right of both rows. Both rows' devices are written as one device each.
+
+4.1 Matched array
+-----------------
+
+``matched_array(device, w, l, devices, rail, cascode, rows, dummies, name)`` draws several devices of one kind, W and L on the source rail ``rail``. ``devices`` maps a label to its finger count, gate and drain. With ``cascode`` (the cascode gate net) every source finger carries a cascode finger of its own in the same diffusion, and ``devices`` gives the node between them as well (count, gate, node, drain). The cascode of device X is named XC. A source finger with its cascode is called a stack below, and without a cascode a stack is one finger.
+
+Neighbouring stacks share either a source, which every device may share, or a drain, which only two stacks of one device may share. Two stacks of one device about their drain form a unit, centred on its middle. A device with an odd count in a row has one lone stack, whose drain stands beside a diffusion break, and the lone stacks of two devices face each other across one break. A dummy beside a lone drain would be a device on that drain net, which the schematic does not hold, so dummies stand only at the rows' ends and only on the rail.
+
+Each row is the mirror of itself about its middle (one row), or the second row is the first turned by 180 degrees (two rows). In one row the smallest device with a lone stack takes the middle, where its stack and the mirrored one form a unit. Without a cascode one device may have an odd count. Its middle finger, with its lone fingers beside it, is then a run whose ends are a source and a drain, so a break stands at each end, and each of these breaks takes the lone finger of another device. The counts that can be centred and the breaks used are given in the following table, for L devices with a lone stack in each half row (one row) or in each row (two rows).
+
+===========  ====  ====================================  =============================
+stacks       rows  counts allowed                        breaks
+===========  ====  ====================================  =============================
+cascoded     1     every count even                      2 x ceil((L - 1) / 2)
+cascoded     2     every count even                      2 x ceil(L / 2)
+one finger   2     every count even                      2 x ceil(L / 2)
+one finger   1     at most one odd count, at the middle  as cascoded; with an odd count 2 x (1 + ceil((L - 1) / 2)), L counting the other devices, and 2 where L is 0
+===========  ====  ====================================  =============================
+
+A stack's source gate lies on one side of its cascode gate, so the source and cascode centroids of a device agree only over as many stacks facing one way as the other, which needs an even count. Every other refusal names its parameter and reason, as for the pair and the mirror. The netlist holds each device and each cascode as one line of unit fingers, the node between them as one net, and the dummies. The declaration lists the source devices as one matched group and the cascodes as a second. The ports are the rail, the gate nets, the cascode, the drains and the nodes, then B.
 
 5. Via stack
 ============
@@ -186,7 +206,21 @@ pfet_01v8           40.099 uA      0.248%    0.267%    0.238%
 
 The drawn finger counts give 8 / 2 x 10 uA = 40 uA. The error is the wiring's, since the same cells extracted without resistance (a scratch run outside the repository) give 40.000 uA for both.
 
-10.2 MIM capacitance
+10.2 Array ratio
+----------------
+
+The ``array`` bench feeds each of the charge pump's arrays at its finger current (2.5 uA a finger, so 10 uA into the PMOS reference and 5 uA into IREF) and biases the cascodes from long diodes of the pump's own generator size. It holds the UP source's drain X at the reference's drain PBIAS, and the DN sink's drain Y with the NMOS feed's drain at IREF. Both arrays are extracted with wire resistance. The rows allow 1% at every corner, and the results of ``signoff run signoff/primitives.toml`` on the tree of the layout's first step are given in the following table.
+
+==============  ======================  ========  ========  ========
+array           ratio                   tt        ss_cold   ff_hot
+==============  ======================  ========  ========  ========
+cp_array_p      PS (20) over PR (4)     0.080%    0.095%    0.071%
+cp_array_n      NS (20) over NF (4)     0.135%    0.155%    0.121%
+==============  ======================  ========  ========  ========
+
+Identical stacks at equal drain voltages keep their ratio even where a device leaves saturation, so the bench also prints the drain-source voltage of every source device under its cascode, 148 to 218 mV.
+
+10.3 MIM capacitance
 --------------------
 
 The ``mim`` bench ramps each top-plate net by 1 V in 1 us while every other port is grounded, and compares C = I x 1 us / 1 V with the kit's expression camimc wc lc + cpmimc 2 (wc + lc) per unit, wc = w + m3_dw + tol_m3 and lc likewise, from the kit's parameters at the run's corner. The row allows 5% at every corner, and the results are given in the following table.
@@ -205,7 +239,7 @@ charge pump array            DUM    1000.3 fF           1.01%     1.06%     1.47
 
 Every extracted net reads above the expression, by the wiring that extraction adds. The share is largest at ff_hot, where cap low makes the kit's capacitance about 12% smaller while the extracted wiring stays the same.
 
-10.3 Hand figures
+10.4 Hand figures
 -----------------
 
-``make check-hand`` compares the tt runs of both benches with figures worked from the kit's files. For the charge pump's OUT net, four units of 15.65 um have wc = 15.625 um at tt, so the area term is 4 x 2.00 fF/um2 x 15.625 um x 15.625 um = 1953.1 fF and the perimeter term 4 x 0.19 fF/um x 62.5 um = 47.5 fF, 2000.6 fF in all. The bench's reference reads 2000.62 fF and the extracted net 2021.14 fF (1.03% above). The check allows 0.1% on the reference and 2% on the extracted net, so a reference without its perimeter term (2.4% low) or a factor of 2 fails. The mirror outputs must be within 1% of 40 uA.
+``make check-hand`` compares the tt runs of both benches with figures worked from the kit's files. For the charge pump's OUT net, four units of 15.65 um have wc = 15.625 um at tt, so the area term is 4 x 2.00 fF/um2 x 15.625 um x 15.625 um = 1953.1 fF and the perimeter term 4 x 0.19 fF/um x 62.5 um = 47.5 fF, 2000.6 fF in all. The bench's reference reads 2000.62 fF and the extracted net 2021.14 fF (1.03% above). The check allows 0.1% on the reference and 2% on the extracted net, so a reference without its perimeter term (2.4% low) or a factor of 2 fails. The mirror outputs must be within 1% of 40 uA. Each array's ratio at tt must lie within 1% of its finger ratio, PS over PR and NS over NF, which the check reads from the arrays' netlists, since every finger has one W, L and gate and carries the same current. The bench's own finger ratio must equal that reading, so a change of counts fails. At tt the PMOS ratio reads 5.004 and the NMOS ratio 5.007 against 5.

@@ -52,7 +52,8 @@ ARRAYS = [
     ("nfet_01v8", {"A": (2, "G", "NA", "DA"), "B": (2, "G", "NB", "DB"), "C": (6, "G", "NC", "DC"),
                    "D": (6, "G", "ND", "DD")}, "K", 2),
 ]
-PUMP_ARRAYS = ("cp_array_n", "cp_array_p")
+# each in its ring on the array's source rail, the port that the ring check follows
+PUMP_ARRAYS = {"cp_array_n": "VSS", "cp_array_p": "VDD"}
 
 # MIM arrays of 1, 4 (inside a ring of dummies) and 10 units, and the charge pump's loop and DUM
 # capacitors: four 15.65 um units for 2 pF on OUT, two for 1 pF on DUM, over VSS
@@ -125,7 +126,9 @@ def pump_array(name):
     from spinel.blocks.charge_pump import netlist, sizing
     table = sizing.size(sizing.load_or_measure(sizing.DATA))
     array = netlist.array_n(table) if name == "cp_array_n" else netlist.array_p(table)
-    return in_ring(array, name, tie=array.geometry["rail"])
+    if array.geometry["rail"] != PUMP_ARRAYS[name]:
+        raise ValueError(f"{name}: the array's rail is {array.geometry['rail']}, not {PUMP_ARRAYS[name]}")
+    return in_ring(array, name, tie=PUMP_ARRAYS[name])
 
 
 def alone(cell, name):
@@ -242,3 +245,8 @@ def ring_kinds():
 
 def names():
     return [name for name, _, _ in _cells()]
+
+
+def ring_port(name):
+    """The port that a sweep cell's ring is on: B, or the rail it is tied to."""
+    return PUMP_ARRAYS.get(name, "B")

@@ -82,9 +82,14 @@ def test_switch_width_just_past_the_budget(data):
 
 
 def test_wider_switch_costs_its_measured_drive(data, table):
-    # the next NMOS width brings its own measured driver charge into the budget
+    # the next NMOS width brings its own measured driver charge into the budget; its
+    # charge is set 1 uA over the narrow switch's, which keeps the total under the row
     narrow = f"swn{sizing.SWITCH_W['n'][0]:g}_mv"
-    wider = sizing.size(_with(data, narrow, sizing.SWITCH_DROP_MV + 0.01))
+    changed = _with(data, narrow, sizing.SWITCH_DROP_MV + 0.01)
+    for corner in changed.values():
+        corner[f"drive_n{sizing.SWITCH_W['n'][1]:g}_ua"] = corner[f"drive_n{sizing.SWITCH_W['n'][0]:g}_ua"] + 1.0
+    data = changed
+    wider = sizing.size(changed)
     w = wider["switch"]["n"]["w"]
     assert w == sizing.SWITCH_W["n"][1]
     worst = wider["drivers"]["worst_corner"]
@@ -245,9 +250,14 @@ def test_netlist_ports_and_no_ideal_element(table):
 def test_netlist_devices_follow_the_table(table):
     devices = {t.name: t for t in netlist.build(table).flat_transistors()}
     fingers = table["mirror"]["fingers"]
-    assert devices["PS/0"].nf == fingers["p_source"]
-    assert devices["PS/0"].w == pytest.approx(table["mirror"]["w_p"] * fingers["p_source"])
-    assert devices["NS/0"].nf == fingers["n_sink"]
+    assert devices["PA/PS"].nf == fingers["p_source"]
+    assert devices["PA/PS"].w == pytest.approx(table["mirror"]["w_p"] * fingers["p_source"])
+    assert devices["PA/PSC"].nf == fingers["p_source"]
+    assert (devices["PA/PSC"].source, devices["PA/PS"].drain) == ("xs", "xs")
+    assert devices["NA/NS"].nf == fingers["n_sink"]
+    assert devices["NA/NG"].nf == fingers["n_generator_feed"]
+    assert devices["NGEN/0"].nf == fingers["p_generator_feed"]
+    assert devices["NA/NS"].body == "VSS" and devices["PA/PS"].body == "VDD"
     assert devices["SUP/0"].l == table["switch"]["p"]["l"]
     assert devices["SUP/0"].body == "VDD"
     assert devices["BIP/A"].model == "sky130_fd_pr__pfet_01v8_lvt"
@@ -258,8 +268,41 @@ def test_halved_source_reaches_the_netlist(table):
     changed = copy.deepcopy(table)
     changed["mirror"]["fingers"]["p_source"] //= 2
     devices = {t.name: t for t in netlist.build(changed).flat_transistors()}
-    assert devices["PS/0"].nf == table["mirror"]["fingers"]["p_source"] // 2
-    assert devices["PR/0"].nf == table["mirror"]["fingers"]["p_reference"]
+    assert devices["PA/PS"].nf == table["mirror"]["fingers"]["p_source"] // 2
+    assert devices["PA/PR"].nf == table["mirror"]["fingers"]["p_reference"]
+
+
+def test_count_the_arrays_cannot_centre_is_refused_by_name(data, monkeypatch):
+    # one finger of a generator feed would be a lone stack
+    monkeypatch.setattr(sizing, "GENERATOR_FEED_FINGERS", 1)
+    with pytest.raises(ValueError, match=r"^mirror fingers: the NMOS array cannot centre .*n_generator_feed = 1 \(NG\)"):
+        sizing.size(data)
+
+
+def test_reference_takes_the_least_spread_that_fits_in_both_orders(data, monkeypatch):
+    # with the drivers' charge lowered by 10 uA both counts fit, and the larger
+    # reference has the smaller spread; listed the other way round it is still taken
+    lowered = copy.deepcopy(data)
+    for corner in lowered.values():
+        for key in [key for key in corner if key.startswith("drive_p")]:
+            corner[key] -= 10.0
+    for order in ((4, 6), (6, 4)):
+        monkeypatch.setattr(sizing, "REFERENCE_FINGERS", order)
+        chosen = sizing.size(lowered)["mirror"]["fingers"]["p_reference"]
+        assert chosen == 6
+    monkeypatch.setattr(sizing, "REFERENCE_FINGERS", (4, 6))
+    table = sizing.size(data)
+    assert table["mirror"]["fingers"]["p_reference"] == 4
+    assert table["mirror"]["reference_tried"]["6"]["supply_ua"] > sizing.SUPPLY_LIMIT_UA
+
+
+def test_reference_with_no_count_inside_the_row_fails(data):
+    raised = copy.deepcopy(data)
+    for corner in raised.values():
+        for key in [key for key in corner if key.startswith("drive_p")]:
+            corner[key] += 10.0
+    with pytest.raises(ValueError, match="^supply budget: every reference count tried"):
+        sizing.size(raised)
 
 
 def _idle_supply(folder, table):

@@ -3,16 +3,21 @@
 # ======================================================================
 
 import json
+from dataclasses import replace
 from fractions import Fraction
 from pathlib import Path
 
 import gdstk
 import pytest
 
+from drawn import side_by_side
+
 from spinel import build, sweep, tech
 from spinel.checks import geometry
-from spinel.primitives import Box, Cell, current_mirror, guard_ring, matched_pair
+from spinel.checks.rings import Nets, load
+from spinel.primitives import Box, current_mirror, guard_ring, matched_array, matched_pair
 from spinel.primitives.finger_row import finger_row
+from spinel.primitives.matched import ARRAY_CASCODE_KEYS
 
 CASES = json.loads((Path(__file__).parent / "cases" / "geometry.json").read_text())["cases"]
 ENTRIES = dict(sweep.entries())
@@ -341,23 +346,10 @@ def test_command_line_exit_codes(tmp_path, capsys):
         geometry.main(["--sweep", "build", str(good[0])])
 
 
-def _side_by_side(name, left, right, nets_left, nets_right):
-    top = Cell(name, ports=list(dict.fromkeys(nets_left + nets_right)))
-    placed_left = top.place(left)
-    top.connect("1", left, nets_left)
-    placed_right = top.place_beside(right, left.keepout, "right")
-    top.connect("2", right, nets_right)
-    for placed, nets, child in ((placed_left, nets_left, left), (placed_right, nets_right, right)):
-        for port, net in zip(child.port_order, nets):
-            top.add_port(net, placed[port].layer, placed[port].box)
-    top.label()
-    return top
-
-
-def test_two_cells_in_their_rings_side_by_side(tmp_path):
+def test_two_cells_in_their_ringsside_by_side(tmp_path):
     mirror = sweep.in_ring(current_mirror("nfet_01v8", 1.0, 0.5, 4), "mirror_in_ring")
     pair = sweep.in_ring(matched_pair("pfet_01v8", 1.0, 0.5, 4), "pair_in_ring")
-    top = _side_by_side("two_cells", mirror, pair, ["IN", "OUT", "VSS", "SUB"],
+    top = side_by_side("two_cells", mirror, pair, ["IN", "OUT", "VSS", "SUB"],
                         ["DA", "GA", "DB", "GB", "VDD", "WELL"])
     lines, passed, offsets = _judge(top, tmp_path)
     assert passed, lines
@@ -370,7 +362,7 @@ def test_gap_in_one_of_two_rings_is_named(tmp_path):
     # two substrate rings: the open one is named, the closed one passes
     first = sweep.in_ring(current_mirror("nfet_01v8", 1.0, 0.5, 4), "first_in_ring")
     second = sweep.in_ring(matched_pair("nfet_01v8", 1.0, 0.5, 4), "second_in_ring")
-    top = _side_by_side("two_rings", first, second, ["IN", "OUT", "S1", "B"], ["DA", "GA", "DB", "GB", "S2", "B"])
+    top = side_by_side("two_rings", first, second, ["IN", "OUT", "S1", "B"], ["DA", "GA", "DB", "GB", "S2", "B"])
     gds = top.write_gds(tmp_path / "two_rings.gds")
     declaration = top.write_declaration(tmp_path / "two_rings.json")
     flat = gdstk.read_gds(str(gds)).top_level()[0].flatten()
@@ -389,3 +381,139 @@ def test_gap_in_one_of_two_rings_is_named(tmp_path):
     rings = [line for line in lines if line.startswith("ring ")]
     assert any(line.startswith("ring 1/first_in_ring_ring") and "closed" in line for line in rings), rings
     assert any(line.startswith("ring 2/second_in_ring_ring") and "ring open" in line for line in rings), rings
+
+
+# ----------------------------------------------------------------------
+# Matched arrays: moved fingers, one-sided devices, stacked fingers
+# ----------------------------------------------------------------------
+
+ARRAY = {"A": (2, "G", "DA"), "B": (4, "G", "DB"), "C": (6, "H", "DC")}
+STACKED = {"A": (2, "G", "NA", "DA"), "B": (4, "G", "NB", "DB"), "C": (6, "H", "NC", "DC")}
+ARRAY_GROUP = "group 0/A 0/B 0/C"
+CASCODE_GROUP = "group 0/AC 0/BC 0/CC"
+
+
+def _first_finger(array, key):
+    return next((x0, x1) for finger_key, x0, x1 in array.geometry["fingers"] if finger_key == key)
+
+
+def _with_moved_gates(cell, tmp_path, moves):
+    """The cell written flat with the poly of some fingers moved in x: moves holds
+    ((x0, x1), dx) of each finger."""
+    gds = cell.write_gds(tmp_path / f"{cell.name}.gds")
+    declaration = cell.write_declaration(tmp_path / f"{cell.name}.json")
+    library = gdstk.read_gds(str(gds))
+    top = library.top_level()[0].flatten()
+    poly = tech.DRAWING["poly"]
+    for (x0, x1), dx in moves:
+        # the finger reaches below the diffusion, its gate strap lies above it
+        gates = [shape for shape in top.polygons if (shape.layer, shape.datatype) == poly
+                 and shape.bounding_box()[0][0] == pytest.approx(x0)
+                 and shape.bounding_box()[1][0] == pytest.approx(x1) and shape.bounding_box()[0][1] < 0]
+        assert len(gates) == 1
+        gates[0].translate(dx, 0)
+    flat = gdstk.Library(unit=library.unit, precision=library.precision)
+    flat.add(top)
+    flat.write_gds(str(gds))
+    return gds, declaration
+
+
+# a finger of A (2 fingers) moves its centroid by 2.5 nm, one of C (6) by 5/6 nm
+@pytest.mark.parametrize("moves,offset,worst", [
+    ({"B": 1}, 1.25, "0/A against 0/B"),
+    ({"B": -1}, 1.25, "0/B against 0/A"),
+    ({"A": 1, "C": -1}, 10 / 3, "0/C against 0/A"),
+    ({"A": -1, "C": 1}, 10 / 3, "0/A against 0/C"),
+    ({"A": 1, "C": 1}, 2.5, "0/B against 0/A"),
+    ({"A": -1, "C": -1}, 2.5, "0/A against 0/B"),
+], ids=["B-right", "B-left", "A-right-C-left", "A-left-C-right", "both-right", "both-left"])
+def test_array_finger_moved_by_a_grid_step(tmp_path, moves, offset, worst):
+    array = matched_array("nfet_01v8", 1.0, 0.5, ARRAY, "S")
+    cell = sweep.in_ring(array, "array_moved")
+    # the array sits at the origin of its ring cell, and its finger keys are its labels
+    moved = [(_first_finger(array, label), steps * tech.GRID) for label, steps in moves.items()]
+    lines, passed, offsets = geometry.check(*_with_moved_gates(cell, tmp_path, moved))
+    assert not passed
+    assert offsets == [(ARRAY_GROUP, pytest.approx(offset), 0.0)], lines
+    assert any(line.startswith(f"{ARRAY_GROUP}: not common-centroid") and f"({worst} in x)" in line
+               for line in lines), lines
+
+
+def test_array_unmoved_passes(tmp_path):
+    cell = sweep.in_ring(matched_array("nfet_01v8", 1.0, 0.5, ARRAY, "S"), "array_unmoved")
+    lines, passed, offsets = geometry.check(*_with_moved_gates(cell, tmp_path, []))
+    assert passed and offsets == [(ARRAY_GROUP, 0.0, 0.0)], lines
+
+
+# A's fingers all at one end of the row
+@pytest.mark.parametrize("pattern,worst", [("dAABBCCCCCCBBd", "0/A against 0/B"),
+                                           ("dBBCCCCCCBBAAd", "0/B against 0/A")])
+def test_array_device_on_one_side_fails(tmp_path, pattern, worst):
+    devices = {label: (drain, gate, "S") for label, (_, gate, drain) in ARRAY.items()}
+    row = finger_row("nfet_01v8", 1.0, 0.5, pattern, devices, rail="S", name="one_side")
+    row.groups.append(list(ARRAY))
+    lines, passed, offsets = _judge(sweep.in_ring(row, "one_side_in_ring"), tmp_path)
+    assert not passed
+    # A lies six finger pitches of 0.78 um from B and C
+    assert offsets == [(ARRAY_GROUP, pytest.approx(4680), 0.0)], lines
+    assert any(line.startswith(f"{ARRAY_GROUP}: not common-centroid") and f"({worst} in x)" in line
+               for line in lines), lines
+
+
+@pytest.mark.parametrize("pattern,worst", [("dANNABOOBBOOBd", ("0/A against 0/B", "0/AC against 0/BC")),
+                                           ("dBOOBBOOBANNAd", ("0/B against 0/A", "0/BC against 0/AC"))])
+def test_stacked_device_on_one_side_fails(tmp_path, pattern, worst):
+    devices = {"A": ("NA", "G", "S"), "N": ("DA", "K", "NA"), "B": ("NB", "G", "S"), "O": ("DB", "K", "NB")}
+    row = finger_row("nfet_01v8", 1.0, 0.5, pattern, devices, rail="S", name="stacked_one_side")
+    labels = {"A": "A", "N": "AC", "B": "B", "O": "BC"}
+    row.transistors = [device if device.dummy else replace(device, name=labels[device.name])
+                       for device in row.transistors]
+    row.groups += [["A", "B"], ["AC", "BC"]]
+    lines, passed, offsets = _judge(sweep.in_ring(row, "stacked_one_side_in_ring"), tmp_path)
+    assert not passed
+    assert [group for group, _, _ in offsets] == ["group 0/A 0/B", "group 0/AC 0/BC"]
+    # both tiers of A lie six finger pitches of 0.78 um from those of B
+    assert all(dx == pytest.approx(4680) and dy == 0 for _, dx, dy in offsets), offsets
+    for group, pair in zip(("group 0/A 0/B", "group 0/AC 0/BC"), worst):
+        assert any(line.startswith(f"{group}: not common-centroid") and f"({pair} in x)" in line
+                   for line in lines), lines
+
+
+def test_stacked_array_passes_and_tells_tiers_apart(tmp_path):
+    array = matched_array("nfet_01v8", 1.0, 0.5, STACKED, "S", cascode="K")
+    lines, passed, offsets = _judge(sweep.in_ring(array, "stacked_in_ring"), tmp_path)
+    assert passed, lines
+    assert offsets == [(ARRAY_GROUP, 0.0, 0.0), (CASCODE_GROUP, 0.0, 0.0)]
+    for label, (count, _, _, _) in STACKED.items():
+        for name in (label, f"{label}C"):
+            assert any(line.startswith(f"device 0/{name} (nfet_01v8): {count} fingers ") for line in lines), lines
+
+    # every finger to the device its nets name, by its place in the row
+    keys = {label: label for label in STACKED}
+    keys.update({ARRAY_CASCODE_KEYS[index]: f"{label}C" for index, label in enumerate(STACKED)})
+    expected = {round((x0 + x1) * 1000): keys.get(key) for key, x0, x1 in array.geometry["fingers"]}
+    declared = geometry.read_declaration(tmp_path / "stacked_in_ring.json")["devices"]
+    layout, top = load(tmp_path / "stacked_in_ring.gds")
+    assert layout.dbu == pytest.approx(0.001)
+    found = {}
+    for finger in geometry.fingers(layout, top, Nets(layout, top)):
+        fitting = [name for name, device in declared.items() if finger.fits(device)]
+        assert len(fitting) == 1, fitting
+        found[finger.twice_x] = fitting[0]
+    assert {x: name for x, name in found.items() if not name.startswith("0/DUMMY")} == \
+        {x: f"0/{name}" for x, name in expected.items() if name}
+
+
+# one finger of AC (2 fingers) and one of CC (6) moved: the cascodes fail, the sources pass
+@pytest.mark.parametrize("steps,worst", [((1, -1), "0/CC against 0/AC"), ((-1, 1), "0/AC against 0/CC")])
+def test_stacked_array_cascode_finger_moved(tmp_path, steps, worst):
+    array = matched_array("nfet_01v8", 1.0, 0.5, STACKED, "S", cascode="K")
+    cell = sweep.in_ring(array, "stacked_moved")
+    moved = [(_first_finger(array, ARRAY_CASCODE_KEYS[index]), step * tech.GRID)
+             for index, step in zip((0, 2), steps)]
+    lines, passed, offsets = geometry.check(*_with_moved_gates(cell, tmp_path, moved))
+    assert not passed
+    assert offsets == [(ARRAY_GROUP, 0.0, 0.0), (CASCODE_GROUP, pytest.approx(10 / 3), 0.0)], lines
+    assert any(line.startswith(f"{CASCODE_GROUP}: not common-centroid") and f"({worst} in x)" in line
+               for line in lines), lines
+    assert any(line.startswith(f"{ARRAY_GROUP}: common-centroid") for line in lines), lines

@@ -225,6 +225,15 @@ def test_cell_without_ring_fails(tmp_path):
         rings.check(tmp_path / "bare.gds", "substrate")
 
 
+def test_ring_on_a_rail_is_judged_on_that_port(tmp_path):
+    # the charge pump's NMOS array has its ring on VSS; judged on B it has no label
+    path = dict(sweep.entries())["cp_array_n"]().write_gds(tmp_path / "cp_array_n.gds")
+    lines, passed = rings.check(path, "substrate", "VSS")
+    assert passed and "port VSS: connected to every tap" in lines, lines
+    lines, passed = rings.check(path, "substrate")
+    assert not passed and "port B: no label" in lines
+
+
 def test_command_exit_codes(tmp_path, capsys):
     good = draw_case(CASES[0], tmp_path / "good.gds")
     assert rings.main([str(good), "--kind", "substrate"]) == 0
@@ -241,7 +250,7 @@ def test_command_exit_codes(tmp_path, capsys):
 @pytest.mark.parametrize("name,kind", sweep.ring_kinds())
 def test_sweep_cell_ring(tmp_path, name, kind):
     path = dict(sweep.entries())[name]().write_gds(tmp_path / f"{name}.gds")
-    lines, passed = rings.check(path, kind)
+    lines, passed = rings.check(path, kind, sweep.ring_port(name))
     assert passed, lines
     if kind == "none":
         assert lines == ["no ring declared, and no tap or diffusion drawn"]

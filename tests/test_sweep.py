@@ -92,11 +92,18 @@ def test_library_benches_follow_the_sweep():
         assert row["cell"] in names
         bench, figure = row["figure"].split(".")
         assert f"{figure} " in benches[bench] or f"{figure}\n" in benches[bench]
-    # every cell a bench instantiates is in the sweep, and every MIM unit size of the sweep
-    # appears in the reference expressions of the mim bench
+    # every cell a bench instantiates is in the sweep, a kit device aside (the array
+    # bench's cascode generators), and every MIM unit size of the sweep appears in
+    # the reference expressions of the mim bench
+    models = {device.model for device in tech.DEVICES.values()}
     for text in benches.values():
         for line in text.splitlines():
-            if line.startswith("X"):
+            if not line.startswith("X"):
+                continue
+            kit = [word for word in line.split() if word.startswith("sky130_fd_pr__")]
+            if kit:
+                assert kit[0] in models and "=" in line.split()[-1], line
+            else:
                 assert line.split()[-1] in names, line
     sides = {parameters["w"] for parameters in sweep.MIMS} | {parameters["l"] for parameters in sweep.MIMS}
     sides |= set(sweep.OVER_PAIR_UNIT.values())

@@ -276,6 +276,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spinel.checks.rings")
     parser.add_argument("gds", nargs="?")
     parser.add_argument("--kind", choices=sorted(KINDS) + ["none"])
+    parser.add_argument("--port", default="B", help="the port the ring is on (default B)")
     parser.add_argument("--sweep", metavar="FOLDER",
                         help="judge every sweep cell in FOLDER/CELL.gds, each with its own ring kind")
     args = parser.parse_args(argv)
@@ -283,13 +284,15 @@ def main(argv=None):
         if args.gds or args.kind:
             parser.error("--sweep takes no GDS and no --kind")
         from spinel import sweep
-        jobs = [(Path(args.sweep) / f"{name}.gds", kind) for name, kind in sweep.ring_kinds()]
+        jobs = [(Path(args.sweep) / f"{name}.gds", kind, sweep.ring_port(name)) for name, kind in sweep.ring_kinds()]
     elif args.gds and args.kind:
-        jobs = [(Path(args.gds), args.kind)]
+        jobs = [(Path(args.gds), args.kind, args.port)]
     else:
         parser.error("give a GDS with --kind, or --sweep FOLDER")
+    if args.sweep and args.port != "B":
+        parser.error("--sweep takes each cell's own port")
 
-    status, _ = report([(path.stem, (path, kind)) for path, kind in jobs], check, RingError)
+    status, _ = report([(path.stem, (path, kind, port)) for path, kind, port in jobs], check, RingError)
     return status
 
 

@@ -276,11 +276,18 @@ def array_rows(counts, cascode, rows):
         return [row, _mirrored(row)]
 
     if odd:
+        # the odd device's middle finger, with its lone fingers beside it where it
+        # has them, is a run whose two ends are a source and a drain, so a break
+        # stands at each end; each break takes the lone finger of another device
         middle = names.index(odd[0])
-        paired = _lone_tokens(lone[:len(lone) - len(lone) % 2])
-        tail = [(RIGHT, lone[-1])] if len(lone) % 2 else []
-        left = units + paired + tail + [(GAP, None)]
-        return [left + [(MIDDLE, middle)] + _mirrored(left)]
+        run = [(MIDDLE, middle)]
+        if middle in lone:
+            lone.remove(middle)
+            run = [(RIGHT, middle)] + run + [(LEFT, middle)]
+        tail = [(RIGHT, lone.pop())] if lone else []
+        single = [(RIGHT, lone.pop()), (GAP, None)] if len(lone) % 2 else []
+        left = units + single + _lone_tokens(lone) + tail + [(GAP, None)]
+        return [left + run + _mirrored(left)]
     if not lone:
         return [units + _mirrored(units)]
     # the smallest lone device takes the middle, where its stack and the mirror's
@@ -292,6 +299,16 @@ def array_rows(counts, cascode, rows):
         left += [(RIGHT, others[-1]), (GAP, None)]
     left += [(RIGHT, centre)]
     return [left + _mirrored(left)]
+
+
+def _counted(rows):
+    """Stacks of each device index in the rows' tokens."""
+    found = {}
+    for row in rows:
+        for kind, index in row:
+            if kind != GAP:
+                found[index] = found.get(index, 0) + (2 if kind == UNIT else 1)
+    return found
 
 
 def break_count(rows):
@@ -326,11 +343,23 @@ def _array_devices(devices, rail, cascode):
         raise ValueError(f"rail: {rail!r} is not a plain net name")
     if cascode is not None and (not isinstance(cascode, str) or not cascode.isidentifier()):
         raise ValueError(f"cascode: {cascode!r} is not a plain net name")
+    if rail.upper() == BODY:
+        raise ValueError(f"rail: {rail} is the body's net, which SPICE reads without case")
+    if cascode is not None and cascode == rail:
+        raise ValueError(f"cascode: {cascode} is the rail, where a cascode's gate would hold it off")
+    if cascode is not None and cascode.upper() == BODY:
+        raise ValueError(f"cascode: {cascode} is the body's net, which SPICE reads without case")
     size = 3 if cascode is None else 4
     table = {}
+    spelled = {}
     for label, entry in devices.items():
         if not isinstance(label, str) or not label.isidentifier():
             raise ValueError(f"devices: label {label!r} is not a plain name")
+        if label.upper().startswith("DUMMY"):
+            raise ValueError(f"devices: label {label} would clash with the dummies' names (DUMMY0, DUMMY1, ...)")
+        first = spelled.setdefault(label.upper(), label)
+        if first != label:
+            raise ValueError(f"devices: labels {first} and {label} differ only in case, which SPICE joins")
         if not isinstance(entry, (tuple, list)) or len(entry) != size:
             shape = "(fingers, gate, drain)" if cascode is None else "(fingers, gate, node, drain)"
             raise ValueError(f"devices: {label} needs {shape}, got {entry!r}")
@@ -339,6 +368,9 @@ def _array_devices(devices, rail, cascode):
         for net in nets:
             if not isinstance(net, str) or not net.isidentifier():
                 raise ValueError(f"devices: {label} has net {net!r}, which is not a plain net name")
+        body = [net for net in nets if net.upper() == BODY]
+        if body:
+            raise ValueError(f"devices: {label} uses net {body[0]}, which SPICE reads as the body {BODY}")
         gate, drain = nets[0], nets[-1]
         node = nets[1] if cascode is not None else None
         if drain == rail:
@@ -348,6 +380,10 @@ def _array_devices(devices, rail, cascode):
         if cascode is not None:
             if node in (rail, gate, drain, cascode):
                 raise ValueError(f"devices: {label} has its node {node} on another of the array's nets")
+        for other, seen in table.items():
+            if cascode is None and (seen[1], seen[3]) == (gate, drain):
+                raise ValueError(f"devices: {other} and {label} have the same gate {gate} and drain {drain}; "
+                                 f"give them one label")
         table[label] = (fingers, gate, node, drain)
     labels = list(table)
     if cascode is not None:
@@ -382,18 +418,12 @@ def matched_array(device, w, l, devices, rail, cascode=None, rows=1, dummies=1, 
     degrees), with the fewest diffusion breaks; a lone drain stands beside a
     break, dummy fingers on the rail close both ends of every row. Ports: the
     rail, the gates, the cascode, the drains, then the nodes, and B."""
-    kind = tech.device(device)
-    w = tech.length("w", w, kind.min_w)
-    l = tech.length("l", l, kind.min_l)
-    if isinstance(rows, bool) or not isinstance(rows, Integral) or rows not in ROWS:
-        raise ValueError(f"rows: expected 1 or 2, got {rows!r}")
-    rows = int(rows)
-    dummies = tech.count("dummies", dummies, 1)
-    if name is not None and (not isinstance(name, str) or not name.isidentifier()):
-        raise ValueError(f"name: {name!r} is not a plain cell name")
+    w, l, rows, dummies = _common(device, w, l, rows, dummies, name)
     table = _array_devices(devices, rail, cascode)
     labels = list(table)
     tokens = array_rows({label: entry[0] for label, entry in table.items()}, cascode is not None, rows)
+    if _counted(tokens) != {index: table[label][0] for index, label in enumerate(labels)}:
+        raise AssertionError(f"matched_array: the rows {tokens} do not hold the counts of {labels}")
 
     # single-letter finger keys for the row, labels again in the netlist
     keyed, label_of = {}, {}
@@ -435,7 +465,7 @@ def matched_array(device, w, l, devices, rail, cascode=None, rows=1, dummies=1, 
     cell.groups.append(labels)
     if cascode is not None:
         cell.groups.append([f"{label}{CASCODE_SUFFIX}" for label in labels])
-    cell.geometry.update(kind="array", patterns=patterns, rows=rows, cascode=cascode, breaks=break_count(tokens),
+    cell.geometry.update(kind="array", patterns=patterns, row_count=rows, cascode=cascode, breaks=break_count(tokens),
                          devices={label: {"fingers": entry[0], "gate": entry[1], "node": entry[2],
                                           "drain": entry[3]} for label, entry in table.items()})
     return cell

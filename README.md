@@ -34,26 +34,26 @@ The tools the project needs are listed in the following table.
 
 | configuration | contents |
 |---|---|
-| `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py` (MOSFETs, pairs, mirrors, via stacks, MIM arrays and lone rings, each device in its own ring), at tt, ss_cold and ff_hot, the library's rows (extracted 1:4 mirror ratio error, extracted MIM net capacitance against the kit's expression) with their benches in `benches/primitives/`, and the two faults that the geometry check must catch (`abab_mirror`, `ring_gap`) |
+| `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py` (MOSFETs, pairs, mirrors, matched arrays with the charge pump's two, via stacks, MIM arrays and lone rings, each device in its own ring), at tt, ss_cold and ff_hot, the library's rows (extracted 1:4 mirror ratio error, extracted ratio of the charge pump's arrays, extracted MIM net capacitance against the kit's expression) with their benches in `benches/primitives/`, and the two faults that the geometry check must catch (`abab_mirror`, `ring_gap`) |
 | `signoff/charge_pump.limits.toml` | the locked specification of the charge pump, copied unchanged |
-| `signoff/charge_pump.toml` | the charge pump on its schematic (no layout yet) at the eleven corners of the specification, with its benches in `benches/charge_pump/` and the project's own rows (slope, tracking, buffer step, buffer offset, DUM step, skew and the switch gates' crossings) |
+| `signoff/charge_pump.toml` | the charge pump on its schematic (no layout yet) at the eleven corners of the specification, with its benches in `benches/charge_pump/`, the project's own rows (slope, tracking, buffer step, buffer offset, DUM step, skew and the switch gates' crossings) and the `up_source_half_width` fault |
 
 ## 4. Layout
 
 | path | contents |
 |---|---|
 | `spinel/tech.py` | layer map, 5 nm grid, rule values under the kit's rule names |
-| `spinel/primitives/` | `finger_row`, `mosfet`, `matched_pair`, `current_mirror`, `via_stack`, `mim_array`, `guard_ring` and the `Cell` they return |
+| `spinel/primitives/` | `finger_row`, `mosfet`, `matched_pair`, `current_mirror`, `matched_array`, `via_stack`, `mim_array`, `guard_ring` and the `Cell` they return |
 | `spinel/area.py` | matched rows against separate devices (`python -m spinel.area`, writes `doc/matched_area.rst`) |
 | `spinel/sweep.py` | the fixed sweep signed off in every CI run |
 | `spinel/checks/rings.py` | guard ring check (`make check-rings`): closed tap, implant, connection of port B to every tap; no tap or diffusion in a cell that declares no ring |
 | `spinel/checks/geometry.py` | geometry check (`make check-geometry`): finger counts and sizes of every declared device and dummy, centroids of matched groups, declared rings, MIM units |
 | `spinel/checks/hand.py` | hand figures from the kit's files beside the library benches at tt (`make check-hand`, after signoff) |
-| `spinel/blocks/charge_pump/` | `sizing.py` (device data at every corner, the sizing table `build/charge_pump/sizing.json`), `netlist.py` (the block's subcircuit from the primitives) and `terms.py` (the timing error by term, `make terms`) |
+| `spinel/blocks/charge_pump/` | `sizing.py` (device data at every corner, the sizing table `build/charge_pump/sizing.json`), `netlist.py` (the block's subcircuit from the primitives, with its two matched arrays `cp_array_n` and `cp_array_p`) and `terms.py` (the timing error by term, `make terms`) |
 | `spinel/spice.py` | ngspice runs of the project, each in its own folder with `benches/.spiceinit` |
 | `benches/.spiceinit` | the kit's ngspice behaviour (`ngbehavior=hsa`) and one thread, for every project run |
 | `benches/primitives/` | benches of the library's rows: `mirror.sp` (1:4 mirror ratio) and `mim.sp` (MIM net capacitance) |
 | `benches/charge_pump/` | `dc`, `leak`, `slope`, `buffer`, `buffer_step`, `buffer_mc`, `tran`, `skew` and `gates` |
 | `signoff/` | configurations, the locked limits copy, the pending list |
 | `doc/` | primitives datasheet, design review table, charge pump design note |
-| `tests/` | pytest files, `cases/` for inputs written here, `faults/` for the planted faults of `signoff/primitives.toml` |
+| `tests/` | pytest files, `cases/` for inputs written here, `faults/` for the planted faults of both configurations |
