@@ -38,7 +38,7 @@ The block's ports are listed in the following table.
      - output
      - dummy node, held at OUT by the buffer
 
-The schematic is built, with its switch drivers, and meets every row of the specification at the eleven corners on the schematic. The project's own ``skew`` row misses (section 6). The layout and every row on the extracted netlist are still open.
+The schematic is built, with its switch drivers, and meets every row of the specification at the eleven corners on the schematic. The project's own ``skew`` row misses (section 6). Of the layout, the two matched arrays are built and signed off as sweep cells (section 5). The rest of the layout and every row on the extracted netlist are still open.
 
 2. Circuit
 ==========
@@ -140,7 +140,7 @@ The supply current by branch is shown in the following table. The drivers' line 
    * - total
      - 146.30
 
-The ``tran`` bench measured 145.97 uA at ff_hot and OUT = 1.35 V, the worst of 33 points, in ``signoff run signoff/charge_pump.toml`` on the tree of the layout's first step (the matched arrays). ``tests/test_charge_pump.py`` compares the ``tran`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 4.03 uA below the row on the schematic, 6 uA short of the 10 uA that the plan keeps for the extracted wiring. Before the arrays it left 9.0 uA, and the two-finger generator feeds took 5 uA of it. The margin stays listed in ``signoff/pending`` (``checks:charge_pump:supply_margin``) until the drivers are sized again on the extracted steering core.
+The ``tran`` bench measured 145.97 uA at ff_hot and OUT = 1.35 V, the worst of 33 points, in the clean-clone CI run of commit 7c33e52 (``signoff run signoff/charge_pump.toml``, the first with the matched arrays). ``tests/test_charge_pump.py`` compares the ``tran`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 4.03 uA below the row on the schematic, 6 uA short of the 10 uA that the plan keeps for the extracted wiring. Before the arrays it left 9.0 uA, and the two-finger generator feeds took 5 uA of it. The margin stays listed in ``signoff/pending`` (``checks:charge_pump:supply_margin``) until the drivers are sized again on the extracted steering core.
 
 4.3 Monte Carlo of the currents
 -------------------------------
@@ -353,7 +353,7 @@ NR and NG, and PG alone, have an odd count in each row. Their lone drains face e
 6. Rows on the schematic
 ========================
 
-The worst schematic figure of each row is shown in the following table, from ``signoff run signoff/charge_pump.toml`` on the tree of the layout's first step, with both arrays in the netlist. One row misses and is listed in ``signoff/pending`` with its figure. Each row itself stays open in ``signoff/pending`` until the layout exists.
+The worst schematic figure of each row is shown in the following table, from the clean-clone CI run of commit 7c33e52 (``signoff run signoff/charge_pump.toml``, spec 281 s), with both arrays in the netlist. One row misses and is listed in ``signoff/pending`` with its figure. Each row itself stays open in ``signoff/pending`` until the layout exists.
 
 .. list-table::
    :header-rows: 1

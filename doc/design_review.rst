@@ -20,7 +20,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - PMOS switches of L = 0.35 um and about 20 um width need driver currents that take the supply to 161 to 214 uA against the 150 uA row.
      - serious
      - Switches of L = 0.15 um and 8 to 10 um width; drivers budgeted from simulated gate charge (123 uA in all).
-     - Half, on the schematic: the switches are L = 0.15 um, 10 um (PMOS) and 2 um (NMOS), and ``leak.leakage_na`` reads 0.0040 nA at ff_hot in the clean-clone CI run of commit 888bc76. The switches are now 8 um (PMOS) and 2 um (NMOS), and the drivers are budgeted from their simulated supply charge per cycle at every corner (53.55 uA at ff_hot, 146.30 uA in all with the two-finger generator feeds of the matched arrays). ``tran.supply_ua`` reads at most 145.97 uA (ff_hot, 1.35 V) in ``signoff run signoff/charge_pump.toml`` on the tree of the layout's first step, which passes on the schematic with 4.03 uA to spare, short of the 10 uA of finding 5.2 (``checks:charge_pump:supply_margin`` is pending). The extracted netlist is not covered yet.
+     - Half, on the schematic: the switches are L = 0.15 um, 10 um (PMOS) and 2 um (NMOS), and ``leak.leakage_na`` reads 0.0040 nA at ff_hot in the clean-clone CI run of commit 888bc76. The switches are now 8 um (PMOS) and 2 um (NMOS), and the drivers are budgeted from their simulated supply charge per cycle at every corner (53.55 uA at ff_hot, 146.30 uA in all with the two-finger generator feeds of the matched arrays). ``tran.supply_ua`` reads at most 145.97 uA (ff_hot, 1.35 V) in the clean-clone CI run of commit 7c33e52, which passes on the schematic with 4.03 uA to spare, short of the 10 uA of finding 5.2 (``checks:charge_pump:supply_margin`` is pending). The extracted netlist is not covered yet.
    * - 1.2
      - A 10 uA buffer lets DUM swing 116 to 214 mV on every steering edge, giving 8 to 19 ps of timing error at OUT = 1.35 V, and cannot carry the 55 uA of the UP-only and DN-only states.
      - serious
@@ -90,12 +90,12 @@ The plan of the charge pump and its library had two reviews before any design wo
      - With the node under each cascode left unwired, PS and PSC become 20 series pairs with 20 private nodes, while the schematic holds one node xs, so LVS cannot match device or net counts. Odd counts per row need a break or a dummy, and a dummy beside a lone drain is a device on IREF, PBIAS, PCAS or NCAS that the schematic does not hold.
      - serious
      - Every node under a cascode is contacted and joined for each device on a met2 track, lone drains stand beside breaks and dummies only at the rows' ends on the rail, and the netlist places the arrays as the subcircuits that ``matched_array`` writes.
-     - ``cp_array_n`` and ``cp_array_p``, sweep cells of ``signoff/primitives.toml`` in their rings at the sizing table's counts, pass signoff lvs against the subcircuits that ``matched_array`` writes, with one node a device, and drc and pex, in ``signoff run signoff/primitives.toml`` on the tree of the layout's first step. Each has one break a row (NR and NG, and PG alone, have an odd count in each row), and the geometry check puts every source and cascode centroid at the array's centre with 0 nm offset. ``tests/test_array.py`` refuses every count that no pattern centres, draws every other, and checks that no dummy touches a region off the rail and every lone drain stands beside a break. The block's layout is not built yet.
+     - ``cp_array_n`` and ``cp_array_p``, sweep cells of ``signoff/primitives.toml`` in their rings at the sizing table's counts, pass signoff lvs against the subcircuits that ``matched_array`` writes, with one node a device, and drc and pex, in the clean-clone CI run of commit 7c33e52. Each has one break a row (NR and NG, and PG alone, have an odd count in each row), and the geometry check puts every source and cascode centroid at the array's centre with 0 nm offset. ``tests/test_array.py`` refuses every count that no pattern centres, draws every other, and checks that no dummy touches a region off the rail and every lone drain stands beside a break. The block's layout is not built yet.
    * - 5.3
      - Every finger of the PMOS array has one W with its cascode stacked on it, so halving the W of PS alone cannot be drawn, and the planted run would stop at the build without showing I_UP near 25 uA.
      - serious
      - The fault halves the UP source's finger count in the sizing code (20 to 10), its cascode following from the same entry; the array takes the odd count of 5 a row beside a break.
-     - The ``up_source_half_width`` fault of ``signoff/charge_pump.toml``. In ``signoff run signoff/charge_pump.toml --only faults`` on the tree of the layout's first step it is caught by ``spec:updn_mismatch/schematic``, 66.99% against 4% at sf_cold and outside at all 11 corners. Its record's ``dc`` runs read I_UP 24.90 uA and I_DN 49.91 uA at tt (24.87 to 24.92 uA over the corners), and its netlist holds PS and PSC at m = 10, so the row fails because I_UP is halved. It is judged on the schematic, since the block's layout is not built yet.
+     - The ``up_source_half_width`` fault of ``signoff/charge_pump.toml``. In the clean-clone CI run of commit 7c33e52 its faults check reports it caught by ``spec:updn_mismatch/schematic``, 66.99% against 4% at sf_cold and outside at all 11 corners. The ``dc`` runs of its record read I_UP 24.90 uA and I_DN 49.91 uA at tt (I_UP 24.87 to 24.92 uA over the corners), and its netlist holds PS and PSC at m = 10, so the row fails because I_UP is halved. It is judged on the schematic, since the block's layout is not built yet.
 
 2. Review of the landed primitives
 ==================================
@@ -185,4 +185,4 @@ A review draw of 40 matched cells with a new seed found the three faults below i
 4. Extracted netlist
 ====================
 
-No finding above is covered on an extracted charge pump netlist yet, because the charge pump has no layout. The primitive sweep is extracted by ``signoff run signoff/primitives.toml``, which in the clean-clone CI run of commit f2d7303 passed drc and pex on all 54 cells, lvs on the 47 cells that hold devices, and the library's nine rows (two mirror ratios, seven MIM nets) at tt, ss_cold and ff_hot on the extracted netlists.
+No finding above is covered on an extracted netlist of the whole charge pump yet, because the block has no layout beyond its two matched arrays. The primitive sweep, with both arrays, is extracted by ``signoff run signoff/primitives.toml``, which in the clean-clone CI run of commit 7c33e52 passed drc and pex on all 59 cells, lvs on the 52 cells that hold devices, and the library's eleven rows (two mirror ratios, two array ratios, seven MIM nets) at tt, ss_cold and ff_hot on the extracted netlists.

@@ -136,6 +136,8 @@ An array may be placed over devices whose wiring stays on met2 and below. No via
 
 ``Cell.keepout`` is the drawn box grown by half the largest spacing rule of ``tech.SPACINGS`` that involves a layer the cell draws (0.19 um for an NMOS row, 0.635 um once an n-well is drawn, and 0.67 um once met3 is drawn, since any met3 may stand beside a MIM plate). Two cells whose keep-outs do not overlap meet every spacing rule of that table between them. ``Cell.place_beside(child, box, side)`` places a child so that its keep-out abuts a box on one side.
 
+``sweep.in_ring(cell, name, kind, label, tie)`` centres a cell in the guard ring of its polarity, 0.3 um clear of its drawn shapes, and refuses it where diffusion would lie out of latch-up reach. The ring is on its own port B, or with ``tie`` on the cell's met1 port of that name (a source rail), joined by a met1 strap down to the ring, with the devices' body on that net. The charge pump's arrays lie in rings tied to VSS and VDD.
+
 8. Declarations and the geometry check
 ======================================
 
@@ -161,7 +163,7 @@ item     rule
 =======  ====================================================================================================
 finger   Poly over diffusion with exactly two diffusion sides. Its model comes from the implant (nsdm or psdm) and the marker (lvtn or hvtp) over the whole gate. Its gate and side nets are traced through licon, li1, mcon and the metals up to met4, and named by the labels on them.
 device   Every finger fits exactly one declared device by model, gate net and both diffusion nets (drain and source in either order). The finger count equals nf, every finger is W = w / nf and L = l to 1 nm, and a declared dummy is judged like any device.
-group    The centroid of a device is the mean of its finger centres. The centroids of a group coincide exactly in x and in y. Every drawn coordinate is a whole number of database units, so the centroids are compared as exact fractions, and one finger of a device of 40 moved by one 5 nm grid step fails by 0.125 nm.
+group    The centroid of a device is the mean of its finger centres. The centroids of a group, of two devices or more, coincide exactly in x and in y. Every drawn coordinate is a whole number of database units, so the centroids are compared as exact fractions, and one finger of a device of 40 moved by one 5 nm grid step fails by 0.125 nm. In a matched array the source devices are one group and the cascodes a second. A source finger and the cascode finger stacked on it are told apart by their nets, the rail and the node for the one, the node and the drain for the other.
 MIM      Every capm polygon is a rectangle, and the drawn rectangles equal the declared units in number and in size, w along x and l along y, to one database unit.
 ring     Each declared ring takes the closed tap polygon (one polygon with one hole) that fails it least. Its implant, the li1 and met1 closed over it, its connection to its net, the n-well around an n-well ring, and the diffusion of every device it guards inside its hole are judged as in ``make check-rings``.
 =======  ====================================================================================================
@@ -209,7 +211,7 @@ The drawn finger counts give 8 / 2 x 10 uA = 40 uA. The error is the wiring's, s
 10.2 Array ratio
 ----------------
 
-The ``array`` bench feeds each of the charge pump's arrays at its finger current (2.5 uA a finger, so 10 uA into the PMOS reference and 5 uA into IREF) and biases the cascodes from long diodes of the pump's own generator size. It holds the UP source's drain X at the reference's drain PBIAS, and the DN sink's drain Y with the NMOS feed's drain at IREF. Both arrays are extracted with wire resistance. The rows allow 1% at every corner, and the results of ``signoff run signoff/primitives.toml`` on the tree of the layout's first step are given in the following table.
+The ``array`` bench feeds each of the charge pump's arrays at its finger current (2.5 uA a finger, so 10 uA into the PMOS reference and 5 uA into IREF) and biases the cascodes from long diodes of the pump's own generator size. It holds the UP source's drain X at the reference's drain PBIAS, and the DN sink's drain Y with the NMOS feed's drain at IREF. Both arrays are extracted with wire resistance. The rows allow 1% at every corner, and the results of the clean-clone CI run of commit 7c33e52 (``signoff run signoff/primitives.toml``) are given in the following table.
 
 ==============  ======================  ========  ========  ========
 array           ratio                   tt        ss_cold   ff_hot

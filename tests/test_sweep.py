@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from spinel import build, sweep, tech
-from spinel.primitives import Box, Cell
+from spinel.primitives import Box, Cell, matched_array, mosfet
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -77,6 +77,22 @@ def test_ring_reach_limit_in_the_sweep_ring():
     sweep.in_ring(_square_diffusion(28.28), "square_in_reach")
     with pytest.raises(ValueError, match="latch-up reach"):
         sweep.in_ring(_square_diffusion(28.29), "square_out_of_reach")
+
+
+def test_ring_tied_to_a_rail():
+    array = matched_array("nfet_01v8", 1.0, 0.5, {"A": (2, "G", "DA"), "B": (2, "G", "DB")}, "S")
+    cell = sweep.in_ring(array, "tied", tie="S")
+    assert "B" not in cell.port_order and cell.rings[0]["net"] == "S"
+    assert all(transistor.body == "S" for transistor in cell.flat_transistors())
+    # a gate track is on met2, and a row with tap columns has a body rail of its own
+    with pytest.raises(ValueError, match="^tie: tied_gate has no met1 port 'G'"):
+        sweep.in_ring(array, "tied_gate", tie="G")
+    with pytest.raises(ValueError, match="^tie: tied_none has no met1 port 'X'"):
+        sweep.in_ring(array, "tied_none", tie="X")
+    tall = mosfet("nfet_01v8", 32.0, 2.0, 16)
+    assert "B" in tall.ports
+    with pytest.raises(ValueError, match="^tie: tied_tall has a body rail of its own"):
+        sweep.in_ring(tall, "tied_tall", tie="S")
 
 
 def test_build_rejects_unknown_cell(tmp_path):
