@@ -52,8 +52,7 @@ ARRAYS = [
     ("nfet_01v8", {"A": (2, "G", "NA", "DA"), "B": (2, "G", "NB", "DB"), "C": (6, "G", "NC", "DC"),
                    "D": (6, "G", "ND", "DD")}, "K", 2),
 ]
-# each in its ring on the array's source rail, the port that the ring check follows
-PUMP_ARRAYS = {"cp_array_n": "VSS", "cp_array_p": "VDD"}
+PUMP_ARRAYS = ("cp_array_n", "cp_array_p")
 
 # MIM arrays of 1, 4 (inside a ring of dummies) and 10 units, and the charge pump's loop and DUM
 # capacitors: four 15.65 um units for 2 pF on OUT, two for 1 pF on DUM, over VSS
@@ -101,11 +100,9 @@ def in_ring(device_cell, name, kind=None, label=True, tie=None):
     top = Cell(name, ports=ports)
     top.place(device_cell)
     top.place(ring)
-    if "B" in device_cell.ports:
-        rail = device_cell.ports["B"].box
-        top.rect("met1", Box(rail.x0, inner.y0 - ring.geometry["width"] / 2, rail.x1, rail.y0))
-    if tie is not None:
-        rail = device_cell.ports[tie].box
+    strap = tie if tie is not None else "B" if "B" in device_cell.ports else None
+    if strap is not None:
+        rail = device_cell.ports[strap].box
         top.rect("met1", Box(rail.x0, inner.y0 - ring.geometry["width"] / 2, rail.x1, rail.y0))
     top.connect("0", device_cell, [body if port == "B" else port for port in device_cell.port_order])
     for port in device_cell.ports.values():
@@ -125,10 +122,8 @@ def pump_array(name):
     the array's source rail (VSS, or VDD for the n-well)."""
     from spinel.blocks.charge_pump import netlist, sizing
     table = sizing.size(sizing.load_or_measure(sizing.DATA))
-    array = netlist.array_n(table) if name == "cp_array_n" else netlist.array_p(table)
-    if array.geometry["rail"] != PUMP_ARRAYS[name]:
-        raise ValueError(f"{name}: the array's rail is {array.geometry['rail']}, not {PUMP_ARRAYS[name]}")
-    return in_ring(array, name, tie=PUMP_ARRAYS[name])
+    array = netlist.array(table, name[-1])
+    return in_ring(array, name, tie=array.geometry["rail"])
 
 
 def alone(cell, name):
@@ -211,7 +206,8 @@ def _cells():
                       name=name: in_ring(matched_array(device, devices=devices, rail="S", cascode=cascode, rows=rows,
                                                        **ARRAY_SIZE), name)))
     for name in PUMP_ARRAYS:
-        items.append((name, "substrate" if name == "cp_array_n" else "nwell", lambda name=name: pump_array(name)))
+        device = "nfet_01v8" if name == "cp_array_n" else "pfet_01v8"
+        items.append((name, ring_kind(device), lambda name=name: pump_array(name)))
     for bottom, top, box in VIA_STACKS:
         name = f"sweep_{via_stack_name(bottom, top, box)}"
         items.append((name, "substrate", lambda bottom=bottom, top=top, box=box, name=name:
@@ -248,5 +244,9 @@ def names():
 
 
 def ring_port(name):
-    """The port that a sweep cell's ring is on: B, or the rail it is tied to."""
-    return PUMP_ARRAYS.get(name, "B")
+    """The port that a sweep cell's ring is on: B, or for the charge pump's arrays
+    the source rail it is tied to."""
+    if name in PUMP_ARRAYS:
+        from spinel.blocks.charge_pump import netlist
+        return netlist.ARRAYS[name[-1]]["rail"]
+    return "B"

@@ -605,7 +605,7 @@ def test_terms_by_hand():
     fc = {"static": 0.2, "drivers": -0.3, "residue": -0.1, "sharing": -0.06, "transient": -0.04}
     for term, charge in fc.items():
         assert found["terms_ps"][term] == pytest.approx(charge / 50.0 * 1000.0, abs=1e-9), term
-    assert found["c_xy_ff"] == pytest.approx(60.0)
+    assert found["per_volt_ff"] == pytest.approx(60.0)
     assert sum(found["terms_ps"].values()) == pytest.approx(found["full_ps"])
     assert found["full_ps"] == pytest.approx(-6.0)
 

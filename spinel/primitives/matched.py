@@ -447,20 +447,12 @@ def matched_array(device, w, l, devices, rail, cascode=None, rows=1, dummies=1, 
     name = name or array_name(device, w, l, [entry[0] for entry in table.values()], rows, cascode)
     if rows == 1:
         cell = finger_row(device, w, l, patterns[0], keyed, rail=rail, ports=ports, name=name)
-        row_geometry = [cell.geometry]
     else:
         cell = two_rows(device, w, l, patterns, keyed, ports, name, rail=rail)
-        row_geometry = cell.geometry["rows"]
-    # no dummy stands beside a drain: every region a dummy touches is on the rail
-    for geometry in row_geometry:
-        nets, region = geometry["nets"], 0
-        for key in geometry["pattern"]:
-            if key == BREAK:
-                region += 1
-                continue
-            if key == DUMMY and {nets[region], nets[region + 1]} != {rail}:
-                raise ValueError(f"devices: the pattern {geometry['pattern']!r} puts a dummy beside a drain")
-            region += 1
+    # a dummy beside a drain would be a device on that drain net
+    beside = [t.drain for t in cell.transistors if t.dummy and t.drain != rail]
+    if beside:
+        raise ValueError(f"devices: the patterns {patterns} put a dummy beside the drain {beside[0]}")
     cell.transistors = [t if t.dummy else replace(t, name=label_of[t.name]) for t in cell.transistors]
     cell.groups.append(labels)
     if cascode is not None:

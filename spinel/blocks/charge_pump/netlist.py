@@ -40,32 +40,30 @@ class Block:
 # The two matched arrays: sources on one gate line, each under its cascode
 # ----------------------------------------------------------------------
 
-# label, finger count in the sizing table, node under the cascode, drain
-N_ARRAY = [("NR", "n_reference", "nr", "IREF"), ("NF", "n_feed", "nf", "PBIAS"),
-           ("NS", "n_sink", "ys", "Y"), ("NG", "n_generator_feed", "ng", "PCAS")]
-P_ARRAY = [("PR", "p_reference", "pr", "PBIAS"), ("PS", "p_source", "xs", "X"),
-           ("PG", "p_generator_feed", "pg", "NCAS")]
+# each device: label, finger count in the sizing table, node under the cascode, drain
+ARRAYS = {
+    # NR (IREF's wide-swing reference), NF (the feed of the PMOS reference), NS
+    # (the DN sink) and NG (the feed of the PMOS cascode generator)
+    "n": {"device": "nfet_01v8", "width": "w_n", "gate": "IREF", "cascode": "NCAS", "rail": "VSS",
+          "devices": [("NR", "n_reference", "nr", "IREF"), ("NF", "n_feed", "nf", "PBIAS"),
+                      ("NS", "n_sink", "ys", "Y"), ("NG", "n_generator_feed", "ng", "PCAS")]},
+    # PR (the reference, a diode through its cascode), PS (the UP source) and PG
+    # (the feed of the NMOS cascode generator)
+    "p": {"device": "pfet_01v8", "width": "w_p", "gate": "PBIAS", "cascode": "PCAS", "rail": "VDD",
+          "devices": [("PR", "p_reference", "pr", "PBIAS"), ("PS", "p_source", "xs", "X"),
+                      ("PG", "p_generator_feed", "pg", "NCAS")]},
+}
 ARRAY_ROWS = 2
 
 
-def array_n(table, name="cp_array_n_core"):
-    """NR (IREF's wide-swing reference), NF (the feed of the PMOS reference), NS
-    (the DN sink) and NG (the feed of the PMOS cascode generator) on IREF, each
-    under its cascode on NCAS, sources on VSS."""
-    mirror = table["mirror"]
-    devices = {label: (mirror["fingers"][count], "IREF", node, drain) for label, count, node, drain in N_ARRAY}
-    return matched_array("nfet_01v8", mirror["w_n"], mirror["l"], devices, "VSS", cascode="NCAS",
-                         rows=ARRAY_ROWS, name=name)
-
-
-def array_p(table, name="cp_array_p_core"):
-    """PR (the reference, a diode through its cascode), PS (the UP source) and PG
-    (the feed of the NMOS cascode generator) on PBIAS, each under its cascode on
-    PCAS, sources on VDD."""
-    mirror = table["mirror"]
-    devices = {label: (mirror["fingers"][count], "PBIAS", node, drain) for label, count, node, drain in P_ARRAY}
-    return matched_array("pfet_01v8", mirror["w_p"], mirror["l"], devices, "VDD", cascode="PCAS",
-                         rows=ARRAY_ROWS, name=name)
+def array(table, side, name=None):
+    """The NMOS (n) or PMOS (p) sources on one gate line, each under its cascode,
+    at the sizing table's finger counts; the body is the port B."""
+    plan, mirror = ARRAYS[side], table["mirror"]
+    devices = {label: (mirror["fingers"][count], plan["gate"], node, drain)
+               for label, count, node, drain in plan["devices"]}
+    return matched_array(plan["device"], mirror[plan["width"]], mirror["l"], devices, plan["rail"],
+                         cascode=plan["cascode"], rows=ARRAY_ROWS, name=name or f"cp_array_{side}_core")
 
 
 def build(table):
@@ -74,12 +72,12 @@ def build(table):
     fingers = mirror["fingers"]
     l, w_n, w_p = mirror["l"], mirror["w_n"], mirror["w_p"]
 
-    # both arrays as the subcircuits that matched_array writes, dummies included;
-    # the NMOS bodies on VSS, the PMOS n-well on VDD
-    cell = array_n(table)
-    block.add("NA", cell, [{"B": "VSS"}.get(port, port) for port in cell.port_order])
-    cell = array_p(table)
-    block.add("PA", cell, [{"B": "VDD"}.get(port, port) for port in cell.port_order])
+    # both arrays as the subcircuits that matched_array writes, dummies included,
+    # each body on its rail (the NMOS substrate on VSS, the PMOS n-well on VDD)
+    for side in ARRAYS:
+        cell = array(table, side)
+        rail = ARRAYS[side]["rail"]
+        block.add(f"{side.upper()}A", cell, [rail if port == "B" else port for port in cell.port_order])
 
     # cascode gate generators: long diodes, a finger for each finger of their feed,
     # so that each runs at the density of the sizing table's generator

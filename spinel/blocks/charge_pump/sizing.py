@@ -302,13 +302,13 @@ def mirror_fingers(reference):
         "p_reference": reference, "p_source": _fingers(CURRENT_UA),
         "p_generator_feed": GENERATOR_FEED_FINGERS,
     }
-    for side, layout in (("NMOS", netlist.N_ARRAY), ("PMOS", netlist.P_ARRAY)):
-        counts = {label: fingers[key] for label, key, _, _ in layout}
+    for side, plan in netlist.ARRAYS.items():
+        counts = {label: fingers[key] for label, key, _, _ in plan["devices"]}
         try:
             array_rows(counts, True, netlist.ARRAY_ROWS)
         except ValueError as error:
-            named = ", ".join(f"{key} = {fingers[key]} ({label})" for label, key, _, _ in layout)
-            raise ValueError(f"mirror fingers: the {side} array cannot centre {named}: {error}") from None
+            named = ", ".join(f"{key} = {fingers[key]} ({label})" for label, key, _, _ in plan["devices"])
+            raise ValueError(f"mirror fingers: the {side.upper()}MOS array cannot centre {named}: {error}") from None
     return fingers
 
 
@@ -458,16 +458,17 @@ def size(data):
 
     # the reference: of the counts tried, the one of least predicted Monte Carlo
     # spread whose supply stays within the row
-    tried = {}
+    tried, counts = {}, {}
     for count in REFERENCE_FINGERS:
-        fingers = mirror_fingers(count)
-        tried[count] = {"reference_ua": count * FINGER_UA, "three_sigma_pct": monte_carlo(typical, fingers)["three_sigma_pct"],
-                        "supply_ua": round(sum(branches(fingers, table).values()), 2)}
+        counts[count] = mirror_fingers(count)
+        tried[count] = {"reference_ua": count * FINGER_UA,
+                        "three_sigma_pct": monte_carlo(typical, counts[count])["three_sigma_pct"],
+                        "supply_ua": round(sum(branches(counts[count], table).values()), 2)}
     fitting = [count for count in REFERENCE_FINGERS if tried[count]["supply_ua"] <= SUPPLY_LIMIT_UA]
     if not fitting:
         raise ValueError(f"supply budget: every reference count tried ({tried}) is over {SUPPLY_LIMIT_UA} uA")
     chosen = min(fitting, key=lambda count: tried[count]["three_sigma_pct"])
-    fingers = mirror_fingers(chosen)
+    fingers = counts[chosen]
     table["targets"]["reference_ua"] = chosen * FINGER_UA
     table["mirror"] = {"l": MIRROR_L, "w_n": FINGER_W["n"], "w_p": FINGER_W["p"], "fingers": fingers,
                        "reference_tried": {str(count): figures for count, figures in tried.items()}}

@@ -5,8 +5,8 @@
 # voltages, four times each, with one edit a run:
 #   full      the bench as it is
 #   held      DUM held at OUT by an ideal source, which removes the buffer
-#   offset    DUM held 5 mV above OUT, so the charge shared from X and Y
-#             is read as charge per millivolt (C_X + C_Y)
+#   offset    DUM held 5 mV above OUT, so the charge that a DUM offset
+#             moves is read as charge per millivolt
 #   half      as held, with IREF and so every current halved
 # and splits the full run's net charge per cycle into
 #   static     (I_UP - I_DN) x 200 ps, from the held run's held currents
@@ -14,8 +14,9 @@
 #              widths that differ by dw, which the drivers set
 #   residue    the charge that the switching gates inject and feed through
 #              and leave after a whole cycle
-#   sharing    (C_X + C_Y) x the signed V(DUM) - V(OUT) before the edges,
-#              C_X + C_Y in fC per mV, which is pF
+#   sharing    that charge per millivolt (fC per mV, which is pF) x the
+#              signed V(DUM) - V(OUT) before the edges; it holds C_X + C_Y
+#              and the path through both switches of a pair while they overlap
 #   transient  full - held - sharing: DUM moving while the pump switches
 # The held and half runs give held - static at two currents, which is
 # I dw + residue if neither dw nor the residue depends on the current; that
@@ -115,7 +116,7 @@ def split(runs):
     return {
         "terms_ps": {term: fc[term] * to_ps for term in TERMS},
         "full_ps": full["net_charge_fc"] * to_ps,
-        "c_xy_ff": per_mv * 1000.0,
+        "per_volt_ff": per_mv * 1000.0,
         "dum_signed_mv": full["dum_signed_mv"],
         "mean_ua": mean(full),
     }
@@ -151,7 +152,7 @@ def table_text(corner, found):
         lines.append(f"{term:<10}" + "".join(f"{found[v]['terms_ps'][term]:>10.2f}" for v in found)
                      + (f"{budget:>10.1f}" if budget is not None else f"{'-':>10}"))
     lines.append(f"{'sum':<10}" + "".join(f"{found[v]['full_ps']:>10.2f}" for v in found))
-    lines.append(f"{'C_X+C_Y':<10}" + "".join(f"{found[v]['c_xy_ff']:>9.1f}f" for v in found))
+    lines.append(f"{'fC per V':<10}" + "".join(f"{found[v]['per_volt_ff']:>9.1f}f" for v in found))
     lines.append(f"{'DUM (mV)':<10}" + "".join(f"{found[v]['dum_signed_mv']:>10.2f}" for v in found))
     return "\n".join(lines) + "\n"
 
