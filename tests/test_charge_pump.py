@@ -5,27 +5,18 @@
 import copy
 import json
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+import decks
 from spinel import spice
 from spinel.blocks.charge_pump import netlist, sizing, terms
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "charge_pump"
 BENCHES = ROOT / "benches" / "charge_pump"
-
-
-@pytest.fixture(scope="module")
-def data():
-    # device data measured by sizing.load_or_measure at the eleven corners
-    return json.loads((CASES / "device_data.json").read_text())["corners"]
-
-
-@pytest.fixture(scope="module")
-def table(data):
-    return sizing.size(data)
 
 
 # ----------------------------------------------------------------------
@@ -122,6 +113,8 @@ def test_generator_takes_the_larger_margin_in_both_orders(data):
         for corner in changed.values():
             corner[f"gen_{side}{index}_vdsat"] = corner[f"gen_{side}{index}_vds"] - 0.2
             corner[f"gen_{side}{index}_casat"] = 0.0
+            # the shorter generators leave NCAS under the start-up diode's margin
+            corner[f"gen_{side}{index}_gate"] = corner["un_vgs"] + 0.2
         return changed
     assert sizing.size(favour(0))["generator"]["n"]["index"] == 0
     assert sizing.size(favour(1))["generator"]["n"]["index"] == 1
@@ -351,30 +344,10 @@ def test_slope_bench_uses_the_drawn_unit(table):
 # Bench measurements, on a stand-in block of ideal sources
 # ----------------------------------------------------------------------
 
-def _stand_in(i_up, i_dn, offsets=(0.0, 0.0, 0.0, 0.0)):
-    """A charge_pump of behavioural sources: i_up into OUT with UP high, i_dn out
-    of OUT with DN high (uA), and DUM at OUT plus an offset (mV) for each state."""
-    idle, up, dn, both = offsets
-    state = "(v(up)>0.9 ? (v(dn)>0.9 ? {} : {}) : (v(dn)>0.9 ? {} : {}))".format(both, up, dn, idle)
-    return f""".subckt charge_pump VDD VSS UP DN IREF OUT DUM
-Bout VSS OUT i = {{(v(up) > 0.9 ? {i_up}e-6 : 0) - (v(dn) > 0.9 ? {i_dn}e-6 : 0)}}
-Bdum DUM VSS v = {{v(out) + {state}*1e-3}}
-Rref IREF VSS 100k
-.ends
-"""
-
-
-def _run_bench(tmp_path, bench, block, names, params=""):
-    deck = (BENCHES / f"{bench}.sp").read_text()
-    title, body = deck.split("\n", 1)
-    deck = f"{title}\n.param vdd=1.8\n{params}{block}{body}"
-    return spice.values(spice.run(deck, tmp_path, bench), names)
-
-
 @pytest.mark.parametrize("i_up, i_dn", [(52.0, 49.0), (49.0, 52.0)])
 def test_dc_figures_both_orders(tmp_path, i_up, i_dn):
     names = ["mismatch_pct", "current_error_pct", "mismatch_mid_pct", "i_up_ua", "i_dn_ua"]
-    found = _run_bench(tmp_path, "dc", _stand_in(i_up, i_dn), names)
+    found = decks.run_stand_in(tmp_path, "dc", decks.stand_in(i_up, i_dn), names)
     assert found["mismatch_pct"] == pytest.approx(abs(i_up - i_dn) / ((i_up + i_dn) / 2) * 100, rel=1e-4)
     assert found["mismatch_mid_pct"] == pytest.approx((i_up - i_dn) / ((i_up + i_dn) / 2) * 100, rel=1e-4)
     assert found["current_error_pct"] == pytest.approx(4.0, rel=1e-4)
@@ -384,36 +357,36 @@ def test_dc_figures_both_orders(tmp_path, i_up, i_dn):
 
 def test_dc_mismatch_just_past_the_row(tmp_path):
     # 4% of the mean: 51.02 against 48.98 is 4.08%
-    found = _run_bench(tmp_path, "dc", _stand_in(51.02, 48.98), ["mismatch_pct"])
+    found = decks.run_stand_in(tmp_path, "dc", decks.stand_in(51.02, 48.98), ["mismatch_pct"])
     assert found["mismatch_pct"] > 4.0
 
 
 @pytest.mark.parametrize("offsets, worst", [((0.5, 1.0, -5.1, 0.0), 5.1), ((5.1, -0.2, 1.0, 0.0), 5.1),
                                             ((0.0, 0.1, 0.2, -4.9), 4.9)])
 def test_tracking_takes_the_worst_state(tmp_path, offsets, worst):
-    found = _run_bench(tmp_path, "buffer", _stand_in(50, 50, offsets), ["tracking_mv"])
+    found = decks.run_stand_in(tmp_path, "buffer", decks.stand_in(50, 50, offsets), ["tracking_mv"])
     assert found["tracking_mv"] == pytest.approx(worst, rel=1e-4)
 
 
 def test_leakage_reads_the_off_current(tmp_path):
-    block = _stand_in(50, 50).replace("Rref IREF VSS 100k", "Rref IREF VSS 100k\nRleak OUT VSS 1.1G")
-    found = _run_bench(tmp_path, "leak", block, ["leakage_na"])
+    block = decks.stand_in(50, 50).replace("Rref IREF VSS 100k", "Rref IREF VSS 100k\nRleak OUT VSS 1.1G")
+    found = decks.run_stand_in(tmp_path, "leak", block, ["leakage_na"])
     # 1.35 V over 1.1 GOhm is just past 1 nA
     assert found["leakage_na"] == pytest.approx(1.35 / 1.1, rel=1e-3)
 
 
 @pytest.mark.parametrize("offsets", [(0.0, 1.01, 0.0, 0.0), (0.0, 0.0, 0.0, -1.01)])
 def test_step_ringing_takes_the_worst_state(tmp_path, offsets):
-    found = _run_bench(tmp_path, "buffer_step", _stand_in(50, 50, offsets),
-                       ["buffer_ringing_mv", "buffer_overshoot_pct"], ".param vout=0.9\n")
+    found = decks.run_stand_in(tmp_path, "buffer_step", decks.stand_in(50, 50, offsets),
+                               ["buffer_ringing_mv", "buffer_overshoot_pct"], ".param vout=0.9\n")
     assert found["buffer_ringing_mv"] == pytest.approx(1.01, rel=1e-3)
     assert found["buffer_overshoot_pct"] == pytest.approx(max(0.0, max(offsets)) / 50 * 100, abs=1e-3)
 
 
 def test_slope_against_a_known_current(tmp_path):
-    found = _run_bench(tmp_path, "slope", _stand_in(50, 50),
-                       ["i_up_slope_ua", "i_dn_slope_ua", "slope_error_pct"],
-                       ".param camimc=2e-15 cpmimc=0.19e-15 m3_dw=-0.025e-6 tol_m3=0\n")
+    found = decks.run_stand_in(tmp_path, "slope", decks.stand_in(50, 50),
+                               ["i_up_slope_ua", "i_dn_slope_ua", "slope_error_pct"],
+                               ".param camimc=2e-15 cpmimc=0.19e-15 m3_dw=-0.025e-6 tol_m3=0\n")
     # the stand-in has no loop capacitor, so the bench's C_MIM shows as a surplus
     cmim = 4 * (2e-15 * 15.625 ** 2 + 0.19e-15 * 4 * 15.625)
     expected = 50 * (1e-9 + cmim) / 1e-9
@@ -423,9 +396,9 @@ def test_slope_against_a_known_current(tmp_path):
 
 
 def test_bench_without_its_figure_fails(tmp_path):
-    block = _stand_in(50, 50).replace("Bout VSS OUT", "* Bout VSS OUT")
+    block = decks.stand_in(50, 50).replace("Bout VSS OUT", "* Bout VSS OUT")
     with pytest.raises(spice.SpiceError):
-        _run_bench(tmp_path, "dc", block, ["mismatch_pct"])
+        decks.run_stand_in(tmp_path, "dc", block, ["mismatch_pct"])
 
 
 # ----------------------------------------------------------------------
@@ -437,7 +410,7 @@ TRAN = ["timing_error_ps", "supply_ua", "dum_step_mv", "net_charge_fc", "i_up_ua
 
 @pytest.mark.parametrize("i_up, i_dn", [(52.0, 48.0), (48.0, 52.0)])
 def test_tran_charge_both_orders(tmp_path, i_up, i_dn):
-    found = _run_bench(tmp_path, "tran", _stand_in(i_up, i_dn), TRAN, ".param vout=0.9\n")
+    found = decks.run_stand_in(tmp_path, "tran", decks.stand_in(i_up, i_dn), TRAN, ".param vout=0.9\n")
     # the stand-in switches at 0.9 V, the 50% points of 200 ps pulses
     charge = (i_up - i_dn) * 1e-6 * 200e-12
     assert found["net_charge_fc"] == pytest.approx(charge * 1e15, rel=2e-3)
@@ -446,13 +419,13 @@ def test_tran_charge_both_orders(tmp_path, i_up, i_dn):
 
 def test_tran_timing_just_past_the_row(tmp_path):
     # 2.52 uA for 200 ps over the 50 uA mean is 10.08 ps
-    found = _run_bench(tmp_path, "tran", _stand_in(51.26, 48.74), TRAN, ".param vout=0.9\n")
+    found = decks.run_stand_in(tmp_path, "tran", decks.stand_in(51.26, 48.74), TRAN, ".param vout=0.9\n")
     assert found["timing_error_ps"] > 10.0
 
 
 def test_tran_supply_just_past_the_row(tmp_path):
-    block = _stand_in(50, 50).replace("Rref IREF VSS 100k", "Rref IREF VSS 100k\nIload VDD VSS 145.01u")
-    found = _run_bench(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
+    block = decks.stand_in(50, 50).replace("Rref IREF VSS 100k", "Rref IREF VSS 100k\nIload VDD VSS 145.01u")
+    found = decks.run_stand_in(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
     # the 5 uA of IREF comes from VDD too
     assert found["supply_ua"] == pytest.approx(150.01, abs=1e-3)
 
@@ -462,48 +435,119 @@ def test_dum_step_takes_the_worst_edge_in_both_orders(tmp_path, slope):
     # DUM drifts from OUT by slope mV a cycle from the first measured edge at 8.5 ns,
     # so the worst edge is the last one or, with the sign turned, the first
     start = 0.0 if slope > 0 else -4 * slope
-    block = _stand_in(50, 50).replace(
+    block = decks.stand_in(50, 50).replace(
         "Bdum DUM VSS v = {v(out) + ", f"Bdum DUM VSS v = {{v(out) + ({start} + {slope}*(time-8.5e-9)/1.6e-9)*1e-3 + ")
-    found = _run_bench(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
+    found = decks.run_stand_in(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
     assert found["dum_step_mv"] == pytest.approx(5.2, rel=1e-3)
 
 
+SKEW = ("skew", "skew_step")
+
+
+@pytest.mark.parametrize("bench", SKEW)
 @pytest.mark.parametrize("up_level, dn_level, sign", [(1.2, 0.9, -1), (0.9, 1.2, 1)])
-def test_skew_reads_a_shortened_pulse_both_orders(tmp_path, up_level, dn_level, sign):
+def test_skew_reads_a_shortened_pulse_both_orders(tmp_path, bench, up_level, dn_level, sign):
     # a threshold 0.3 V above the 50% point shortens a pulse of 30 ps edges by
     # 2 x 30 ps x 0.3 / 1.8 = 10 ps
-    block = _stand_in(50, 50).replace("v(up) > 0.9 ?", f"v(up) > {up_level} ?").replace(
+    block = decks.stand_in(50, 50).replace("v(up) > 0.9 ?", f"v(up) > {up_level} ?").replace(
         "v(dn) > 0.9 ?", f"v(dn) > {dn_level} ?")
-    found = _run_bench(tmp_path, "skew", block, ["skew_error_ps", "skew_charge_fc"], ".param vout=0.9\n")
+    names = [f"{bench}_error_ps", f"{bench}_charge_fc"]
+    found = decks.run_stand_in(tmp_path, bench, block, names, ".param vout=0.9\n")
     # the behavioural threshold is crossed within one 2 ps time step
-    assert found["skew_error_ps"] == pytest.approx(10.0, abs=1.0)
-    assert found["skew_charge_fc"] == pytest.approx(sign * 0.5, abs=0.05)
+    assert found[names[0]] == pytest.approx(10.0, abs=1.0)
+    assert found[names[1]] == pytest.approx(sign * 0.5, abs=0.05)
+
+
+def _proportional(i_up, i_dn, extra_ua=0.0):
+    """The stand-in with currents in proportion to UP and DN, so that a pulse of
+    linear edges gives exactly its width at the 50% points, and extra_ua into OUT
+    from 1 ns on, which the held operating points never see."""
+    threshold = f"Bout VSS OUT i = {{(v(up) > 0.9 ? {i_up}e-6 : 0) - (v(dn) > 0.9 ? {i_dn}e-6 : 0)}}"
+    return decks.stand_in(i_up, i_dn).replace(threshold, (
+        f"Bout VSS OUT i = {{({i_up}e-6 * v(up) - {i_dn}e-6 * v(dn)) / 1.8}}\n"
+        f"Iextra VSS OUT pwl(0 0 1n {extra_ua}u)"))
+
+
+@pytest.mark.parametrize("bench", SKEW)
+@pytest.mark.parametrize("extra_ua", [0.315625, -0.315625])
+def test_skew_just_past_the_row_in_both_orders(tmp_path, bench, extra_ua):
+    # 0.315625 uA over a 1.6 ns cycle is 0.505 fC, 10.1 ps of the 50 uA mean
+    names = [f"{bench}_error_ps", f"{bench}_charge_fc"]
+    found = decks.run_stand_in(tmp_path, bench, _proportional(52, 48, extra_ua), names, ".param vout=0.9\n")
+    assert found[names[0]] == pytest.approx(10.1, abs=1e-3)
+    assert found[names[0]] > 10.0
+    assert found[names[1]] == pytest.approx(0.505 if extra_ua > 0 else -0.505, abs=1e-4)
+
+
+@pytest.mark.parametrize("bench", SKEW)
+def test_skew_without_its_current_fails(tmp_path, bench):
+    block = decks.stand_in(50, 50).replace("Bout VSS OUT", "* Bout VSS OUT")
+    with pytest.raises(spice.SpiceError):
+        decks.run_stand_in(tmp_path, bench, block, [f"{bench}_error_ps"], ".param vout=0.9\n")
+
+
+def test_skew_drain_holds_the_operating_point_only(tmp_path):
+    # DUM on 1 kOhm: the first pass drains I_DN / 8 (48 uA: 6 uA), and the last
+    # OUT's mean pumping current, (52 uA 400 ps - 48 uA 200 ps) / 1.6 ns = 7 uA,
+    # which sets DUM at -7 mV in the pumping operating point and nothing once
+    # released at the first edge
+    block = _proportional(52, 48).replace("Bdum DUM VSS v = ", "Rdum DUM VSS 1k\n* ")
+    edits = [("let i_up = $i_up", "meas tran dum_start find v(dum) at=0\nmeas tran dum_settled find v(dum) at=8.1n\n"
+                                 "let i_up = $i_up")]
+    found = decks.run_stand_in(tmp_path, "skew", block, ["dum_start", "dum_settled", "dum_drain_ua", "dum_first_ua"],
+                               ".param vout=0.9\n", edits)
+    assert found["dum_first_ua"] == pytest.approx(6.0, rel=1e-6)
+    assert found["dum_drain_ua"] == pytest.approx(7.0, rel=1e-4)
+    assert found["dum_start"] == pytest.approx(-7e-3, rel=1e-4)
+    assert found["dum_settled"] == pytest.approx(0.0, abs=1e-12)
+
+
+def _following(gain):
+    """The proportional stand-in whose OUT takes, while pumping, gain times the
+    step of the drain from 6 uA, as a buffer that has not settled would: the
+    drain of the pumping operating point is held on a node of 1 MOhm and 1 F."""
+    return _proportional(52, 48).replace("Bdum DUM VSS", (
+        "Vsense DUM DUMX 0\nBmem VSS mem i = {-i(vsense)}\nRmem mem VSS 1meg\nCmem mem VSS 1\n"
+        f"Bfollow VSS OUT i = {{(time > 0 ? 1 : 0) * {gain} * (v(mem) / 1e6 - 6e-6)}}\nBdum DUMX VSS"))
+
+
+@pytest.mark.parametrize("gain", [0.5, -0.5])
+def test_skew_drain_finds_the_steady_point_in_both_senses(tmp_path, gain):
+    # OUT's mean current is 7 uA + gain (d - 6 uA), so the steady drain is
+    # d = (7 - 6 gain) / (1 - gain): 8 uA and 6.667 uA
+    found = decks.run_stand_in(tmp_path, "skew", _following(gain), ["dum_drain_ua", "dum_first_ua"],
+                               ".param vout=0.9\n")
+    assert found["dum_first_ua"] == pytest.approx(6.0, rel=1e-6)
+    assert found["dum_drain_ua"] == pytest.approx((7.0 - 6.0 * gain) / (1 - gain), rel=1e-4)
+
+
+def test_skew_drain_with_no_steady_point_fails(tmp_path):
+    # OUT's mean current grows faster than the drain, so no drain is steady
+    with pytest.raises(spice.SpiceError, match="no steady drain"):
+        decks.run_stand_in(tmp_path, "skew", _following(1.5), ["skew_error_ps"], ".param vout=0.9\n")
+
+
+def test_skew_drain_stays_out_of_the_held_currents_and_the_window(tmp_path):
+    # DUM's current is copied into OUT: a drain left on in a held operating point
+    # would move I_UP or I_DN by 7 uA, and one left on while pumping would add
+    # 56 fC over the window, either far past 1 ps
+    block = _proportional(52, 48).replace("Bdum DUM VSS", "Vsense DUM DUMX 0\nFcopy VSS OUT Vsense 1\nBdum DUMX VSS")
+    found = decks.run_stand_in(tmp_path, "skew", block, ["skew_error_ps", "dum_drain_ua"], ".param vout=0.9\n")
+    assert found["dum_drain_ua"] == pytest.approx(7.0, rel=1e-4)
+    assert found["skew_error_ps"] < 1e-3
+
+
+def test_skew_supply_reads_a_known_load(tmp_path):
+    block = decks.stand_in(50, 50).replace("Rref IREF VSS 100k", "Rref IREF VSS 100k\nIload VDD VSS 145.01u")
+    found = decks.run_stand_in(tmp_path, "skew", block, ["skew_supply_ua"], ".param vout=0.9\n")
+    # the 5 uA of IREF comes from VDD too
+    assert found["skew_supply_ua"] == pytest.approx(150.01, abs=1e-3)
 
 
 def test_tran_without_its_current_fails(tmp_path):
-    block = _stand_in(50, 50).replace("Bout VSS OUT", "* Bout VSS OUT")
+    block = decks.stand_in(50, 50).replace("Bout VSS OUT", "* Bout VSS OUT")
     with pytest.raises(spice.SpiceError):
-        _run_bench(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
-
-
-def _gates_stand_in(p_lead, p_trail, n_lead, n_trail, late_ps=150):
-    """The stand-in charge_pump with internal switch gates that cross at known
-    levels: the PMOS gates UPB and UPD at p_lead on UP's leading edge and p_trail
-    on its trailing edge, the NMOS gates DND and DNB at n_lead and n_trail (V).
-    The gates follow a copy of UP and DN late_ps late, as the drivers do; at
-    150 ps the last measured cycle's crossings lie at 15.065 and 15.265 ns,
-    either side of the bench's 15.15 ns. On the copy's edges the two gates of a
-    pair move alike and meet at the set level; once the copy is high, the gate
-    that opens a switch is at its rail too."""
-    p = f"(time < 15.15e-9 ? {p_lead} : {p_trail})"
-    n = f"(time < 15.15e-9 ? {n_lead} : {n_trail})"
-    return _stand_in(50, 50).replace("Rref IREF VSS 100k\n", f"""Rref IREF VSS 100k
-Vlate LATE VSS pulse(0 1.8 {(500 + late_ps) * 1e-3:g}n 30p 30p 170p 1.6n)
-Bupb UPB VSS v = {{1.8 - v(late)}}
-Bupd UPD VSS v = {{v(late) < 1.799 ? max(0, v(late) - 1.8 + 2 * {p}) : 1.8}}
-Bdnd DND VSS v = {{v(late)}}
-Bdnb DNB VSS v = {{v(late) < 1.799 ? min(1.8, 2 * {n} - v(late)) : 0}}
-""")
+        decks.run_stand_in(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
 
 
 GATES = ["p_cross_v", "n_cross_v"]
@@ -511,7 +555,7 @@ GATES = ["p_cross_v", "n_cross_v"]
 
 @pytest.mark.parametrize("p_lead, p_trail", [(0.31, 0.1), (0.1, 0.31)])
 def test_gates_take_the_higher_pmos_crossing_in_both_orders(tmp_path, p_lead, p_trail):
-    found = _run_bench(tmp_path, "gates", _gates_stand_in(p_lead, p_trail, 1.7, 1.7), GATES, ".param vout=0.9\n")
+    found = decks.run_stand_in(tmp_path, "gates", decks.gates_stand_in(p_lead, p_trail, 1.7, 1.7), GATES, ".param vout=0.9\n")
     # 0.31 V is just past the row's 0.3 V; the stand-in's edges are 2 ps steps of 60 mV
     assert found["p_cross_v"] == pytest.approx(0.31, abs=0.03)
     assert found["p_cross_v"] > 0.3
@@ -519,7 +563,7 @@ def test_gates_take_the_higher_pmos_crossing_in_both_orders(tmp_path, p_lead, p_
 
 @pytest.mark.parametrize("n_lead, n_trail", [(1.49, 1.7), (1.7, 1.49)])
 def test_gates_take_the_lower_nmos_crossing_in_both_orders(tmp_path, n_lead, n_trail):
-    found = _run_bench(tmp_path, "gates", _gates_stand_in(0.1, 0.1, n_lead, n_trail), GATES, ".param vout=0.9\n")
+    found = decks.run_stand_in(tmp_path, "gates", decks.gates_stand_in(0.1, 0.1, n_lead, n_trail), GATES, ".param vout=0.9\n")
     assert found["n_cross_v"] == pytest.approx(1.49, abs=0.03)
     assert found["n_cross_v"] < 1.5
 
@@ -527,16 +571,16 @@ def test_gates_take_the_lower_nmos_crossing_in_both_orders(tmp_path, n_lead, n_t
 def test_gates_with_a_crossing_at_the_window_edge_fail(tmp_path):
     # 235 ps late, the leading crossings fall at 15.15 ns, where the windows part:
     # both figures read the far rail and fail their rows
-    block = _gates_stand_in(0.1, 0.1, 1.7, 1.7, late_ps=235)
-    found = _run_bench(tmp_path, "gates", block, GATES, ".param vout=0.9\n")
+    block = decks.gates_stand_in(0.1, 0.1, 1.7, 1.7, late_ps=235)
+    found = decks.run_stand_in(tmp_path, "gates", block, GATES, ".param vout=0.9\n")
     assert found["p_cross_v"] == pytest.approx(1.8)
     assert found["n_cross_v"] == pytest.approx(0.0)
 
 
 def test_gates_without_the_gate_nets_fail(tmp_path):
-    block = _gates_stand_in(0.1, 0.1, 1.7, 1.7).replace("Bdnb DNB", "Bdnb DNX")
+    block = decks.gates_stand_in(0.1, 0.1, 1.7, 1.7).replace("Bdnb DNB", "Bdnb DNX")
     with pytest.raises(spice.SpiceError):
-        _run_bench(tmp_path, "gates", block, GATES, ".param vout=0.9\n")
+        decks.run_stand_in(tmp_path, "gates", block, GATES, ".param vout=0.9\n")
 
 
 # ----------------------------------------------------------------------
@@ -544,9 +588,8 @@ def test_gates_without_the_gate_nets_fail(tmp_path):
 # hand and the timing against a known charge
 # ----------------------------------------------------------------------
 
-def _schematic_bench(tmp_path, bench, table, names, edits=()):
-    deck = terms.bench_deck(bench, "tt", 27, 0.9, list(edits), netlist.build(table).netlist())
-    return spice.values(spice.run(deck, tmp_path, bench), names)
+def _schematic_bench(tmp_path, bench, table, names, edits=(), process="tt", temp=27, vout=0.9):
+    return decks.run_schematic(tmp_path, bench, netlist.build(table).netlist(), names, edits, process, temp, vout)
 
 
 def test_short_form_against_forty_cycles(tmp_path, table):
@@ -583,6 +626,31 @@ def test_timing_against_a_known_charge(tmp_path, table, up_high, dn_high):
     assert found["net_charge_fc"] == pytest.approx(hand, abs=0.4)
     mean = (found["i_up_ua"] + found["i_dn_ua"]) / 2 * 1e-6
     assert found["timing_error_ps"] == pytest.approx(abs(found["net_charge_fc"]) * 1e-15 / mean * 1e12, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Steady skew on the schematic at sf_cold, against a long run
+# ----------------------------------------------------------------------
+
+# the skew_step deck, which has no DUM drain, with 150 cycles to settle and 5 measured
+LONG_SKEW = [
+    ("tran 1p 16.2n 0 2p", "tran 1p 248.2n 0 2p"),
+    ("if last lt 16.2n or last lt 16.1n", "if last lt 248.2n or last lt 248.1n"),
+    ("meas tran charge integ vout#branch from=8.1n to=16.1n", "meas tran charge integ vout#branch from=240.1n to=248.1n"),
+]
+
+
+def test_steady_skew_against_150_cycles_at_sf_cold(tmp_path, table):
+    runs = {"steady": ("skew", "skew_error_ps", []), "long": ("skew_step", "skew_step_error_ps", LONG_SKEW)}
+
+    def one(kind):
+        bench, figure, edits = runs[kind]
+        return kind, _schematic_bench(tmp_path / kind, bench, table, [figure], edits, "sf", -40, 0.45)[figure]
+
+    with ThreadPoolExecutor(2) as pool:
+        found = dict(pool.map(one, runs))
+    print(f"skew_error_ps at sf_cold, 0.45 V: {found['steady']:.3f} (steady form), {found['long']:.3f} (150 cycles)")
+    assert found["steady"] == pytest.approx(found["long"], abs=0.5)
 
 
 # ----------------------------------------------------------------------

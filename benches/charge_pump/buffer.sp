@@ -17,11 +17,28 @@ Xdut vdd 0 up dn iref out dum charge_pump
 
 .tran 0.5u 784u 0 0.5u
 
+.control
+run
+
+* an aborted run ends without an error status, so the deck quits with no
+* figure unless the run reached its stop time and the end of its last
+* window (780 us), allowing 1 fs for rounding; a run that saved no time
+* point keeps the 0
+let last = 0
+let last = time[length(time) - 1] + 1f
+if last lt 784u or last lt 780u
+  echo buffer ended at $&last s before its stop time or the end of a window
+  quit 1
+end
+
 * OUT passes 0.45 and 1.35 V 4 us into and before the end of each ramp
-.meas tran tracking_idle_mv max par('abs(v(dum) - v(out))*1000') from=6u to=186u
-.meas tran tracking_up_mv max par('abs(v(dum) - v(out))*1000') from=204u to=384u
-.meas tran tracking_dn_mv max par('abs(v(dum) - v(out))*1000') from=402u to=582u
-.meas tran tracking_both_mv max par('abs(v(dum) - v(out))*1000') from=600u to=780u
-.meas tran tracking_mv param='max(max(tracking_idle_mv, tracking_up_mv), max(tracking_dn_mv, tracking_both_mv))'
+let gap = abs(v(dum) - v(out)) * 1000
+meas tran tracking_idle_mv max gap from=6u to=186u
+meas tran tracking_up_mv max gap from=204u to=384u
+meas tran tracking_dn_mv max gap from=402u to=582u
+meas tran tracking_both_mv max gap from=600u to=780u
+let tracking_mv = max(max(tracking_idle_mv, tracking_up_mv), max(tracking_dn_mv, tracking_both_mv))
+print tracking_mv
+.endc
 
 .end

@@ -21,19 +21,41 @@ X2    vdd 0 0 vdd iref2 out dum2 charge_pump
 Iref3 vdd iref3 dc 5u
 X3    vdd 0 vdd vdd iref3 out dum3 charge_pump
 
+.csparam final = 'high'
+
 .tran 1n 500n
 
-.meas tran peak0 max v(dum0) from=21n to=500n
-.meas tran peak1 max v(dum1) from=21n to=500n
-.meas tran peak2 max v(dum2) from=21n to=500n
-.meas tran peak3 max v(dum3) from=21n to=500n
-.meas tran ring0 max par('abs(v(dum0) - v(out))') from=400n to=500n
-.meas tran ring1 max par('abs(v(dum1) - v(out))') from=400n to=500n
-.meas tran ring2 max par('abs(v(dum2) - v(out))') from=400n to=500n
-.meas tran ring3 max par('abs(v(dum3) - v(out))') from=400n to=500n
+.control
+run
+
+* an aborted run ends without an error status, so the deck quits with no
+* figure unless the run reached its stop time, where the last windows
+* end, allowing 1 fs for rounding; a run that saved no time point keeps
+* the 0
+let last = 0
+let last = time[length(time) - 1] + 1f
+if last lt 500n
+  echo buffer_step ended at $&last s before its stop time or the end of a window
+  quit 1
+end
+
+meas tran peak0 max v(dum0) from=21n to=500n
+meas tran peak1 max v(dum1) from=21n to=500n
+meas tran peak2 max v(dum2) from=21n to=500n
+meas tran peak3 max v(dum3) from=21n to=500n
+let gap0 = abs(v(dum0) - v(out))
+let gap1 = abs(v(dum1) - v(out))
+let gap2 = abs(v(dum2) - v(out))
+let gap3 = abs(v(dum3) - v(out))
+meas tran ring0 max gap0 from=400n to=500n
+meas tran ring1 max gap1 from=400n to=500n
+meas tran ring2 max gap2 from=400n to=500n
+meas tran ring3 max gap3 from=400n to=500n
 
 * no overshoot at all reads 0
-.meas tran buffer_overshoot_pct param='max(0, (max(max(peak0, peak1), max(peak2, peak3)) - high)/0.05*100)'
-.meas tran buffer_ringing_mv param='max(max(ring0, ring1), max(ring2, ring3))*1000'
+let buffer_overshoot_pct = max(0, (max(max(peak0, peak1), max(peak2, peak3)) - final) / 0.05 * 100)
+let buffer_ringing_mv = max(max(ring0, ring1), max(ring2, ring3)) * 1000
+print buffer_overshoot_pct buffer_ringing_mv
+.endc
 
 .end

@@ -22,6 +22,17 @@ Xdut vdd 0 up dn iref out dum charge_pump
 
 .control
 run
+
+* an aborted run ends without an error status, so the deck quits with no
+* figure unless the run reached its stop time and its last sample (40.4 us),
+* allowing 1 fs for rounding; a run that saved no time point keeps the 0
+let last = 0
+let last = time[length(time) - 1] + 1f
+if last lt 41u or last lt 40.4u
+  echo dc ended at $&last s before its stop time or its last sample
+  quit 1
+end
+
 linearize vout#branch
 * the ramps run 20 mV past both ends; OUT = 0.45 + 10 mV k lies at index
 * 12 + k on the way up and 202 - k on the way down

@@ -30,6 +30,18 @@ Xdut vdd 0 up dn iref out dum charge_pump
 
 .control
 tran 1p 16.2n 0 2p
+
+* an aborted run ends without an error status, so the deck quits with no
+* figure unless the run reached its stop time and the end of its last
+* window (15.9 ns), allowing 1 fs for rounding; a run that saved no time
+* point keeps the 0
+let last = 0
+let last = time[length(time) - 1] + 1f
+if last lt 16.2n or last lt 15.9n
+  echo gates ended at $&last s before its stop time or the end of a window
+  quit 1
+end
+
 let p_upper = (v(xdut.upb) + v(xdut.upd) + abs(v(xdut.upb) - v(xdut.upd))) / 2
 let n_lower = (v(xdut.dnd) + v(xdut.dnb) - abs(v(xdut.dnd) - v(xdut.dnb))) / 2
 * each window holds one crossing

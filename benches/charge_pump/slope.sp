@@ -27,20 +27,38 @@ Iref4 vdd iref4 dc 5u
 X4    vdd 0 0 vdd iref4 held_dn dum4 charge_pump
 Vheld_dn held_dn 0 0.9
 
+.csparam c_mim = 'cmim'
+
 .ic v(ramp_up)=0.85 v(ramp_dn)=0.95
 .tran 1n 2u 0 2n
 
-.meas tran t_up_low  when v(ramp_up)=0.88 rise=1
-.meas tran t_up_high when v(ramp_up)=0.92 rise=1
-.meas tran t_dn_high when v(ramp_dn)=0.92 fall=1
-.meas tran t_dn_low  when v(ramp_dn)=0.88 fall=1
-.meas tran i_up_slope_ua param='(1e-9 + cmim)*0.04/(t_up_high - t_up_low)*1e6'
-.meas tran i_dn_slope_ua param='(1e-9 + cmim)*0.04/(t_dn_low - t_dn_high)*1e6'
+.control
+run
 
-.meas tran i_up_held avg i(vheld_up) from=1u to=2u
-.meas tran i_dn_held avg i(vheld_dn) from=1u to=2u
-.meas tran i_up_dc_ua param='i_up_held*1e6'
-.meas tran i_dn_dc_ua param='-i_dn_held*1e6'
-.meas tran slope_error_pct param='max(abs(i_up_slope_ua/i_up_dc_ua - 1), abs(i_dn_slope_ua/i_dn_dc_ua - 1))*100'
+* an aborted run ends without an error status, so the deck quits with no
+* figure unless the run reached its stop time, where the held windows
+* end, allowing 1 fs for rounding; a run that saved no time point keeps
+* the 0
+let last = 0
+let last = time[length(time) - 1] + 1f
+if last lt 2u
+  echo slope ended at $&last s before its stop time or the end of a window
+  quit 1
+end
+
+meas tran t_up_low  when v(ramp_up)=0.88 rise=1
+meas tran t_up_high when v(ramp_up)=0.92 rise=1
+meas tran t_dn_high when v(ramp_dn)=0.92 fall=1
+meas tran t_dn_low  when v(ramp_dn)=0.88 fall=1
+let i_up_slope_ua = (1e-9 + c_mim) * 0.04 / (t_up_high - t_up_low) * 1e6
+let i_dn_slope_ua = (1e-9 + c_mim) * 0.04 / (t_dn_low - t_dn_high) * 1e6
+
+meas tran i_up_held avg i(vheld_up) from=1u to=2u
+meas tran i_dn_held avg i(vheld_dn) from=1u to=2u
+let i_up_dc_ua = i_up_held * 1e6
+let i_dn_dc_ua = -i_dn_held * 1e6
+let slope_error_pct = max(abs(i_up_slope_ua / i_up_dc_ua - 1), abs(i_dn_slope_ua / i_dn_dc_ua - 1)) * 100
+print i_up_slope_ua i_dn_slope_ua i_up_dc_ua i_dn_dc_ua slope_error_pct
+.endc
 
 .end

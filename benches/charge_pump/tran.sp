@@ -36,6 +36,18 @@ alter vdnh dc = 0
 
 * the run ends past the last window so that no step lands on its edge
 tran 1p 16.2n 0 2p
+
+* an aborted run ends without an error status and a window past its end
+* reads 0, so the deck quits with no figure unless the run reached its stop
+* time and the end of its last window (16.1 ns), allowing 1 fs for
+* rounding; a run that saved no time point keeps the 0
+let last = 0
+let last = time[length(time) - 1] + 1f
+if last lt 16.2n or last lt 16.1n
+  echo tran ended at $&last s before its stop time or the end of a window
+  quit 1
+end
+
 let i_up = $i_up
 let i_dn = $i_dn
 let current = (i_up + i_dn) / 2

@@ -104,6 +104,14 @@ def build(table):
     nets = [["OUT"] * columns_out + ["DUM"] * (cap["columns"] - columns_out) for _ in range(cap["rows"])]
     block.add("CLOOP", mim_array(cap["unit"], cap["unit"], cap["rows"], cap["columns"], nets=nets, bottom="VSS",
                                  name="cp_loop_cap"), ["OUT", "DUM", "VSS"])
+
+    # start-up: a diode from IREF's node into NCAS, conducting only while the bias
+    # loop is dead and IREF's node stands above NCAS. It is placed last because
+    # ngspice draws each device's mismatch in netlist order, and a device placed
+    # earlier would give every later device other samples.
+    startup = table["startup"]
+    block.device("STARTUP", startup["device"], startup["w"], startup["l"], startup["nf"], "IREF", "IREF", "NCAS",
+                 "VSS")
     return block.cell
 
 

@@ -94,16 +94,27 @@ PELGROM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856, "nfet_01v8_lvt": 5.456, "pfet
 # or high (NMOS). In scratch sweeps of the eleven corners at 0.45, 0.9 and 1.35 V,
 # NAND-latch drivers met the timing row only with 0.52 um NMOS stacks in the DN
 # latch, and with 1 fF more on each latch net they lost up to 64 ps of the UP pulse
-# at ss_hot.
+# at ss_hot. The DN side's long PMOS is 0.2 um: at 0.3 um its pair overlapped for
+# about 100 ps with the gates crossing near 1.78 V, and that conduction between OUT
+# and DUM took the steady skew row to 13.9 ps at sf_cold, 0.45 V (7.1 ps at 0.2 um,
+# while 0.15 um takes the crossing under 1.5 V at ff_hot).
 DRIVERS = {
     "l": 0.15,
     "inverter": {"n": 0.42, "p": 0.84},
     "pass_gate": {"n": 0.42, "p": 0.42},
     "up_second": {"n": 0.42, "p": 1.28, "l_n": 0.32},
-    "dn_second": {"n": 0.64, "p": 0.42, "l_p": 0.3},
+    "dn_second": {"n": 0.64, "p": 0.42, "l_p": 0.2},
     "up_final": {"n": 0.84, "p": 1.28},
     "dn_final": {"n": 0.42, "p": 1.0},
 }
+# start-up: a diode from IREF's node into NCAS. While the bias loop is dead, NCAS
+# sits near 0.13 V and IREF's source pulls its node towards VDD, so the diode
+# carries IREF into the NCAS generator until the cascodes conduct. Once started,
+# NCAS stands above IREF's node (the generator is longer than the reference) and
+# the diode is off with no gate drive. The sizing code refuses a generator that
+# leaves NCAS less than STARTUP_MARGIN_V above IREF's node at any corner.
+STARTUP = {"device": "nfet_01v8", "w": 1.0, "l": 1.0, "nf": 1}
+STARTUP_MARGIN_V = 0.1
 # the output stage's quiescent current, set by the class-AB control's loop: 9.1 uA at
 # tt in an operating point of the schematic (7.9 uA at ss_cold, 10.1 uA at ff_hot)
 QUIESCENT_UA = 9.0
@@ -158,7 +169,7 @@ def data_deck(process, temp):
                  + f"Isp{i} tp{i} 0 {FINGER_UA}u\n" + _line(f"cp{i}c", f"tp{i}", f"cp{i}", f"sp{i}", "vdd",
                  "pfet_01v8", p, MIRROR_L) + _line(f"sp{i}", f"sp{i}", f"tp{i}", "vdd", "vdd", "pfet_01v8", p,
                  MIRROR_L))
-        prints += [f"gen_n{i}_vds=v(sn{i})", f"gen_n{i}_vdsat={_probe(f'sn{i}', 'nfet_01v8')}[vdsat]",
+        prints += [f"gen_n{i}_gate=v(cn{i})", f"gen_n{i}_vds=v(sn{i})", f"gen_n{i}_vdsat={_probe(f'sn{i}', 'nfet_01v8')}[vdsat]",
                    f"gen_n{i}_cas=v(tn{i})-v(sn{i})", f"gen_n{i}_casat={_probe(f'cn{i}c', 'nfet_01v8')}[vdsat]",
                    f"gen_p{i}_vds=v(vdd)-v(sp{i})", f"gen_p{i}_vdsat=abs({_probe(f'sp{i}', 'pfet_01v8')}[vdsat])",
                    f"gen_p{i}_cas=v(sp{i})-v(tp{i})",
@@ -339,6 +350,8 @@ def branches(fingers, table):
         "p_cascode_generator": fingers["n_generator_feed"] * FINGER_UA,
         "buffer": BUFFER["tail_ua"] + 2 * BUFFER["fold_ua"] + 2 * BUFFER["control_ua"] + QUIESCENT_UA,
         "drivers": table["drivers"]["budget_ua"],
+        # the start-up diode draws from IREF's node, not from VDD, and only while dead
+        "startup": 0.0,
     }
 
 
@@ -385,6 +398,16 @@ def size(data):
                            "margin_v": round(margin(side, best), 4),
                            "vds": round(worst(f"gen_{side}{best}_vds", min), 4)}
     table["generator"] = generator
+
+    # start-up diode: NCAS over IREF's node once started, the reference's unit
+    # finger standing for IREF's node
+    i = generator["n"]["index"]
+    reverse = {name: corner[f"gen_n{i}_gate"] - corner["un_vgs"] for name, corner in data.items()}
+    least = min(reverse, key=reverse.get)
+    if reverse[least] < STARTUP_MARGIN_V:
+        raise ValueError(f"start-up: NCAS stands only {reverse[least]:.3f} V above IREF's node at {least}, "
+                         f"under {STARTUP_MARGIN_V} V, so the start-up diode would conduct once started")
+    table["startup"] = {**STARTUP, "reverse_v": round(reverse[least], 4), "reverse_corner": least}
 
     # headroom at both range ends, every corner: source and cascode in saturation
     table["headroom"] = {}

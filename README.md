@@ -36,7 +36,7 @@ The tools the project needs are listed in the following table.
 |---|---|
 | `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py` (MOSFETs, pairs, mirrors, matched arrays with the charge pump's two, via stacks, MIM arrays and lone rings, each device in its own ring), at tt, ss_cold and ff_hot, the library's rows (extracted 1:4 mirror ratio error, extracted ratio of the charge pump's arrays, extracted MIM net capacitance against the kit's expression) with their benches in `benches/primitives/`, and the two faults that the geometry check must catch (`abab_mirror`, `ring_gap`) |
 | `signoff/charge_pump.limits.toml` | the locked specification of the charge pump, copied unchanged |
-| `signoff/charge_pump.toml` | the charge pump on its schematic (no layout yet) at the eleven corners of the specification, with its benches in `benches/charge_pump/`, the project's own rows (slope, tracking, buffer step, buffer offset, DUM step, skew and the switch gates' crossings) and the `up_source_half_width` fault |
+| `signoff/charge_pump.toml` | the charge pump on its schematic (no layout yet) at the eleven corners of the specification, with its benches in `benches/charge_pump/`, the project's own rows (slope, tracking, buffer step, buffer offset, DUM step, skew in steady pumping and after a step, the switch gates' crossings and the three start-up rows) and the `up_source_half_width` and `startup_removed` faults |
 
 ## 4. Layout
 
@@ -53,7 +53,7 @@ The tools the project needs are listed in the following table.
 | `spinel/spice.py` | ngspice runs of the project, each in its own folder with `benches/.spiceinit` |
 | `benches/.spiceinit` | the kit's ngspice behaviour (`ngbehavior=hsa`) and one thread, for every project run |
 | `benches/primitives/` | benches of the library's rows: `mirror.sp` (1:4 mirror ratio) and `mim.sp` (MIM net capacitance) |
-| `benches/charge_pump/` | `dc`, `leak`, `slope`, `buffer`, `buffer_step`, `buffer_mc`, `tran`, `skew` and `gates` |
+| `benches/charge_pump/` | `dc`, `leak`, `slope`, `buffer`, `buffer_step`, `buffer_mc`, `tran`, `skew`, `skew_step`, `gates`, `startup` and `startup_idle` |
 | `signoff/` | configurations, the locked limits copy, the pending list |
 | `doc/` | primitives datasheet, design review table, charge pump design note |
 | `tests/` | pytest files, `cases/` for inputs written here, `faults/` for the planted faults of both configurations |
