@@ -38,7 +38,7 @@ The block's ports are listed in the following table.
      - output
      - dummy node, held at OUT by the buffer
 
-The schematic is built, with its switch drivers, and meets every row of the specification at the eleven corners on the schematic. The project's own ``skew`` row misses (section 6). Of the layout, the two matched arrays are built and signed off as sweep cells (section 5). The rest of the layout and every row on the extracted netlist are still open.
+The schematic is built, with its switch drivers and its start-up circuit, and meets every row of the specification and every own row but ``skew_step_error`` at the eleven corners on the schematic (section 6). Of the layout, the two matched arrays are built and signed off as sweep cells (section 5). The rest of the layout and every row on the extracted netlist are still open.
 
 2. Circuit
 ==========
@@ -57,9 +57,11 @@ The PMOS reference runs at a fifth of the output current rather than a tenth. It
 
 The PMOS switches are two fingers of 4 by 0.15 um in the n-well at VDD, and the NMOS switches one finger of 2 by 0.15 um. No finger is wider than 4 um, because a 0.15 um poly finger of 8 um is about 2.6 kOhm, which C-only extraction leaves out. The 8 um PMOS switch drops 50.5 mV at sf_cold, inside a 52 mV budget, and takes a fifth less gate charge than 10 um.
 
-Each input makes a true level A through two inverters and a complement B through a pass gate and an inverter, so A and B change at about the same time. Each switch gate follows A or B through one inverter: UPB (the OUT switch of the UP pair) from A, UPD (its DUM switch) from B, DND (the OUT switch of the DN pair) from B and DNB (its DUM switch) from A. The second inverters of the UP side have a long NMOS (0.42/0.32 um) and pass falling edges late; those of the DN side have a long PMOS (0.42/0.30 um) and pass rising edges late. So the gate that opens a switch moves after the gate that closes the other switch of its pair, and both switches conduct at the crossing (make before break). A gate that opens a switch moves on the same kind of edge at both ends of a pulse (UPD on a falling B when UP rises, UPB on a falling A when UP falls), so the late edges shift the start and the end of each current alike, and the widths of the UP and DN currents depend on the alignment of A and B rather than on the speed of either pair. The driver sizes are in ``DRIVERS`` of the sizing code.
+Each input makes a true level A through two inverters and a complement B through a pass gate and an inverter, so A and B change at about the same time. Each switch gate follows A or B through one inverter: UPB (the OUT switch of the UP pair) from A, UPD (its DUM switch) from B, DND (the OUT switch of the DN pair) from B and DNB (its DUM switch) from A. The second inverters of the UP side have a long NMOS (0.42/0.32 um) and pass falling edges late; those of the DN side have a long PMOS (0.42/0.20 um) and pass rising edges late. So the gate that opens a switch moves after the gate that closes the other switch of its pair, and both switches conduct at the crossing (make before break). A gate that opens a switch moves on the same kind of edge at both ends of a pulse (UPD on a falling B when UP rises, UPB on a falling A when UP falls), so the late edges shift the start and the end of each current alike, and the widths of the UP and DN currents depend on the alignment of A and B rather than on the speed of either pair. The driver sizes are in ``DRIVERS`` of the sizing code.
 
-The ``gates`` bench reads where each pair's gates cross: the PMOS gates at most 0.280 V (fs_hot, OUT = 1.35 V) against the 0.3 V row and the NMOS gates at least 1.715 V (ff_hot, 0.45 V) against the 1.5 V row (the signoff run of section 4).
+The ``gates`` bench reads where each pair's gates cross: the PMOS gates at most 0.280 V (fs_hot, OUT = 1.35 V) against the 0.3 V row and the NMOS gates at least 1.575 V (ff_hot, 0.45 V) against the 1.5 V row, in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828.
+
+The DN side's long PMOS was 0.42/0.30 um until the steady ``skew`` row was built. With it the NMOS pair overlapped for about 100 ps with its gates crossing near 1.78 V, and while both NMOS switches conduct, a DUM offset moves charge between OUT and DUM. A probe that held DUM high around one edge at a time at sf_cold, OUT = 0.45 V put 108 fF per volt of the 160 fF per volt of the whole cycle at the leading edge and 50 fF per volt at DN's trailing edge. In steady pumping with 400 ps UP and 200 ps DN pulses DUM swings about 8 mV, and the row read 13.9 ps at that point. Scratch runs of the schematic at that point gave 12.1 ps with 0.25 um, 9.1 ps with 0.22 um and 7.1 ps with 0.20 um (6.74 ps in the signoff run), while 0.15 um took the NMOS crossing to 1.41 V at ff_hot, under the row. Stronger DN final inverters made it worse (13.0 to 14.9 ps), and a DUM capacitor of 1.5 or 2 pF gave 10.8 and 9.1 ps, with 13.1% and 17.0% overshoot in ``buffer_step`` (9.6% at 2 pF with 16 um Miller units, for about 610 um2 more MIM). The 0.20 um device costs 140 mV of the NMOS crossing's margin and saves 0.3 uA of driver supply. Its sensitivity to wiring is listed with the drivers' (``checks:charge_pump:driver_wiring``).
 
 Two driver designs came before this one. Inverters and skewed inverters after an inverter and a pass gate missed the timing row by the delay difference between the two paths, which changes across corners. NAND latches (a cross-coupled pair for each switch pair) met the timing row on the schematic only with a DN latch tuned to 0.52 um NMOS stacks. In scratch runs, 1 fF more on each latch net took them to 75 ps at ss_cold and 53 ps at ss_hot, because each latch event waited on the last one and the chain was as long as the pulse at ss_hot. The present drivers draw 7.5 uA less at ff_hot. In scratch runs of the schematic with 1 fF more on each of their twelve nets the timing error reaches 9.3 ps (ss_cold, 0.45 V), and with 2 fF 23.6 ps (ss_cold, 0.9 V). The late edges come from weak devices that slow with load, so the drivers are sized again on the extracted steering core (``checks:charge_pump:driver_wiring`` in ``signoff/pending``).
 
@@ -69,6 +71,17 @@ Two driver designs came before this one. Inverters and skewed inverters after an
 The buffer's input stage is a pair of nfet_01v8_lvt (two fingers of 10 by 1 um a side, 1.25 uA tail) beside a pair of pfet_01v8_lvt (four fingers of 10 by 1 um a side, 1.25 uA tail). Their drains are folded into one cascode branch whose sources (8 by 2 um PMOS, 4 by 2 um NMOS, two fingers each) and cascodes share the pump's bias lines. A floating class-AB control (pfet_01v8_lvt 4/0.5 and nfet_01v8 1/0.5, biased by two diode stacks of 1.25 uA) sets the output stage, a pfet_01v8_lvt of 6/1 um and an nfet_01v8 of 10/0.5 um, at 9.1 uA at tt (7.9 uA at ss_cold, 10.1 uA at ff_hot, from operating points of the schematic). Two MIM units of 14 by 14 um (403 fF each) from DUM to the output gates compensate the loop.
 
 The output PMOS is an lvt device because a plain pfet_01v8 needs about 1.2 V of gate drive at ss_cold, which leaves no room for the control's bias stack under 1.8 V. A plain device was tried and the control's bias collapsed at the cold slow-PMOS corners (15.8% overshoot at ss_cold). An lvt output device of larger W/L was tried too, and at fs_hot its gate rose to 1.54 V, within 80 mV of the folded cascode's source. The 6/1 um device keeps that gate at or under 1.36 V.
+
+2.4 Start-up
+------------
+
+The bias is a loop. IREF enters the NMOS reference under a cascode gated by NCAS, NCAS comes from a diode fed by the PMOS side, and the PMOS reference is fed by an NMOS device under the same NCAS. The loop therefore holds a second state in which it carries no current. Powered up from 0 without a start-up circuit (VDD, OUT and IREF's mirror ramped over 1 us, UP and DN low), the schematic ends in that state at every one of the eleven corners, with NCAS at 0.13 V, IREF's node at 1.8 V and DUM 71 to 205 mV under OUT (scratch runs of the present schematic at OUT = 0.9 V). The buffer's tails are gated from IREF's node, so the dead block still draws 40 to 120 uA, and a circuit that sensed the supply current would not see the fault.
+
+The start-up circuit is one nfet_01v8 of 1 by 1 um, connected as a diode from IREF's node (drain and gate) into NCAS (source). While the loop is dead, NCAS stands near 0.13 V and IREF's source pulls its node towards VDD, so the diode conducts and carries IREF into the NCAS generator. NCAS then rises, the NMOS cascodes conduct, the reference takes IREF and its node falls, and the PMOS side feeds NCAS. Once started, NCAS stands above IREF's node, because the generator diode (1.5/6 um) runs at a larger overdrive than the reference finger (4/1 um) at the same 2.5 uA. The diode's source is then its highest terminal and its gate sits on its lowest, so it is off with no gate drive. A state in which it conducts for good would need IREF's node a threshold above NCAS while NCAS holds the cascodes on, so the reference would take IREF, and no such state exists. The diode draws nothing from VDD and puts no path on OUT or DUM. Its only requirement of the outside is that IREF's source reaches about a threshold above 0.13 V while the loop is dead, which the mirror of a current reference does.
+
+The sizing code reads NCAS (the generator diode's gate) and IREF's node (the reference finger's gate) at every corner from its data deck and refuses a generator that leaves NCAS less than 0.1 V above IREF's node. The least is 0.172 V at ff_cold. The ``startup`` bench powers the block up from 0 and compares it with its own operating points, and ``startup_idle`` reads the diode's current once started (section 6). The ``startup_removed`` fault leaves the diode out of the sizing table and the netlist and must fail ``startup_current``.
+
+The benches' operating points still need gmin stepping, but no longer to find the live state. ngspice's direct Newton iteration fails from its initial guess on every operating point of the block, and dynamic or true gmin stepping completes it. It fails the same way with IREF fed by an ideal source, by a pfet_01v8 mirror or with 1 MOhm on IREF's node, with 2000 iterations instead of 100, with DUM held by an ideal source, and on the bias alone with the buffer's devices removed (scratch operating points at tt, OUT = 0.9 V), so the cause is the stacked cascodes and the loop of the bias starting with every node at 0, not the buffer or the start-up diode. Before the diode, gmin stepping decided between two states and happened to find the live one. With one state left, any operating point it converges to is the state that power-up reaches, and ``startup_current`` compares the two at every corner.
 
 3. Sizing as code
 =================
@@ -80,7 +93,7 @@ Each device line of a primitive is written as unit fingers (``w`` of one finger,
 4. Budgets and simulated figures
 ================================
 
-Every simulated figure below comes from one run unless it names another: ``signoff run signoff/charge_pump.toml`` on the tree of commit bda090b, whose spec check took 331 s. The budgets are those that the sizing code of that commit writes into its table.
+Every simulated figure below comes from one run unless it names another: ``signoff run signoff/charge_pump.toml`` on the tree of commit bda090b, whose spec check took 331 s. The budgets are those that the sizing code of that commit writes into its table. Sections 4.2 and 6 give the figures of ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828, with the DN side's long driver PMOS at 0.20 um and the start-up diode. The term study of section 4.6 and the timing error over mismatch of section 4.7 were made with the 0.30 um device and were not run again.
 
 4.1 Headroom
 ------------
@@ -115,7 +128,7 @@ The switch drop is the largest over the corners, from the sizing code's data dec
 4.2 Supply current
 ------------------
 
-The supply current by branch is shown in the following table. The drivers' line is the supply charge per cycle of each side's drivers into the chosen switches, simulated at every corner by the sizing code's driver deck at 625 MHz with X at 1.39 V and Y at 0.41 V, where the gates hold the most charge, and taken at the worst corner (ff_hot). The sizing code refuses a total over 150 uA. The PMOS switch gate takes 11.15 fC from off to on at ff_hot and the NMOS gate 2.16 fC (operating points of the kit's models).
+The supply current by branch is shown in the following table. The drivers' line is the supply charge per cycle of each side's drivers into the chosen switches, simulated at every corner by the sizing code's driver deck at 625 MHz with X at 1.39 V and Y at 0.41 V, where the gates hold the most charge, and taken at the worst corner (fs_hot). The sizing code refuses a total over 150 uA. The PMOS switch gate takes 11.15 fC from off to on at ff_hot and the NMOS gate 2.16 fC (operating points of the kit's models).
 
 .. list-table::
    :header-rows: 1
@@ -135,12 +148,14 @@ The supply current by branch is shown in the following table. The drivers' line 
      - 5
    * - buffer (tails, folding sources, control bias, output at 9 uA)
      - 17.75
-   * - drivers at 625 MHz, ff_hot (UP side 35.64, DN side 17.92)
-     - 53.55
+   * - drivers at 625 MHz, fs_hot (UP side 35.58, DN side 17.68)
+     - 53.25
+   * - start-up diode once started (from IREF's node, not from VDD)
+     - 0
    * - total
-     - 146.30
+     - 146.00
 
-The ``tran`` bench measured 145.97 uA at ff_hot and OUT = 1.35 V, the worst of 33 points, in the clean-clone CI run of commit 7c33e52 (``signoff run signoff/charge_pump.toml``, the first with the matched arrays). ``tests/test_charge_pump.py`` compares the ``tran`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 4.03 uA below the row on the schematic, 6 uA short of the 10 uA that the plan keeps for the extracted wiring. Before the arrays it left 9.0 uA, and the two-finger generator feeds took 5 uA of it. The margin stays listed in ``signoff/pending`` (``checks:charge_pump:supply_margin``) until the drivers are sized again on the extracted steering core.
+The ``tran`` bench measured 145.63 uA at ff_hot and OUT = 1.35 V, the worst of 33 points, in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828. ``tests/test_charge_pump.py`` compares the ``tran`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 4.37 uA below the row on the schematic, 5.6 uA short of the 10 uA that the plan keeps for the extracted wiring. Before the arrays it left 9.0 uA, and the two-finger generator feeds took 5 uA of it. The start-up diode draws from IREF's node, not from VDD, and ``startup_idle`` reads at most 50 fA through it once started (sf_hot). The margin stays listed in ``signoff/pending`` (``checks:charge_pump:supply_margin``) until the drivers are sized again on the extracted steering core. The ``skew`` bench prints the supply of its pattern, 400 ps UP and 200 ps DN in steady pumping, which is not the row's condition: 150.48 uA at ff_hot, 1.35 V, because the buffer sources DN's mean current into DUM from VDD.
 
 4.3 Monte Carlo of the currents
 -------------------------------
@@ -353,7 +368,7 @@ NR and NG, and PG alone, have an odd count in each row. Their lone drains face e
 6. Rows on the schematic
 ========================
 
-The worst schematic figure of each row is shown in the following table, from the clean-clone CI run of commit 7c33e52 (``signoff run signoff/charge_pump.toml``, spec 281 s), with both arrays in the netlist. One row misses and is listed in ``signoff/pending`` with its figure. Each row itself stays open in ``signoff/pending`` until the layout exists.
+The worst schematic figure of each row is shown in the following table, from ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828 (spec 158 s on 8 cores), with the start-up diode and the DN side's 0.20 um driver PMOS. One row misses and is listed in ``signoff/pending`` with its figure. Each row itself stays open in ``signoff/pending`` until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +382,7 @@ The worst schematic figure of each row is shown in the following table, from the
    * - updn_mismatch
      - dc.mismatch_pct
      - 4 %
-     - 0.156 %
+     - 0.158 %
      - sf_cold
    * - current_accuracy
      - dc.current_error_pct
@@ -387,7 +402,7 @@ The worst schematic figure of each row is shown in the following table, from the
    * - tracking
      - buffer.tracking_mv
      - 5 mV
-     - 0.259 mV
+     - 0.258 mV
      - tt
    * - buffer_overshoot
      - buffer_step.buffer_overshoot_pct
@@ -402,17 +417,17 @@ The worst schematic figure of each row is shown in the following table, from the
    * - timing_error
      - tran.timing_error_ps
      - 10 ps
-     - 7.39 ps
+     - 7.17 ps
      - ss_hot, 1.35 V
    * - supply_current
      - tran.supply_ua
      - 150 uA
-     - 145.97 uA
+     - 145.63 uA
      - ff_hot, 1.35 V
    * - dum_step
      - tran.dum_step_mv
      - 5 mV
-     - 1.13 mV
+     - 0.988 mV
      - ss_hot, 1.35 V
    * - gate_cross_p
      - gates.p_cross_v
@@ -422,15 +437,39 @@ The worst schematic figure of each row is shown in the following table, from the
    * - gate_cross_n
      - gates.n_cross_v
      - at least 1.5 V
-     - 1.715 V
+     - 1.575 V
      - ff_hot, 0.45 V
    * - skew_error
      - skew.skew_error_ps
      - 10 ps
-     - 56.61 ps (missed)
+     - 6.74 ps
      - sf_cold, 0.45 V
+   * - skew_step_error
+     - skew_step.skew_step_error_ps
+     - 10 ps
+     - 48.52 ps (missed)
+     - ss_hot, 1.35 V
+   * - startup_gap
+     - startup.startup_gap_mv
+     - 5 mV
+     - 0.038 mV
+     - fs_hot, 100 us ramp
+   * - startup_current
+     - startup.startup_current_pct
+     - 1 %
+     - 0.00024 %
+     - fs_cold, 100 us ramp
+   * - startup_idle
+     - startup_idle.startup_idle_ua
+     - 1 uA
+     - 5.0e-8 uA (50 fA)
+     - sf_hot, 1 us ramp
 
-The timing error passes at all 33 points, from 0.10 to 7.39 ps. The skew error misses at 31 of 33 points (best 9.95 ps at tt_cold, 0.9 V). Its equal-pulse twin stays within 7.39 ps at the same points, so the 200 ps in which UP alone is high is the cause. In that time DUM gives the DN sink's 50 uA, 6.25 uA on average over a cycle. The buffer answers that within the bench's 16 ns only through its output stage's conductance (about 0.27 mS; the loop's unity-gain frequency is 5.45 MHz), so DUM settles 21 to 25 mV under OUT, which the charge per volt of section 4.6 turns into tens of picoseconds. A 200 ns scratch run at ff_hot and 1.35 V with the NAND-latch drivers ends at 4 ps, once the loop has taken the offset back. Twice the output stage's width gave 30.7 ps (sf_cold, 0.45 V) and 28.7 ps (ff_hot, 1.35 V) in scratch runs, for 10 uA more supply than the row leaves. Miller units of 10 um instead of 14 um changed nothing. ``signoff/pending`` lists the row with these attempts.
+The timing error passes at all 33 points, from 0.04 to 7.17 ps. The skew error in steady pumping passes at all 33 points, from 0.01 to 6.74 ps, where it read 13.47 ps at sf_cold, 0.45 V with the 0.30 um driver PMOS (section 2.2). The same pattern measured 8 ns after it starts from the idle operating point (``skew_step_error``) misses at 29 of 33 points (best 9.16 ps at ff_cold, 0.9 V). In that time DUM first gives up a mean 6.25 uA and the skew charge on top, which the buffer answers within 16 ns only through its output stage's conductance (about 0.27 mS; the loop's unity-gain frequency is 5.45 MHz), so DUM settles tens of millivolts under OUT before the loop takes the offset back over about 100 ns. A lock holds its pattern for far longer than that, so the steady figure is the one that sets the DLL's static phase error, and the 5-cycle figure is printed and listed. Twice the output stage's width gave 30.7 ps (sf_cold, 0.45 V) and 28.7 ps (ff_hot, 1.35 V) on the 5-cycle figure in scratch runs with the earlier drivers, for 10 uA more supply than the row leaves, and Miller units of 10 um instead of 14 um changed nothing.
+
+The start-up rows hold at every corner for both ramps and all three levels of OUT. The powered-up block differs from its operating points by at most 0.00024% in I_UP and I_DN, DUM stands within 0.038 mV of OUT 4 us after the ramp, and the diode carries at most 50 fA once started. The ``startup_removed`` fault of the same run leaves the diode out and is caught by ``startup_current`` at all 22 points (100.0%, worst 100.0038% at sf_hot, 1 us). Its ``startup`` runs read I_UP and I_DN of 1.3 nA or less after the power-up against about 50 uA in the operating points, and its netlist holds no start-up device, so the faulted block is dead because the diode is gone.
+
+The supply of the skew pattern (``skew.skew_supply_ua``) is printed and is not a row: 150.48 uA at ff_hot, 1.35 V (section 4.2).
 
 7. Benches
 ==========
@@ -439,16 +478,20 @@ The benches in ``benches/charge_pump/`` feed IREF from an ideal 5 uA source and 
 
 ``tests/test_charge_pump.py`` runs ``dc``, ``buffer``, ``leak``, ``buffer_step`` and ``slope`` on a stand-in block of behavioural sources with known currents and offsets. It covers each worst-of pick in both orders, values just past each limit, and a stand-in without its output current, which must fail. ``make mc SAMPLES=N`` runs the two Monte Carlo benches and ``tran`` at tt with N samples, ``tran`` at its three voltages. ``make terms CORNER=name`` runs the study of section 4.6.
 
-``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and pumps with 200 ps UP and DN pulses (30 ps edges) every 1.6 ns from the idle operating point. It measures cycles 6 to 10 and takes I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew`` is the same with a 400 ps UP pulse. ``gates`` pumps as ``tran`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle, in windows that part at 15.15 ns between the leading crossings (15.00 to 15.08 ns in scratch runs of these drivers at the eleven corners) and the trailing ones (15.20 to 15.27 ns). Where the windows part, both pairs must stand near their rails (the upper PMOS gate over 1.2 V, the lower NMOS gate under 0.6 V), or both figures read the far rail and fail, so a crossing that moves to the edge of a window cannot pass unseen. The tests run ``tran`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge) and run ``tran`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels 150 ps after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, a stand-in whose crossings fall where the windows part, whose figures must read the far rails, and a stand-in without DNB, which must fail.
+``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and pumps with 200 ps UP and DN pulses (30 ps edges) every 1.6 ns from the idle operating point. It measures cycles 6 to 10 and takes I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew_step`` is the same with a 400 ps UP pulse. ``skew`` holds the same pattern in steady pumping: its pumping operating point is taken with a bench-only current drawn out of DUM, released over the first leading edge, and the value of that current is found in three passes of the same 16 ns deck. The first draws I_DN 200 ps / 1.6 ns, the second OUT's mean current in the first pass, and the third the point where the straight line through both passes gives OUT's mean current back, since in steady pumping DUM gives up over a cycle exactly the charge that OUT takes. The first value alone leaves the skew charge out and read 9.42 ps at sf_cold, 0.45 V with the earlier drivers, against 13.91 ps after 150 cycles. ``tests/test_charge_pump.py`` compares the three-pass form at that point with 150 settling cycles of ``skew_step`` (6.74 against 7.08 ps, within 0.5 ps). A point takes about 25 s against about 90 s for 150 cycles. ``gates`` pumps as ``tran`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle, in windows that part at 15.15 ns between the leading crossings (15.00 to 15.08 ns in scratch runs of these drivers at the eleven corners) and the trailing ones (15.20 to 15.27 ns). Where the windows part, both pairs must stand near their rails (the upper PMOS gate over 1.2 V, the lower NMOS gate under 0.6 V), or both figures read the far rail and fail, so a crossing that moves to the edge of a window cannot pass unseen. The tests run ``tran`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge) and run ``tran`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels 150 ps after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, a stand-in whose crossings fall where the windows part, whose figures must read the far rails, and a stand-in without DNB, which must fail.
+
+Every transient bench prints no figure when its analysis ends before its stop time or before the end of a window, because ngspice ends an aborted transient without an error status and an ``integ`` over a window past the end reads 0. The pumping and ramp benches compare the last time point with both and quit with an error, and the start-up benches print a line without a figure. ``tests/test_bench_runs.py`` cuts each transient deck's stop time short of its first window on a stand-in and expects no figure, runs each deck whole and expects its figure, and stops ``tran`` on a stand-in with a real "timestep too small". It also runs ``tran`` on the schematic at ss_cold and 1.35 V with a 0.25 ps maximum step against the deck's 2 ps step: 5.638 against 5.702 ps.
+
+``startup`` ramps VDD, OUT and the reference of a 1:1 pfet_01v8 mirror that feeds IREF from 0 over 1 us or 100 us (the rows' ``ramp``), with UP and DN low, for three instances at OUT = 0.45, 0.9 and 1.35 V. The mirror keeps IREF's node under VDD. After 4 us more it reads DUM against OUT, then holds UP alone high for 2 us and DN alone for 2 us and compares the mean current of the second microsecond of each with the same state's operating point, which the sources' DC values give. ``startup_idle`` repeats the power-up and reads the start-up diode's drain current by its path in the schematic. ``tests/test_startup.py`` runs both on stand-in blocks: one dead after the power-up (100%), one whose start-up device draws 2.6 uA and passes the other two rows, values of 1.01 and 0.99 against each limit with the worst level first or last, stand-ins without output current or without the start-up device, and runs cut short of a window or of the stop time, which print no figure.
 
 8. Not covered yet
 ==================
 
 The following are open and listed in ``signoff/pending``.
 
-- The skew error (56.61 ps worst), which needs a buffer with several times the output conductance or a faster loop within the supply row.
-- The drivers' margin for wiring: 1 fF more on each driver net takes the timing error to 9.3 ps, 2 fF to 23.6 ps (scratch runs), so they are sized again on the extracted steering core.
-- The supply's margin for wiring: 4.03 uA under the row against the 10 uA that the plan keeps (section 4.2).
-- The layout beyond the two matched arrays, and every row on the extracted netlist. No figure of the block comes from an extracted netlist.
+- The skew error 8 ns after a step of the pattern (``skew_step_error``, 48.52 ps worst), which needs a buffer loop several times faster within the supply row. The steady figure meets its row.
+- The drivers' margin for wiring: in scratch runs with 1 fF more on each of the twelve driver nets the timing error reaches 11.79 ps at ss_hot, 1.35 V with the present drivers (6.77 ps with the 0.30 um DN device), so they are sized again on the extracted steering core.
+- The supply's margin for wiring: 4.37 uA under the row against the 10 uA that the plan keeps (section 4.2).
+- The layout beyond the two matched arrays, and every row on the extracted netlist. No figure of the block comes from an extracted netlist. ``startup_idle`` reads the diode by its schematic path, which an extracted netlist renumbers.
 - The fault ``no_dummy_switch``, the LEF, the Verilog-A model and its ``model_error`` row, and the datasheet.
-- The Monte Carlo stretch rows of the currents (8.10% against 6%) and of the buffer offset (11.17 mV against 3 mV), which together set the timing error over mismatch (section 4.7).
+- The Monte Carlo stretch rows of the currents (8.10% against 6%) and of the buffer offset (11.17 mV against 3 mV), which together set the timing error over mismatch (section 4.7). ngspice draws each device's mismatch in netlist order, so the start-up diode is placed last. Placed before the switches, it gave every later device other samples, and the buffer offset rows read 8.48, 7.56 and 7.57 mV instead, which shows how loosely 40 samples fix a 3 sigma figure.

@@ -5,7 +5,7 @@ Design review: findings table
 1. Findings
 ===========
 
-The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. A third review read the landed primitives and a floorplan. Its findings 4.1 and 4.2 are M1 and M2 of section 3, and 4.3 and 4.4 stand at the end of this table. A fourth review read the layout plan, and its findings 5.1 and 5.3 follow them. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
+The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. A third review read the landed primitives and a floorplan. Its findings 4.1 and 4.2 are M1 and M2 of section 3, and 4.3 and 4.4 stand at the end of this table. A fourth review read the layout plan, and its findings 5.1 and 5.3 follow them. A fifth review powered the schematic up and ran its benches again by other methods, and its findings 6.1 to 6.7 follow those. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - The first estimate of CI time is 105 to 120 core-minutes, over 60 minutes on 2 cores.
      - serious risk
      - Short ``tran`` form, ``slope`` with its own step, C-only parasitics, run times printed by CI.
-     - Partly: CI prints the wall time of ``make`` and of each configuration. The short-form comparison is not built yet.
+     - Partly: CI prints the wall time of ``make`` and of each configuration. ``tests/test_charge_pump.py`` compares the short ``tran`` form with 40 cycles at tt and 0.9 V (within 0.5 ps), and the three-pass ``skew`` form with 150 cycles at sf_cold and 0.45 V (finding 6.6).
    * - 1.10
      - A Monte Carlo row at 0.9 V alone misses the range ends, where the mismatch is spent.
      - minor
@@ -96,6 +96,41 @@ The plan of the charge pump and its library had two reviews before any design wo
      - serious
      - The fault halves the UP source's finger count in the sizing code (20 to 10), its cascode following from the same entry; the array takes the odd count of 5 a row beside a break.
      - The ``up_source_half_width`` fault of ``signoff/charge_pump.toml``. In the clean-clone CI run of commit 7c33e52 its faults check reports it caught by ``spec:updn_mismatch/schematic``, 66.99% against 4% at sf_cold and outside at all 11 corners. The ``dc`` runs of its record read I_UP 24.90 uA and I_DN 49.91 uA at tt (I_UP 24.87 to 24.92 uA over the corners), and its netlist holds PS and PSC at m = 10, so the row fails because I_UP is halved. It is judged on the schematic, since the block's layout is not built yet.
+   * - 6.1
+     - VDD, IREF and OUT ramped from 0 over 1 us or 100 us with UP and DN low leave the block with NCAS at 0.13 to 0.34 V, IREF's node at its source's compliance and DUM 96 to 186 mV under OUT, at tt, ss_cold, ff_hot, sf_cold and fs_hot. The bias loop holds a state with no current, and the operating points reach the live state only through gmin stepping.
+     - serious
+     - A start-up diode (nfet_01v8, 1 by 1 um) from IREF's node into NCAS, which conducts only while IREF's node stands a threshold above NCAS. Once started NCAS stands above IREF's node and the diode is off; the sizing code refuses a generator that leaves less than 0.1 V (0.172 V at ff_cold). A ``startup`` bench and the ``startup_removed`` fault.
+     - On the schematic: ``startup_gap`` (0.038 mV worst, fs_hot), ``startup_current`` (0.00024%, fs_cold) and ``startup_idle`` (50 fA, sf_hot) at the eleven corners, both ramps and OUT = 0.45, 0.9 and 1.35 V, in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828. The ``startup_removed`` fault of that run is caught by ``startup_current`` at all 22 points, with I_UP and I_DN of 1.3 nA or less after the power-up. Without the diode the present schematic powered up dead at all eleven corners in scratch runs. The operating points still need gmin stepping to converge, from the bias's stacked cascodes starting at 0, but with one state left they find the state that power-up reaches (charge pump design note, section 2.4). The extracted netlist is not covered yet.
+   * - 6.2
+     - The ``tran`` deck at ss_cold with reltol 1e-5 stopped at 2.1 ns with "timestep too small"; ngspice ended without an error status, the ``integ`` over 8.1 to 16.1 ns read 0 and the deck printed ``timing_error_ps = 0``.
+     - serious
+     - Every transient bench compares the last time point of its run with its stop time and with the end of every window, and prints no figure when either is short.
+     - ``tests/test_bench_runs.py``: each transient deck cut short of its first window prints no figure and whole prints its figure, on stand-ins, and ``tran`` stopped by a real "timestep too small" on a stand-in prints none; ``tests/test_startup.py`` does the same for the start-up benches, cut short of a window or of the stop time. In scratch runs the tenfold tighter reltol did not abort the present schematic at ss_cold. At ss_cold and 1.35 V the ``tran`` figure reads 5.702 ps with the deck's 2 ps step and 5.638 ps with 0.25 ps (the test asks for 0.5 ps).
+   * - 6.3
+     - The ``skew`` row read 56.61 ps at sf_cold, 0.45 V, 8 ns after UP widened, with DUM 21 mV under OUT, because the buffer's loop needs about 100 ns to carry DUM's new mean current; after 145 cycles the same point read 13.9 ps.
+     - moderate
+     - ``skew`` judges the pattern in steady pumping, and the 5-cycle form stays as ``skew_step`` with its row, printed and listed.
+     - The ``skew`` and ``skew_step`` benches and rows. The plan's pre-load of I_DN 200 ps / 1.6 ns read 9.42 ps at that point against 13.91 ps after 150 cycles, because DUM also gives up the skew charge, so ``skew`` finds DUM's mean current in three passes (charge pump design note, section 7). ``tests/test_charge_pump.py`` compares it at sf_cold, 0.45 V with 150 settling cycles (6.74 against 7.08 ps). ``skew_step_error`` reads 48.52 ps (ss_hot, 1.35 V) in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828 and is listed.
+   * - 6.4
+     - The plan's supply table totalled 124 uA while the measured branches total 146.30 uA, 3 uA remained for wiring with a start-up circuit, and the steady skew pattern read 150.78 uA at ff_hot.
+     - serious
+     - The table rebuilt from the measured branches, the row judged in lock, at least 11 uA freed on the schematic before the block is assembled, the held-skew supply printed.
+     - Half: the design note's supply table holds the measured branches and the start-up diode, which draws nothing from VDD (146.00 uA predicted), and ``tran.supply_ua`` reads 145.63 uA (ff_hot, 1.35 V) in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828. ``skew.skew_supply_ua`` prints 150.48 uA there and is not a row. The margin for wiring (4.37 uA against 10 uA) stays listed as ``checks:charge_pump:supply_margin``, to be freed with the drivers on the extracted steering core.
+   * - 6.5
+     - In steady pumping the ``skew`` row still missed: 13.9 ps at sf_cold, 0.45 V and 11.8 ps at ff_cold, from DUM's 8 mV swing and the 40 to 118 fF per volt of conduction between OUT and DUM through the overlapping switches; 1.5 pF on DUM gave 10.8 ps and 4 pF 6.1 ps with 27.9% overshoot.
+     - serious
+     - A circuit change with less conduction between OUT and DUM during the overlap, or more DUM capacitance with the buffer compensated again.
+     - On the schematic: the DN side's long driver PMOS went from 0.42/0.30 to 0.42/0.20 um, which shortens the NMOS pair's overlap, and ``skew_error`` reads at most 6.74 ps (sf_cold, 0.45 V) at all 33 points in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828, with ``gate_cross_n`` at 1.575 V against 1.5 V. The attempts (0.25, 0.22 and 0.15 um, stronger DN final inverters, 1.5 and 2 pF on DUM) are in the charge pump design note, section 2.2. With 1 fF more on each driver net the timing error reaches 11.79 ps in scratch runs, which stays listed as ``checks:charge_pump:driver_wiring``. The extracted netlist is not covered yet.
+   * - 6.6
+     - A point of 150 settling cycles takes 101 to 133 s against 14 s for ``tran``, so 33 points on two netlists would take 110 to 146 core-minutes.
+     - serious
+     - The steady form starts from an operating point with a bench-only current drawn out of DUM, released when pumping starts, and is compared once with a 150-cycle run.
+     - The three-pass ``skew`` deck takes about 25 s a point and its comparison test about 66 s. ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828 spent 1151 s of processor time on the whole configuration, faults included. CI prints the wall time of each configuration.
+   * - 6.7
+     - An always-on pfet_01v8 of 0.42/4 um from VDD to NCAS starts the block and passes both start-up rows while drawing 2.6 to 3.1 uA against a 1 uA budget.
+     - serious
+     - The start-up circuit's own current once started is a row of at most 1 uA at every corner.
+     - ``startup_idle`` reads the diode's drain current after the power-up, at most 50 fA (sf_hot) in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828. ``tests/test_startup.py`` runs it on a stand-in whose start-up device draws 2.6 uA, which passes ``startup_gap`` and ``startup_current`` and fails ``startup_idle``, and on values of 1.01 and 0.99 uA with the worst level first or last. On an extracted netlist the bench needs a probe that the extraction keeps (listed with the row).
 
 2. Review of the landed primitives
 ==================================

@@ -2,13 +2,10 @@ dc: charge pump output currents over the output range, UP only then DN only
 * ======================================================================
 * dc.sp   I_UP and I_DN from OUT = 0.45 to 1.35 V
 * ======================================================================
-* OUT is ramped at 50 mV/us from 0.43 to 1.37 V with UP high and back with DN high, on
-* one instance, so a mismatch sample is the same part in both. A DC sweep of
-* this block falls back to gmin stepping at every point and takes a minute a
-* run; the ramp takes seconds. A current into OUT reads positive through Vout.
-* The loop capacitor's share of the ramp, 2.1 pF x 50 mV/us = 0.1 uA, lowers
-* both currents alike, so it leaves the mismatch and moves the current error
-* by 0.2% at most.
+* OUT is ramped at 50 mV/us with UP high and back with DN high, on one
+* instance, so a mismatch sample is the same part in both; a DC sweep
+* falls back to gmin stepping at every point. A current into OUT reads
+* positive through Vout.
 
 Vdd  vdd  0 {vdd}
 Iref vdd  iref dc 5u

@@ -2,21 +2,10 @@ gates: where the gates of each switch pair cross while pumping at 625 MHz, OUT h
 * ======================================================================
 * gates.sp   make before break: the crossing level of each switch pair
 * ======================================================================
-* As tran, without the held currents. Each pair's two gates cross once at
-* each edge. The PMOS pair (UPB to the OUT switch, UPD to the DUM switch)
-* conducts at the crossing only if the gates cross low, and the NMOS pair
-* (DND, DNB) only if they cross high. The crossing level is the lowest
-* point of the upper of the two PMOS gates and the highest point of the
-* lower of the two NMOS gates, read at both edges of the last measured
-* cycle, which leads at 14.9 ns and trails at 15.1 ns (50% points at
-* 14.915 and 15.115 ns). The bench reads the block's internal gate nets.
-* In scratch runs of the present drivers at the eleven corners the
-* leading crossings fell between 15.00 and 15.08 ns and the trailing ones
-* between 15.20 and 15.27 ns, so the windows part at 15.15 ns, where the
-* upper PMOS gate stood at 1.66 V or more and the lower NMOS gate at
-* 0.10 V or less. Should a crossing come near 15.15 ns, the end of a
-* window would stand in for it; the bench then reads both figures at the
-* far rail (1.8 V and 0 V), which fails both rows.
+* As tran, without the held currents. The crossing level is the lowest
+* point of the upper PMOS gate and the highest of the lower NMOS gate, read
+* at both edges of the last measured cycle in windows that part at 15.15 ns;
+* where a pair is not at its rails there, both figures read the far rail.
 
 .csparam high = 'vdd'
 

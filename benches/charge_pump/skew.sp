@@ -2,21 +2,10 @@ skew: charge pump in steady pumping at 625 MHz with 400 ps UP and 200 ps DN puls
 * ======================================================================
 * skew.sp   net charge against the held currents times the pulse widths
 * ======================================================================
-* As tran, with UP high for 400 ps (50% points) from the same leading
-* edge as DN's 200 ps. The net charge of a cycle is compared with
-* I_UP 400 ps - I_DN 200 ps from the two operating points.
-* In steady pumping DUM gives up, over a cycle, the charge that OUT
-* takes, about I x 200 ps and the skew charge on top, and DUM's buffer
-* needs about 100 ns to carry that mean current. Gdrain draws it out of
-* DUM in the pumping operating point and is released over the first
-* leading edge, so the 5 settling cycles start from steady pumping. Its
-* value is found in three passes of the same 16 ns: I_DN 200 ps / 1.6 ns,
-* then OUT's mean current in the first pass, then the point where the
-* line through both passes gives OUT's mean current back. The first
-* value alone leaves out the skew charge and reads 9.4 ps at sf_cold,
-* OUT = 0.45 V, against 13.9 ps after 150 cycles. Gdrain is set only
-* after the held operating points. IREF is fed from VDD, so the VDD
-* source carries it.
+* As tran, with UP high for 400 ps from DN's leading edge, in steady
+* pumping: Gdrain draws DUM's mean current in the pumping operating point,
+* found in three passes, and is released over the first leading edge.
+* IREF is fed from VDD, so the VDD source carries it.
 
 .csparam high = 'vdd'
 

@@ -3,14 +3,9 @@ startup: charge pump powered up from 0 over {ramp} at OUT = 0.45, 0.9 and 1.35 V
 * startup.sp   power-up from 0 against the operating point
 * ======================================================================
 * One instance a level of OUT, each fed IREF by its own 1:1 pfet_01v8
-* mirror at VDD, so that IREF's node cannot rise past VDD. VDD, OUT and
-* the mirror's reference ramp from 0 over {ramp} with UP and DN low; after
-* 4 us more DUM is compared with OUT. UP alone is then high for 2 us and
-* DN alone for 2 us, and the mean current of the second microsecond of
-* each is compared with the same state's operating point, which the
-* sources' DC values give. A dead block carries no current, so it reads
-* near 100%. No figure is printed if the run ends before its last window
-* or the operating point carries no current.
+* mirror at VDD. The operating points come from the sources' DC values.
+* No figure is printed if the run ends before its stop time or its last
+* window, or an operating point carries no current.
 
 .csparam ramp = {ramp}
 .csparam stop = 'ramp + 8.1u'

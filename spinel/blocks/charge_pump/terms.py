@@ -1,29 +1,9 @@
 # ======================================================================
 # terms.py   the charge pump's timing error split into its terms
 # ======================================================================
-# Runs the `tran` bench on the schematic at one corner and three output
-# voltages, four times each, with one edit a run:
-#   full      the bench as it is
-#   held      DUM held at OUT by an ideal source, which removes the buffer
-#   offset    DUM held 5 mV above OUT, so the charge that a DUM offset
-#             moves is read as charge per millivolt
-#   half      as held, with IREF and so every current halved
-# and splits the full run's net charge per cycle into
-#   static     (I_UP - I_DN) x 200 ps, from the held run's held currents
-#   drivers    I x dw: the UP and DN switch currents flow for effective
-#              widths that differ by dw, which the drivers set
-#   residue    the charge that the switching gates inject and feed through
-#              and leave after a whole cycle
-#   sharing    that charge per millivolt (fC per mV, which is pF) x the
-#              signed V(DUM) - V(OUT) before the edges; it holds C_X + C_Y
-#              and the path through both switches of a pair while they overlap
-#   transient  full - held - sharing: DUM moving while the pump switches
-# The held and half runs give held - static at two currents, which is
-# I dw + residue if neither dw nor the residue depends on the current; that
-# assumption splits the two. Each term is given in ps of the mean current,
-# with its sign, beside the budget of the design note. The terms add up to
-# the full run's net charge by construction, so the split is checked in
-# tests against made-up runs, and the static term against the dc bench.
+# Runs the tran bench on the schematic at one corner and three output
+# voltages, four times each (full, held, offset, half), and splits the net
+# charge per cycle into the terms of the design note, section 4.6.
 
 import argparse
 import json
