@@ -79,7 +79,7 @@ The bias is a loop. IREF enters the NMOS reference under a cascode gated by NCAS
 
 The start-up circuit is one nfet_01v8 of 1 by 1 um, connected as a diode from IREF's node (drain and gate) into NCAS (source). While the loop is dead, NCAS stands near 0.13 V and IREF's source pulls its node towards VDD, so the diode conducts and carries IREF into the NCAS generator. NCAS then rises, the NMOS cascodes conduct, the reference takes IREF and its node falls, and the PMOS side feeds NCAS. Once started, NCAS stands above IREF's node, because the generator diode (1.5/6 um) runs at a larger overdrive than the reference finger (4/1 um) at the same 2.5 uA. The diode's source is then its highest terminal and its gate sits on its lowest, so it is off with no gate drive. A state in which it conducts for good would need IREF's node a threshold above NCAS while NCAS holds the cascodes on, so the reference would take IREF, and no such state exists. The diode draws nothing from VDD and puts no path on OUT or DUM. Its only requirement of the outside is that IREF's source reaches about a threshold above 0.13 V while the loop is dead, which the mirror of a current reference does.
 
-The sizing code reads NCAS (the generator diode's gate) and IREF's node (the reference finger's gate) at every corner from its data deck and refuses a generator that leaves NCAS less than 0.1 V above IREF's node. The least is 0.172 V at ff_cold. The ``startup`` bench powers the block up from 0 and compares it with its own operating points, and ``startup_idle`` reads the diode's current once started (section 6). The ``startup_removed`` fault leaves the diode out of the sizing table and the netlist and must fail ``startup_current``.
+The sizing code reads NCAS (the generator diode's gate) and IREF's node (the reference finger's gate) at every corner from its data deck and refuses a generator that leaves NCAS less than 0.1 V above IREF's node. The least is 0.172 V at ff_cold. ``tests/test_startup.py`` compares that figure with an operating point of the whole schematic at ff_cold, where NCAS stands 0.167 V above IREF's node (within 10%). The ``startup`` bench powers the block up from 0 and compares it with its own operating points, and ``startup_idle`` reads the diode's current once started (section 6). The ``startup_removed`` fault leaves the diode out of the sizing table and the netlist and must fail ``startup_current``.
 
 The benches' operating points still need gmin stepping, but no longer to find the live state. ngspice's direct Newton iteration fails from its initial guess on every operating point of the block, and dynamic or true gmin stepping completes it. It fails the same way with IREF fed by an ideal source, by a pfet_01v8 mirror or with 1 MOhm on IREF's node, with 2000 iterations instead of 100, with DUM held by an ideal source, and on the bias alone with the buffer's devices removed (scratch operating points at tt, OUT = 0.9 V), so the cause is the stacked cascodes and the loop of the bias starting with every node at 0, not the buffer or the start-up diode. Before the diode, gmin stepping decided between two states and happened to find the live one. With one state left, any operating point it converges to is the state that power-up reaches, and ``startup_current`` compares the two at every corner.
 

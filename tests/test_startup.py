@@ -43,6 +43,30 @@ def test_startup_diode_by_hand(data, table):
     assert 0.1 < startup["reverse_v"] < 0.3
 
 
+def test_startup_margin_against_the_schematic(tmp_path, table):
+    # the table's margin, from unit devices of the data deck, against NCAS and
+    # IREF's node in an operating point of the whole schematic at its corner
+    corner = table["startup"]["reverse_corner"]
+    process, temp = next((process, temp) for name, process, temp in sizing.corners() if name == corner)
+    deck = f"""* start-up margin of the charge pump schematic
+.lib {spice.model_library()} {process}
+.temp {temp}
+{netlist.build(table).netlist()}
+Vdd vdd 0 1.8
+Iref vdd iref 5u
+Vout out 0 0.9
+Xdut vdd 0 0 0 iref out dum charge_pump
+.control
+op
+let reverse_v = v(xdut.ncas) - v(iref)
+print reverse_v
+.endc
+.end
+"""
+    found = spice.values(spice.run(deck, tmp_path, "margin"), ["reverse_v"])["reverse_v"]
+    assert found == pytest.approx(table["startup"]["reverse_v"], rel=0.1)
+
+
 def test_startup_margin_just_past_the_limit(data, table):
     inside = sizing.size(_with_reverse(data, table, "tt", sizing.STARTUP_MARGIN_V + 0.001))
     assert inside["startup"]["reverse_corner"] == "tt"
