@@ -67,3 +67,24 @@ def run_schematic(folder, bench, block, names, edits=(), process="tt", temp=27, 
     """The figures a bench prints on the schematic's netlist at one corner."""
     deck = terms.bench_deck(bench, process, temp, vout, list(edits), block)
     return spice.values(spice.run(deck, folder, bench), names)
+
+
+def idle_figure(folder, block, name, expression, process="tt", temp=27):
+    """One figure of an operating point of the schematic's netlist, UP and DN
+    low, OUT at 0.9 V, IREF from an ideal 5 uA source."""
+    deck = f"""* idle operating point of the charge pump
+.lib {spice.model_library()} {process}
+.temp {temp}
+{block}
+Vdd vdd 0 1.8
+Iref vdd iref 5u
+Vout out 0 0.9
+Xdut vdd 0 0 0 iref out dum charge_pump
+.control
+op
+let {name} = {expression}
+print {name}
+.endc
+.end
+"""
+    return spice.values(spice.run(deck, folder, "idle"), [name])[name]

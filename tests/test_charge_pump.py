@@ -300,22 +300,7 @@ def test_reference_with_no_count_inside_the_row_fails(data):
 
 def _idle_supply(folder, table):
     """VDD and IREF current of the schematic at tt, UP and DN low, OUT at 0.9 V."""
-    deck = f"""* static supply current of the charge pump
-.lib {spice.model_library()} tt
-.temp 27
-{netlist.build(table).netlist()}
-Vdd vdd 0 1.8
-Iref vdd iref 5u
-Vout out 0 0.9
-Xdut vdd 0 0 0 iref out dum charge_pump
-.control
-op
-let supply_ua = -i(vdd) * 1e6
-print supply_ua
-.endc
-.end
-"""
-    return spice.values(spice.run(deck, folder, "supply"), ["supply_ua"])["supply_ua"]
+    return decks.idle_figure(folder, netlist.build(table).netlist(), "supply_ua", "-i(vdd) * 1e6")
 
 
 def test_static_supply_against_the_budget(tmp_path, table):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+import decks
 from spinel import spice
 from spinel.blocks.charge_pump import netlist, sizing
 
@@ -48,22 +49,8 @@ def test_startup_margin_against_the_schematic(tmp_path, table):
     # IREF's node in an operating point of the whole schematic at its corner
     corner = table["startup"]["reverse_corner"]
     process, temp = next((process, temp) for name, process, temp in sizing.corners() if name == corner)
-    deck = f"""* start-up margin of the charge pump schematic
-.lib {spice.model_library()} {process}
-.temp {temp}
-{netlist.build(table).netlist()}
-Vdd vdd 0 1.8
-Iref vdd iref 5u
-Vout out 0 0.9
-Xdut vdd 0 0 0 iref out dum charge_pump
-.control
-op
-let reverse_v = v(xdut.ncas) - v(iref)
-print reverse_v
-.endc
-.end
-"""
-    found = spice.values(spice.run(deck, tmp_path, "margin"), ["reverse_v"])["reverse_v"]
+    found = decks.idle_figure(tmp_path, netlist.build(table).netlist(), "reverse_v", "v(xdut.ncas) - v(iref)",
+                              process, temp)
     assert found == pytest.approx(table["startup"]["reverse_v"], rel=0.1)
 
 
