@@ -480,7 +480,7 @@ The benches in ``benches/charge_pump/`` feed IREF from an ideal 5 uA source and 
 
 ``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and pumps with 200 ps UP and DN pulses (30 ps edges) every 1.6 ns from the idle operating point. It measures cycles 6 to 10 and takes I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew_step`` is the same with a 400 ps UP pulse. ``skew`` holds the same pattern in steady pumping: its pumping operating point is taken with a bench-only current drawn out of DUM, released over the first leading edge, and the value of that current is found in three passes of the same 16 ns deck. The first draws I_DN 200 ps / 1.6 ns, the second OUT's mean current in the first pass, and the third the point where the straight line through both passes gives OUT's mean current back, since in steady pumping DUM gives up over a cycle exactly the charge that OUT takes. The first value alone leaves the skew charge out and read 9.42 ps at sf_cold, 0.45 V with the earlier drivers, against 13.91 ps after 150 cycles. ``tests/test_charge_pump.py`` compares the three-pass form at that point with 150 settling cycles of ``skew_step`` (6.74 against 7.08 ps, within 0.5 ps). A point takes about 25 s against about 90 s for 150 cycles. ``gates`` pumps as ``tran`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle, in windows that part at 15.15 ns between the leading crossings (15.00 to 15.08 ns in scratch runs of these drivers at the eleven corners) and the trailing ones (15.20 to 15.27 ns). Where the windows part, both pairs must stand near their rails (the upper PMOS gate over 1.2 V, the lower NMOS gate under 0.6 V), or both figures read the far rail and fail, so a crossing that moves to the edge of a window cannot pass unseen. The tests run ``tran`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge) and run ``tran`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels 150 ps after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, a stand-in whose crossings fall where the windows part, whose figures must read the far rails, and a stand-in without DNB, which must fail.
 
-Every transient bench prints no figure when its analysis ends before its stop time or before the end of a window, because ngspice ends an aborted transient without an error status and an ``integ`` over a window past the end reads 0. The pumping and ramp benches compare the last time point with both and quit with an error, and the start-up benches print a line without a figure. ``tests/test_bench_runs.py`` cuts each transient deck's stop time short of its first window on a stand-in and expects no figure, runs each deck whole and expects its figure, and stops ``tran`` on a stand-in with a real "timestep too small". It also runs ``tran`` on the schematic at ss_cold and 1.35 V with a 0.25 ps maximum step against the deck's 2 ps step: 5.638 against 5.702 ps.
+Every transient bench prints no figure when its analysis ends before its stop time or before the end of a window, because ngspice ends an aborted transient without an error status and an ``integ`` over a window past the end reads 0. Each compares the last time point with both and quits with an error, and the ``startup`` bench also quits where an operating point carries no current. ``tests/test_bench_runs.py`` cuts each transient deck's stop time short of its first window on a stand-in and expects no figure, runs each deck whole and expects its figure, and stops ``tran`` on a stand-in with a real "timestep too small". It also runs ``tran`` on the schematic at ss_cold and 1.35 V with a 0.25 ps maximum step against the deck's 2 ps step: 5.638 against 5.702 ps.
 
 ``startup`` ramps VDD, OUT and the reference of a 1:1 pfet_01v8 mirror that feeds IREF from 0 over 1 us or 100 us (the rows' ``ramp``), with UP and DN low, for three instances at OUT = 0.45, 0.9 and 1.35 V. The mirror keeps IREF's node under VDD. After 4 us more it reads DUM against OUT, then holds UP alone high for 2 us and DN alone for 2 us and compares the mean current of the second microsecond of each with the same state's operating point, which the sources' DC values give. ``startup_idle`` repeats the power-up and reads the start-up diode's drain current by its path in the schematic. ``tests/test_startup.py`` runs both on stand-in blocks: one dead after the power-up (100%), one whose start-up device draws 2.6 uA and passes the other two rows, values of 1.01 and 0.99 against each limit with the worst level first or last, stand-ins without output current or without the start-up device, and runs cut short of a window or of the stop time, which print no figure.
 

@@ -140,11 +140,7 @@ Msky130_fd_pr__nfet_01v8 D G S B standin_nmos w=1u l=1u
 
 
 def _deck(bench, block, ramp="1u", edits=()):
-    text = (BENCHES / f"{bench}.sp").read_text()
-    for old, new in edits:
-        assert old in text, old
-        text = text.replace(old, new)
-    title, body = text.split("\n", 1)
+    title, body = decks.edited((BENCHES / f"{bench}.sp").read_text(), edits).split("\n", 1)
     return f"{title}\n.lib {spice.model_library()} tt\n.temp 27\n.param vdd=1.8 ramp={ramp}\n{block}{body}"
 
 
@@ -219,7 +215,7 @@ def test_slow_ramp_reads_the_same_stand_in(tmp_path):
 def test_stand_in_without_output_current_prints_no_figure(tmp_path):
     # no current in the operating points: the figure cannot be formed
     block = _stand_in().replace("Bout VSS OUT", "* Bout VSS OUT").replace("+ - (v(dn)", "* - (v(dn)")
-    with pytest.raises(spice.SpiceError, match="found 0"):
+    with pytest.raises(spice.SpiceError, match=r"ended at .* s before its stop time"):
         _run(tmp_path, "startup", block, STARTUP)
 
 
@@ -235,12 +231,12 @@ def test_block_without_the_startup_device_fails_the_idle_bench(tmp_path):
 def test_run_cut_before_its_last_window_prints_no_figure(tmp_path, bench, names, stop):
     block = _stand_in()
     assert _run(tmp_path / "whole", bench, block, names)
-    with pytest.raises(spice.SpiceError, match="found 0"):
+    with pytest.raises(spice.SpiceError, match=r"ended at .* s before its stop time"):
         _run(tmp_path / "cut", bench, block, names, edits=[(stop, ".csparam stop = 'ramp + 3u'")])
 
 
 @pytest.mark.parametrize("bench, names, end", [("startup", STARTUP, "9.05e-6"), ("startup_idle", IDLE, "5.05e-6")])
 def test_run_that_ends_before_its_stop_time_prints_no_figure(tmp_path, bench, names, end):
     # as an aborted run would: past the last window by 50 ns, short of the stop time
-    with pytest.raises(spice.SpiceError, match="found 0"):
+    with pytest.raises(spice.SpiceError, match=r"ended at .* s before its stop time"):
         _run(tmp_path, bench, _stand_in(), names, edits=[("tran $&step $&stop uic", f"tran $&step {end} uic")])

@@ -79,44 +79,45 @@ let dn_to = ramp + 8e-6
 let complete = (end_time + 1e-15 ge stop) * (end_time + 1e-15 ge dn_to)
 let complete = complete * (vecmin(abs(up_held)) gt 1e-6) * (vecmin(abs(dn_held)) gt 1e-6)
 
-if complete
-  let offset0 = abs(v(dum0) - v(out0))
-  meas tran gap0 find offset0 at=$&idle_end
-  let offset1 = abs(v(dum1) - v(out1))
-  meas tran gap1 find offset1 at=$&idle_end
-  let offset2 = abs(v(dum2) - v(out2))
-  meas tran gap2 find offset2 at=$&idle_end
-  meas tran up0 avg vout0#branch from=$&up_from to=$&up_to
-  meas tran up1 avg vout1#branch from=$&up_from to=$&up_to
-  meas tran up2 avg vout2#branch from=$&up_from to=$&up_to
-  meas tran dn0 avg vout0#branch from=$&dn_from to=$&dn_to
-  meas tran dn1 avg vout1#branch from=$&dn_from to=$&dn_to
-  meas tran dn2 avg vout2#branch from=$&dn_from to=$&dn_to
-
-  * IREF's node of the mid level at the end of the idle wait, near VDD in a
-  * dead block
-  meas tran startup_iref_v find v(iref1) at=$&idle_end
-
-  * each level: the larger change of I_UP and I_DN
-  let change = vector(3)
-  let change[0] = max(abs(up0 / up_held[0] - 1), abs(-dn0 / dn_held[0] - 1)) * 100
-  let change[1] = max(abs(up1 / up_held[1] - 1), abs(-dn1 / dn_held[1] - 1)) * 100
-  let change[2] = max(abs(up2 / up_held[2] - 1), abs(-dn2 / dn_held[2] - 1)) * 100
-
-  let startup_gap_mv = max(max(gap0, gap1), gap2) * 1000
-  let startup_current_pct = vecmax(change)
-  let startup_gap_low_mv = gap0 * 1000
-  let startup_gap_mid_mv = gap1 * 1000
-  let startup_gap_high_mv = gap2 * 1000
-  let startup_current_low_pct = change[0]
-  let startup_current_mid_pct = change[1]
-  let startup_current_high_pct = change[2]
-  print startup_gap_mv startup_current_pct
-  print startup_gap_low_mv startup_gap_mid_mv startup_gap_high_mv
-  print startup_current_low_pct startup_current_mid_pct startup_current_high_pct
-else
-  echo "startup: no figure, the run ended before its last window or an operating point carries no current"
+if complete eq 0
+  echo startup ended at $&end_time s before its stop time or its last window, or an operating point carries no current
+  quit 1
 end
+
+let offset0 = abs(v(dum0) - v(out0))
+meas tran gap0 find offset0 at=$&idle_end
+let offset1 = abs(v(dum1) - v(out1))
+meas tran gap1 find offset1 at=$&idle_end
+let offset2 = abs(v(dum2) - v(out2))
+meas tran gap2 find offset2 at=$&idle_end
+meas tran up0 avg vout0#branch from=$&up_from to=$&up_to
+meas tran up1 avg vout1#branch from=$&up_from to=$&up_to
+meas tran up2 avg vout2#branch from=$&up_from to=$&up_to
+meas tran dn0 avg vout0#branch from=$&dn_from to=$&dn_to
+meas tran dn1 avg vout1#branch from=$&dn_from to=$&dn_to
+meas tran dn2 avg vout2#branch from=$&dn_from to=$&dn_to
+
+* IREF's node of the mid level at the end of the idle wait, near VDD in a
+* dead block
+meas tran startup_iref_v find v(iref1) at=$&idle_end
+
+* each level: the larger change of I_UP and I_DN
+let change = vector(3)
+let change[0] = max(abs(up0 / up_held[0] - 1), abs(-dn0 / dn_held[0] - 1)) * 100
+let change[1] = max(abs(up1 / up_held[1] - 1), abs(-dn1 / dn_held[1] - 1)) * 100
+let change[2] = max(abs(up2 / up_held[2] - 1), abs(-dn2 / dn_held[2] - 1)) * 100
+
+let startup_gap_mv = max(max(gap0, gap1), gap2) * 1000
+let startup_current_pct = vecmax(change)
+let startup_gap_low_mv = gap0 * 1000
+let startup_gap_mid_mv = gap1 * 1000
+let startup_gap_high_mv = gap2 * 1000
+let startup_current_low_pct = change[0]
+let startup_current_mid_pct = change[1]
+let startup_current_high_pct = change[2]
+print startup_gap_mv startup_current_pct
+print startup_gap_low_mv startup_gap_mid_mv startup_gap_high_mv
+print startup_current_low_pct startup_current_mid_pct startup_current_high_pct
 .endc
 
 .end

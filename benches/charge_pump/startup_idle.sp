@@ -40,21 +40,22 @@ tran $&step $&stop uic
 let end_time = time[length(time) - 1]
 let idle_from = ramp + 3.5e-6
 let idle_to = ramp + 4e-6
-if (end_time + 1e-15 ge stop) * (end_time + 1e-15 ge idle_to)
-  let diode0 = @m.xdut0.xstartup.x0.msky130_fd_pr__nfet_01v8[id]
-  let diode1 = @m.xdut1.xstartup.x0.msky130_fd_pr__nfet_01v8[id]
-  let diode2 = @m.xdut2.xstartup.x0.msky130_fd_pr__nfet_01v8[id]
-  meas tran idle0 avg diode0 from=$&idle_from to=$&idle_to
-  meas tran idle1 avg diode1 from=$&idle_from to=$&idle_to
-  meas tran idle2 avg diode2 from=$&idle_from to=$&idle_to
-  let startup_idle_ua = max(max(abs(idle0), abs(idle1)), abs(idle2)) * 1e6
-  let startup_idle_low_ua = idle0 * 1e6
-  let startup_idle_mid_ua = idle1 * 1e6
-  let startup_idle_high_ua = idle2 * 1e6
-  print startup_idle_ua startup_idle_low_ua startup_idle_mid_ua startup_idle_high_ua
-else
-  echo "startup_idle: no figure, the run ended before its window"
+if (end_time + 1e-15 lt stop) + (end_time + 1e-15 lt idle_to)
+  echo startup_idle ended at $&end_time s before its stop time or its window
+  quit 1
 end
+
+let diode0 = @m.xdut0.xstartup.x0.msky130_fd_pr__nfet_01v8[id]
+let diode1 = @m.xdut1.xstartup.x0.msky130_fd_pr__nfet_01v8[id]
+let diode2 = @m.xdut2.xstartup.x0.msky130_fd_pr__nfet_01v8[id]
+meas tran idle0 avg diode0 from=$&idle_from to=$&idle_to
+meas tran idle1 avg diode1 from=$&idle_from to=$&idle_to
+meas tran idle2 avg diode2 from=$&idle_from to=$&idle_to
+let startup_idle_ua = max(max(abs(idle0), abs(idle1)), abs(idle2)) * 1e6
+let startup_idle_low_ua = idle0 * 1e6
+let startup_idle_mid_ua = idle1 * 1e6
+let startup_idle_high_ua = idle2 * 1e6
+print startup_idle_ua startup_idle_low_ua startup_idle_mid_ua startup_idle_high_ua
 .endc
 
 .end
