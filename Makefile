@@ -40,8 +40,12 @@ pytest: draw
 check-rings: draw
 	$(PYTHON) -m spinel.checks.rings --sweep build/gds
 
+# the charge pump's sub-cells beside the sweep, each with its two rings
+PARTS := cp_core cp_buffer
+
 check-geometry: draw
 	$(PYTHON) -m spinel.checks.geometry --sweep build
+	@for part in $(PARTS); do $(PYTHON) -m spinel.checks.geometry build/gds/$$part.gds || exit 1; done
 
 signoff: draw
 	@status=0; \

@@ -61,9 +61,9 @@ Each input makes a true level A through two inverters and a complement B through
 
 The ``gates`` bench reads where each pair's gates cross: the PMOS gates at most 0.280 V (fs_hot, OUT = 1.35 V) against the 0.3 V row and the NMOS gates at least 1.575 V (ff_hot, 0.45 V) against the 1.5 V row, in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828.
 
-The DN side's long PMOS was 0.42/0.30 um until the steady ``skew`` row was built. With it the NMOS pair overlapped for about 100 ps with its gates crossing near 1.78 V, and while both NMOS switches conduct, a DUM offset moves charge between OUT and DUM. A probe that held DUM high around one edge at a time at sf_cold, OUT = 0.45 V put 108 fF per volt of the 160 fF per volt of the whole cycle at the leading edge and 50 fF per volt at DN's trailing edge. In steady pumping with 400 ps UP and 200 ps DN pulses DUM swings about 8 mV, and the row read 13.9 ps at that point. Scratch runs of the schematic at that point gave 12.1 ps with 0.25 um, 9.1 ps with 0.22 um and 7.1 ps with 0.20 um (6.74 ps in the signoff run), while 0.15 um took the NMOS crossing to 1.41 V at ff_hot, under the row. Stronger DN final inverters made it worse (13.0 to 14.9 ps), and a DUM capacitor of 1.5 or 2 pF gave 10.8 and 9.1 ps, with 13.1% and 17.0% overshoot in ``buffer_step`` (9.6% at 2 pF with 16 um Miller units, for about 610 um2 more MIM). The 0.20 um device costs 140 mV of the NMOS crossing's margin and saves 0.3 uA of driver supply. Its sensitivity to wiring is listed with the drivers' (``checks:charge_pump:driver_wiring``).
+The DN side's long PMOS was 0.42/0.30 um until the steady ``skew`` row was built. With it the NMOS pair overlapped for about 100 ps with its gates crossing near 1.78 V, and while both NMOS switches conduct, a DUM offset moves charge between OUT and DUM. A probe that held DUM high around one edge at a time at sf_cold, OUT = 0.45 V put 108 fF per volt of the 160 fF per volt of the whole cycle at the leading edge and 50 fF per volt at DN's trailing edge. In steady pumping with 400 ps UP and 200 ps DN pulses DUM swings about 8 mV, and the row read 13.9 ps at that point. Scratch runs of the schematic at that point gave 12.1 ps with 0.25 um, 9.1 ps with 0.22 um and 7.1 ps with 0.20 um (6.74 ps in the signoff run), while 0.15 um took the NMOS crossing to 1.41 V at ff_hot, under the row. Stronger DN final inverters made it worse (13.0 to 14.9 ps), and a DUM capacitor of 1.5 or 2 pF gave 10.8 and 9.1 ps, with 13.1% and 17.0% overshoot in ``buffer_step`` (9.6% at 2 pF with 16 um Miller units, for about 610 um2 more MIM). The 0.20 um device costs 140 mV of the NMOS crossing's margin and saves 0.3 uA of driver supply. Its sensitivity to wiring is measured on the extracted steering core (section 5).
 
-Two driver designs came before this one. Inverters and skewed inverters after an inverter and a pass gate missed the timing row by the delay difference between the two paths, which changes across corners. NAND latches (a cross-coupled pair for each switch pair) met the timing row on the schematic only with a DN latch tuned to 0.52 um NMOS stacks. In scratch runs, 1 fF more on each latch net took them to 75 ps at ss_cold and 53 ps at ss_hot, because each latch event waited on the last one and the chain was as long as the pulse at ss_hot. The present drivers draw 7.5 uA less at ff_hot. In scratch runs of the schematic with 1 fF more on each of their twelve nets the timing error reaches 9.3 ps (ss_cold, 0.45 V), and with 2 fF 23.6 ps (ss_cold, 0.9 V). The late edges come from weak devices that slow with load, so the drivers are sized again on the extracted steering core (``checks:charge_pump:driver_wiring`` in ``signoff/pending``).
+Two driver designs came before this one. Inverters and skewed inverters after an inverter and a pass gate missed the timing row by the delay difference between the two paths, which changes across corners. NAND latches (a cross-coupled pair for each switch pair) met the timing row on the schematic only with a DN latch tuned to 0.52 um NMOS stacks. In scratch runs, 1 fF more on each latch net took them to 75 ps at ss_cold and 53 ps at ss_hot, because each latch event waited on the last one and the chain was as long as the pulse at ss_hot. The present drivers draw 7.5 uA less at ff_hot. In scratch runs of the schematic with 1 fF more on each of their twelve nets the timing error reaches 9.3 ps (ss_cold, 0.45 V), and with 2 fF 23.6 ps (ss_cold, 0.9 V). The late edges come from weak devices that slow with load, so the drivers are sized again on the extracted steering core (section 5).
 
 2.3 DUM buffer
 --------------

@@ -120,7 +120,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - In steady pumping the ``skew`` row still missed: 13.9 ps at sf_cold, 0.45 V and 11.8 ps at ff_cold, from DUM's 8 mV swing and the 40 to 118 fF per volt of conduction between OUT and DUM through the overlapping switches; 1.5 pF on DUM gave 10.8 ps and 4 pF 6.1 ps with 27.9% overshoot.
      - serious
      - A circuit change with less conduction between OUT and DUM during the overlap, or more DUM capacitance with the buffer compensated again.
-     - On the schematic: the DN side's long driver PMOS went from 0.42/0.30 to 0.42/0.20 um, which shortens the NMOS pair's overlap, and ``skew_error`` reads at most 6.74 ps (sf_cold, 0.45 V) at all 33 points in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828, with ``gate_cross_n`` at 1.575 V against 1.5 V. The attempts (0.25, 0.22 and 0.15 um, stronger DN final inverters, 1.5 and 2 pF on DUM) are in the charge pump design note, section 2.2. With 1 fF more on each driver net the timing error reaches 11.79 ps in scratch runs, which stays listed as ``checks:charge_pump:driver_wiring``. The extracted netlist is not covered yet.
+     - On the schematic: the DN side's long driver PMOS went from 0.42/0.30 to 0.42/0.20 um, which shortens the NMOS pair's overlap, and ``skew_error`` reads at most 6.74 ps (sf_cold, 0.45 V) at all 33 points in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828, with ``gate_cross_n`` at 1.575 V against 1.5 V. The attempts (0.25, 0.22 and 0.15 um, stronger DN final inverters, 1.5 and 2 pF on DUM) are in the charge pump design note, section 2.2. With 1 fF more on each driver net the timing error reached 11.79 ps in scratch runs. On the extracted steering core the steady skew error reads 20.76 ps (ss_cold, 0.45 V) in ``signoff/charge_pump_core.toml``, listed as ``charge_pump_core:spec:skew_error``. The extracted netlist is not covered yet.
    * - 6.6
      - A point of 150 settling cycles takes 101 to 133 s against 14 s for ``tran``, so 33 points on two netlists would take 110 to 146 core-minutes.
      - serious

@@ -53,6 +53,8 @@ Each device is written once, as its fingers: W of one finger, nf = 1, m and mult
 
 ``mosfet(device, w, l, nf, dummies, name)`` is the finger row of one device with ports D, G and S, and B where tap columns are drawn. The source is the rail, the drain has one met2 track over the diffusion, and the gate one level. ``dummies`` adds that many dummy fingers at each end.
 
+With ``ports="met1"`` (the finger row's ``port_layer``) the device is drawn for small logic, with no met2 and no via. li1 carries each S/D region and met1 covers one mcon of it, the top one of a drain and the bottom one of a source, so D lies on a short met1 strip and S on the met1 source bus. G is a 0.29 by 0.29 um met1 pad over a licon, li1 and mcon at the top of the poly, placed at the rule minimum from the diffusion. From three fingers on, a met1 bar over the gates joins the drain strips without crossing a source. The cell's name ends in ``_m1``, and AD, AS, PD and PS equal the default drawing's. The option is refused by name for a row of more than one device, a diffusion break, a gate on its own drain and a row that needs tap columns. li1 adds about 100 ohm along a 1.28 um region, so the option suits small drivers and not wide devices.
+
 4. Matched pair and current mirror
 ==================================
 
@@ -137,6 +139,23 @@ An array may be placed over devices whose wiring stays on met2 and below. No via
 ``Cell.keepout`` is the drawn box grown by half the largest spacing rule of ``tech.SPACINGS`` that involves a layer the cell draws (0.19 um for an NMOS row, 0.635 um once an n-well is drawn, and 0.67 um once met3 is drawn, since any met3 may stand beside a MIM plate). Two cells whose keep-outs do not overlap meet every spacing rule of that table between them. ``Cell.place_beside(child, box, side)`` places a child so that its keep-out abuts a box on one side.
 
 ``sweep.in_ring(cell, name, kind, label, tie)`` centres a cell in the guard ring of its polarity, 0.3 um clear of its drawn shapes, and refuses it where diffusion would lie out of latch-up reach. The ring is on its own port B, or with ``tie`` on the cell's met1 port of that name (a source rail), joined by a met1 strap down to the ring, with the devices' body on that net. The charge pump's arrays lie in rings tied to VSS and VDD.
+
+7.1 Routing
+-----------
+
+``Router(cell)`` draws Manhattan wires in a cell that is being composed. After each ``Cell.place``, ``router.obstacles(ports, child, nets)`` takes the child's metal: what is joined to a port named in ``nets`` through mcon, via, via2 or via3 is on that port's net, and all other metal is on no net. ``router.wire(net, start, end)`` draws an L from the centre of the start port along x, then along y to the centre of the end port, met1 along x and met2 along y, with a via stack at the corner and at each end whose port lies on another layer. A leg longer than 20 um, or any leg of a wire given a ``current``, goes on met3. ``router.keep_out(box, layers, reason)`` bars layers from a region, and every placed MIM top plate bars other nets' met3 within capm.11 and all via2 and via3 within capm.8 and capm.5.
+
+Every check runs before a shape is drawn. A wire that would touch or come within spacing of another net's shape on its layer, or enter a keep-out, is refused with a ``RouteError`` (a ``ValueError``) that names its net, the other net or the keep-out, the layer, both boxes and the rule. The plain spacing rule is kept where neither shape lies within the wide-metal rule of merged metal that holds a 3 um square, and the wide rule elsewhere. Widths come from the current table below, which takes the kit's DC limits at 90 C with a margin of 4. The router searches no path, so a wire whose single corner is blocked is refused, and the caller places the cells or swaps the ends.
+
+The current table is shown in the following table.
+
+=========  ====================  ============  =======================
+layer      limit                 signal width  supply strap (0.15 mA)
+=========  ====================  ============  =======================
+met1       2.8 mA/um             0.14 um       0.215 um
+met2       2.8 mA/um             0.14 um       0.215 um
+met3       6.8 mA/um             0.30 um       0.30 um
+=========  ====================  ============  =======================
 
 8. Declarations and the geometry check
 ======================================

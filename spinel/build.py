@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from spinel import sweep
-from spinel.blocks.charge_pump import netlist, sizing
+from spinel.blocks.charge_pump import buffer, core, netlist, parts, sizing
 
 
 def main(argv=None):
@@ -31,8 +31,22 @@ def main(argv=None):
     # the charge pump's schematic, from its sizing table
     if not args.cells:
         table = sizing.write_table(out / "charge_pump" / "sizing.json")
-        netlist.build(table).write_spice(out / "spice" / "charge_pump.spice")
-        print(f"sized the charge pump into {out}/charge_pump/sizing.json and wrote {out}/spice/charge_pump.spice")
+        block = netlist.build(table)
+        block.write_spice(out / "spice" / "charge_pump.spice")
+        for part in (netlist.core(table), netlist.buffer(table)):
+            part.cell.write_spice(out / "spice" / f"{part.name}.spice")
+        print(f"sized the charge pump into {out}/charge_pump/sizing.json and wrote {out}/spice/charge_pump.spice, "
+              f"cp_core.spice and cp_buffer.spice")
+
+        # the drawn sub-cells, signed off in the configurations of the block's parts
+        for layout in (core.draw(table), buffer.draw(table)):
+            layout.write_gds(out / "gds" / f"{layout.name}.gds")
+            layout.write_declaration(out / "geometry" / f"{layout.name}.json")
+            print(f"drew {layout.name} into {out}/gds and {out}/geometry")
+
+        # the block's benches for the configurations of its parts
+        for folder in parts.write(block.netlist(), out):
+            print(f"wrote {folder}")
     return 0
 
 

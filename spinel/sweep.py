@@ -10,6 +10,7 @@ from spinel.primitives.guard_ring import MIN_WIDTH
 from spinel.primitives.matched import array_name, mirror_name, pair_name
 from spinel.primitives.mim import cell_name as mim_name
 from spinel.primitives.mosfet import cell_name, mosfet
+from spinel.primitives.route import SUPPLY_CURRENT, Router
 from spinel.primitives.via_stack import cell_name as via_stack_name
 
 # keeps diffusion, implants and threshold markers of the device clear of the ring
@@ -66,6 +67,22 @@ MIMS = [
 # one unit over a matched pair whose wiring stays on met2 and below
 OVER_PAIR = ("nfet_01v8", 2, 4)
 OVER_PAIR_UNIT = {"w": 7.5, "l": 6.2}
+# two devices in one ring, the left drain wired to the right gate by an L of met1
+# then met2, the sources by a met3 supply strap. The right device sits ROUTED_DROP
+# lower, so that the met1 leg passes over its gate.
+ROUTED = ("nfet_01v8", 1.0, 0.5, 1)
+ROUTED_DROP = 1.0
+# small devices with met1 ports (device, w, l, nf, dummies): one finger, two fingers
+# on one drain, and three or four, whose drains a met1 bar joins
+MET1_POINTS = [
+    ("nfet_01v8", 0.42, 0.15, 1, 0),
+    ("nfet_01v8", 1.0, 0.15, 2, 0),
+    ("pfet_01v8", 0.42, 0.15, 1, 0),
+    ("pfet_01v8", 1.0, 0.15, 2, 0),
+    ("nfet_01v8_lvt", 1.0, 0.15, 3, 0),
+    ("pfet_01v8_hvt", 0.42, 0.15, 1, 0),
+    ("pfet_01v8", 1.0, 0.15, 4, 1),
+]
 
 
 def contact_hole(ring):
@@ -152,6 +169,26 @@ def mim_over_pair(device, rows, nf, unit, name):
     return top
 
 
+def routed_pair(device, w, l, nf, name):
+    """Two devices side by side in one ring, routed: the left one's drain to the
+    right one's gate (X), and both sources (S) by a supply strap."""
+    unit = mosfet(device, w, l, nf)
+    core = Cell(f"{name}_core", ports=["G", "X", "D", "S", "B"])
+    router = Router(core)
+    left = core.place(unit)
+    router.obstacles(left, unit, {"D": "X", "G": "G", "S": "S"})
+    right = core.place(unit, unit.keepout.width, -ROUTED_DROP)
+    router.obstacles(right, unit, {"D": "D", "G": "X", "S": "S"})
+    router.wire("X", left["D"], right["G"])
+    router.wire("S", left["S"], right["S"], current=SUPPLY_CURRENT)
+    core.connect("1", unit, ["X", "G", "S", "B"])
+    core.connect("2", unit, ["D", "X", "S", "B"])
+    for port, placed in (("G", left["G"]), ("X", left["D"]), ("D", right["D"]), ("S", left["S"])):
+        core.add_port(port, placed.layer, placed.box)
+    core.geometry = {"device": device}
+    return in_ring(core, name)
+
+
 def ring_alone(kind, inner=RING_ALONE, width=MIN_WIDTH, name=None):
     name = name or f"ring_{kind}"
     ring = guard_ring(kind, inner, width, name=f"{name}_core")
@@ -226,6 +263,14 @@ def _cells():
     for name, kind, inner, width in DRAWN_RINGS:
         items.append((name, kind, lambda kind=kind, inner=inner, width=width, name=name:
                       ring_alone(kind, inner, width, name)))
+    device, w, l, nf = ROUTED
+    name = f"sweep_route_{cell_name(device, w, l, nf)}"
+    items.append((name, ring_kind(device), lambda device=device, w=w, l=l, nf=nf, name=name:
+                  routed_pair(device, w, l, nf, name)))
+    for device, w, l, nf, dummies in MET1_POINTS:
+        name = f"sweep_{cell_name(device, w, l, nf, dummies, 'met1')}"
+        items.append((name, ring_kind(device), lambda device=device, w=w, l=l, nf=nf, dummies=dummies, name=name:
+                      in_ring(mosfet(device, w, l, nf, dummies, ports="met1"), name)))
     return items
 
 

@@ -34,13 +34,16 @@ def gates_stand_in(p_lead, p_trail, n_lead, n_trail, late_ps=150):
     that opens a switch is at its rail too."""
     p = f"(time < 15.15e-9 ? {p_lead} : {p_trail})"
     n = f"(time < 15.15e-9 ? {n_lead} : {n_trail})"
-    return stand_in(50, 50).replace("Rref IREF VSS 100k\n", f"""Rref IREF VSS 100k
+    # the gates inside an instance XCORE, as the block places its steering core
+    core = f""".subckt cp_core VSS
 Vlate LATE VSS pulse(0 1.8 {(500 + late_ps) * 1e-3:g}n 30p 30p 170p 1.6n)
 Bupb UPB VSS v = {{1.8 - v(late)}}
 Bupd UPD VSS v = {{v(late) < 1.799 ? max(0, v(late) - 1.8 + 2 * {p}) : 1.8}}
 Bdnd DND VSS v = {{v(late)}}
 Bdnb DNB VSS v = {{v(late) < 1.799 ? min(1.8, 2 * {n} - v(late)) : 0}}
-""")
+.ends
+"""
+    return core + stand_in(50, 50).replace("Rref IREF VSS 100k\n", "Rref IREF VSS 100k\nXCORE VSS cp_core\n")
 
 
 def edited(text, edits):

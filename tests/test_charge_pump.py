@@ -251,9 +251,21 @@ def test_netlist_devices_follow_the_table(table):
     assert devices["NA/NG"].nf == fingers["n_generator_feed"]
     assert devices["NGEN/0"].nf == fingers["p_generator_feed"]
     assert devices["NA/NS"].body == "VSS" and devices["PA/PS"].body == "VDD"
-    assert devices["SUP/0"].l == table["switch"]["p"]["l"]
-    assert devices["SUP/0"].body == "VDD"
-    assert devices["BIP/A"].model == "sky130_fd_pr__pfet_01v8_lvt"
+    assert devices["CORE/SUP/0"].l == table["switch"]["p"]["l"]
+    assert devices["CORE/SUP/0"].body == "VDD"
+    assert devices["BUF/BIP/A"].model == "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def test_block_places_its_core_and_buffer_whole(table):
+    # the flattened block holds each sub-cell's devices on the block's nets
+    block = {t.name: t for t in netlist.build(table).flat_transistors()}
+    for label, part in (("CORE", netlist.core(table)), ("BUF", netlist.buffer(table))):
+        nets = dict(zip(part.cell.port_order, netlist.CORE_PORTS if label == "CORE" else netlist.BUFFER_PORTS))
+        for device in part.cell.flat_transistors():
+            placed = block[f"{label}/{device.name}"]
+            inner = {net: nets.get(net, f"{label}/{net}") for net in
+                     (device.drain, device.gate, device.source, device.body)}
+            assert placed == device.renamed(placed.name, inner)
 
 
 def test_halved_source_reaches_the_netlist(table):

@@ -21,9 +21,9 @@ MIRROR = {"R": ("IN", "IN", "S"), "O": ("OUT", "IN", "S")}
 ONE = {"A": ("D", "G", "S")}
 
 
-def _row(pattern="AA", devices=None, rail=None, ports=None, name=None):
+def _row(pattern="AA", devices=None, rail=None, ports=None, name=None, port_layer="met2"):
     return finger_row("nfet_01v8", 1.0, 0.15, pattern, ONE if devices is None else devices,
-                      rail=rail, ports=ports, name=name)
+                      rail=rail, ports=ports, name=name, port_layer=port_layer)
 
 
 # ----------------------------------------------------------------------
@@ -55,6 +55,11 @@ BAD = [
     ({"ports": "DGS"}, "ports"),
     ({"name": "bad name"}, "name"),
     ({"name": 5}, "name"),
+    ({"port_layer": "met3"}, "port_layer"),
+    ({"port_layer": None}, "port_layer"),
+    ({"port_layer": "met1", "pattern": "ABBA", "devices": PAIR}, "port_layer"),
+    ({"port_layer": "met1", "pattern": "A|A"}, "port_layer"),
+    ({"port_layer": "met1", "devices": {"A": ("D", "D", "S")}}, "port_layer"),
 ]
 
 
@@ -205,3 +210,30 @@ def test_dummy_gates_are_on_the_rail():
 def test_nets_differing_in_case_are_refused():
     with pytest.raises(ValueError, match=r"^devices\b.*case"):
         _row(pattern="AB", devices={"A": ("OUT", "G", "S"), "B": ("out", "G2", "S")})
+
+
+# ----------------------------------------------------------------------
+# Met1 ports of a one-device row
+# ----------------------------------------------------------------------
+
+def test_met1_ports_refuse_tap_columns(monkeypatch):
+    def no_cell(*_args, **_kwargs):
+        raise AssertionError("a cell was made before the parameters were checked")
+    monkeypatch.setattr(row_module, "Cell", no_cell)
+    with pytest.raises(ValueError, match=r"^port_layer\b.*tap columns"):
+        finger_row("nfet_01v8", 32.0, 2.0, "A" * 16, ONE, port_layer="met1")
+
+
+@pytest.mark.parametrize("pattern", ["A", "AA", "AAA", "AAAA", "dAAAd"])
+def test_met1_row_reaches_every_region_and_gate(pattern):
+    cell = _row(pattern, port_layer="met1")
+    assert cell.name == row_module.cell_name("nfet_01v8", 1.0, 0.15, pattern) + "_m1"
+    probe = _extracted(cell)
+    nets = {name: probe("met1", *cell.ports[name].box.center) for name in ("D", "G", "S")}
+    assert len(set(nets.values())) == 3
+    middle = cell.geometry["w"] / 2
+    for (key, x0, x1), left, right in zip(cell.geometry["fingers"], cell.geometry["nets"], cell.geometry["nets"][1:]):
+        gate = probe("poly", (x0 + x1) / 2, middle)
+        assert gate == (nets["G"] if key == "A" else nets["S"]), (key, x0)
+        for net, x in ((left, x0 - 0.1), (right, x1 + 0.1)):
+            assert probe("sd", x, middle) == nets[net], (net, x)

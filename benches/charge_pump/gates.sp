@@ -31,8 +31,8 @@ if last lt 16.2n or last lt 15.9n
   quit 1
 end
 
-let p_upper = (v(xdut.upb) + v(xdut.upd) + abs(v(xdut.upb) - v(xdut.upd))) / 2
-let n_lower = (v(xdut.dnd) + v(xdut.dnb) - abs(v(xdut.dnd) - v(xdut.dnb))) / 2
+let p_upper = (v(xdut.xcore.upb) + v(xdut.xcore.upd) + abs(v(xdut.xcore.upb) - v(xdut.xcore.upd))) / 2
+let n_lower = (v(xdut.xcore.dnd) + v(xdut.xcore.dnb) - abs(v(xdut.xcore.dnd) - v(xdut.xcore.dnb))) / 2
 * each window holds one crossing
 meas tran p_lead min p_upper from=14.85n to=15.15n
 meas tran p_trail min p_upper from=15.15n to=15.9n

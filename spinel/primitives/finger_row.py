@@ -47,6 +47,9 @@ GATE_CONTACT_GAP = 0.27
 # the mcon's own enclosure in li, which may be nil
 S_D_METAL_OVER = -R["licon.5c"] + R["li.5"] + R["m1.5"]
 
+# port layers: met2 tracks over the row, or met1 on the strips and the gate pad alone
+PORT_LAYERS = ("met2", "met1")
+
 # Magic's full rules grow each tap contact by 14.915 um (LU.2, LU.3); the margin is kept
 LATCHUP_REACH = 14.5
 # the body ring's tap contacts lie at most this far outside the cell's box
@@ -262,8 +265,9 @@ def segments(count, l, split):
 # The row
 # ----------------------------------------------------------------------
 
-def cell_name(device, w, l, pattern):
-    return f"{device}_w{tech.name_text(w)}_l{tech.name_text(l)}_{pattern.replace(BREAK, '_')}"
+def cell_name(device, w, l, pattern, port_layer="met2"):
+    name = f"{device}_w{tech.name_text(w)}_l{tech.name_text(l)}_{pattern.replace(BREAK, '_')}"
+    return name if port_layer == "met2" else f"{name}_m1"
 
 
 @dataclass
@@ -277,6 +281,7 @@ class Row:
     rail: str
     nets: list
     cell: Cell
+    port_layer: str = "met2"
     # heights and levels
     track_y: dict = None
     level: dict = None
@@ -297,6 +302,11 @@ class Row:
     gate_tracks: dict = None
     body_rail: Box = None
     column_contacts: list = None
+    # met1 ports: the drain strips, the bar that joins them, the gate pad
+    drain_strips: list = None
+    bar_y: tuple = None
+    bar: Box = None
+    gate_pad: Box = None
 
     @property
     def keys(self):
@@ -331,7 +341,7 @@ class Row:
         return list(self.level)
 
 
-def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None):
+def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None, port_layer="met2"):
     """One diffusion of fingers, each of a device of devices (key -> drain, gate,
     source nets) or a dummy (d) at the row's ends. The rail net is the source bus on
     met1 below the row; every other S/D net has a met2 track over or just above the
@@ -339,19 +349,28 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
     Dummy gates are tied to the rail at the row's ends. The body (B) comes from a
     ring within RING_DISTANCE of the cell's box, and from tap columns on a met1 rail
     (port B) where the row is too tall for it. ports gives the order of the nets in
-    the subcircuit (default: as they first appear in devices)."""
+    the subcircuit (default: as they first appear in devices). With port_layer met1
+    a row of one device draws no met2 and no via: the drain port is its first met1
+    drain strip, a met1 bar over the gates joins several, and the gate port is the
+    met1 pad of its strap."""
     kind = tech.device(device)
     w = tech.length("w", w, kind.min_w)
     l = tech.length("l", l, kind.min_l)
     devices, rail = _check_pattern(pattern, devices, rail)
     if name is not None and (not isinstance(name, str) or not name.isidentifier()):
         raise ValueError(f"name: {name!r} is not a plain cell name")
+    _check_port_layer("port_layer", port_layer)
     nets = wire(pattern, devices, rail)
     order = _port_order(devices, ports)
-    cell = Cell(name or cell_name(device, w, l, pattern), ports=order + [BODY])
-    row = Row(kind, w, l, pattern, devices, rail, nets, cell)
-
+    row = Row(kind, w, l, pattern, devices, rail, nets, None, port_layer)
     _heights(row)
+    if port_layer == "met1":
+        reason = _met1_refusal(row)
+        if reason:
+            raise ValueError(f"port_layer: {reason}")
+    cell = Cell(name or cell_name(device, w, l, pattern, port_layer), ports=order + [BODY])
+    row.cell = cell
+
     _fingers(row)
     _diffusion(row)
     track_vias = _source_drain(row)
@@ -370,8 +389,41 @@ def finger_row(device, w, l, pattern, devices, rail=None, ports=None, name=None)
         "tap_contacts": row.column_contacts,
         "diffusion": row.spans,
         "ring_distance": RING_DISTANCE,
+        "port_layer": port_layer,
     }
     return cell
+
+
+def _check_port_layer(parameter, value):
+    if not isinstance(value, str) or value not in PORT_LAYERS:
+        raise ValueError(f"{parameter}: expected one of {', '.join(PORT_LAYERS)}, got {value!r}")
+    return value
+
+
+def met1_refusal(device, w, l, pattern, devices, rail=None):
+    """Why a row cannot have met1 ports, or None; the parameters are checked first."""
+    kind = tech.device(device)
+    w = tech.length("w", w, kind.min_w)
+    l = tech.length("l", l, kind.min_l)
+    devices, rail = _check_pattern(pattern, devices, rail)
+    row = Row(kind, w, l, pattern, devices, rail, wire(pattern, devices, rail), None, "met1")
+    _heights(row)
+    return _met1_refusal(row)
+
+
+def _met1_refusal(row):
+    if len(row.devices) != 1:
+        return (f"met1 ports are drawn for a row of one device, and {row.pattern!r} has "
+                f"{len(row.devices)}; the others need met2 tracks")
+    (drain, gate, _), = row.devices.values()
+    if gate == drain:
+        return f"met1 ports cannot join the gate to its own drain {drain}, which needs a met2 join"
+    if BREAK in row.pattern:
+        return f"met1 ports join the drains over one diffusion, and {row.pattern!r} has a break"
+    if row.split:
+        return (f"w = {row.w} um makes the row too tall for its ring's reach, and the tap columns would "
+                f"part the gate strap, which met1 ports do not join")
+    return None
 
 
 def _port_order(devices, ports):
@@ -394,20 +446,22 @@ def _port_order(devices, ports):
 
 def _heights(row):
     w, devices, pattern = row.w, row.devices, row.pattern
-    track_nets = [net for net in dict.fromkeys(row.nets) if net != row.rail]
-    top_centre = max(w - TRACK / 2, TRACK / 2 + (len(track_nets) - 1) * TRACK_PITCH)
-    row.track_y = {net: tech.snap(top_centre - i * TRACK_PITCH) for i, net in enumerate(track_nets)}
-
     gate_nets = list(dict.fromkeys(devices[key][1] for key in row.keys if key != DUMMY))
     row.level = {net: i for i, net in enumerate(gate_nets)}
+    if row.port_layer == "met1":
+        _met1_heights(row)
+    else:
+        track_nets = [net for net in dict.fromkeys(row.nets) if net != row.rail]
+        top_centre = max(w - TRACK / 2, TRACK / 2 + (len(track_nets) - 1) * TRACK_PITCH)
+        row.track_y = {net: tech.snap(top_centre - i * TRACK_PITCH) for i, net in enumerate(track_nets)}
 
-    # the heights above the diffusion do not depend on the columns, so the
-    # vertical reach is known before the row is laid out along x
-    strip_top = max([w + S_D_METAL_OVER] + [y + R["via.1a_a"] / 2 + R["via.5a"] for y in row.track_y.values()])
-    track_top = max(row.track_y.values(), default=0.0) + TRACK / 2
-    row.base = tech.snap_up(max(w + GATE_CONTACT_GAP,
-                                strip_top + R["m1.2"] + R["m1.5"],
-                                track_top + R["m2.2"] + TRACK / 2 - CONTACT / 2))
+        # the heights above the diffusion do not depend on the columns, so the
+        # vertical reach is known before the row is laid out along x
+        strip_top = max([w + S_D_METAL_OVER] + [y + R["via.1a_a"] / 2 + R["via.5a"] for y in row.track_y.values()])
+        track_top = max(row.track_y.values(), default=0.0) + TRACK / 2
+        row.base = tech.snap_up(max(w + GATE_CONTACT_GAP,
+                                    strip_top + R["m1.2"] + R["m1.5"],
+                                    track_top + R["m2.2"] + TRACK / 2 - CONTACT / 2))
     row.dummy_level = _dummy_level(row.keys, devices, row.level)
     levels = max(len(gate_nets), row.dummy_level + 1)
     row_top = row.base + (levels - 1) * LEVEL_PITCH + CONTACT + R["npc.grow"]
@@ -415,6 +469,53 @@ def _heights(row):
     # the diffusion point furthest from both the ring's sides below and above
     vertical = (row_top - row_bottom) / 2 + RING_DISTANCE
     row.split = vertical > LATCHUP_REACH
+
+
+def _cut_span(low, high, size, space):
+    """The first and last edge of the centred array that Cell.cuts puts between low and high."""
+    count = tech.cut_count(high - low, size, space)
+    start = tech.snap_down(low + (high - low - count * size - (count - 1) * space) / 2)
+    return start, tech.snap(start + count * size + (count - 1) * space)
+
+
+def _strip(w):
+    """The y extents of an S/D region's licons and li1, and with met1 ports of a
+    drain's met1 and the top of the rail's, as _source_drain draws them."""
+    contacts = _cut_span(R["licon.5c"], w - R["licon.5c"], CONTACT, R["licon.2"])
+    low, high = contacts[0] - R["li.5"], contacts[1] + R["li.5"]
+    if high - low < LI_SHORTEST:
+        middle = (low + high) / 2
+        low, high = middle - LI_SHORTEST / 2, middle + LI_SHORTEST / 2
+    li = (tech.snap_down(low), tech.snap_up(high))
+    bottom, top = _cut_span(*li, R["ct.1_a"], R["ct.2"])
+    drain = (tech.snap(top - R["ct.1_a"] - R["m1.5"]), tech.snap(top + R["m1.5"]))
+    return contacts, li, drain, tech.snap(bottom + R["ct.1_a"] + R["m1.5"])
+
+
+def _drain_metal(low, high):
+    """A lone drain strip, grown about its middle to the met1 area."""
+    if (high - low) * SD_METAL < R["m1.6"]:
+        extra = R["m1.6"] / SD_METAL - (high - low)
+        low, high = low - extra / 2, high + extra / 2
+    return tech.snap_down(low), tech.snap_up(high)
+
+
+def _met1_heights(row):
+    """No tracks: each drain's met1 covers its highest mcon, and several drains are
+    joined by a met1 bar above them. The gate contacts stand as low as the rules
+    let them: clear of the diffusion, the S/D contacts' npc, li1 and the met1 below."""
+    row.track_y = {}
+    contacts, li, (low, high), rail_top = _strip(row.w)
+    drains = [net for net in row.nets if net != row.rail]
+    if len(drains) > 1:
+        bottom = max(tech.snap_up(rail_top + R["m1.2"]), tech.snap(high - R["m1.1"]))
+        row.bar_y = (bottom, tech.snap(bottom + R["m1.1"]))
+        top = row.bar_y[1]
+    else:
+        top = _drain_metal(low, high)[1]
+    diffusion = R["licon.14"] if row.kind.polarity == "n" else max(R["licon.14"], R["licon.9 + psdm.5a"])
+    row.base = tech.snap_up(max(row.w + diffusion, contacts[1] + R["licon.4"] + R["npc.grow"],
+                                li[1] + R["li.3"], top + R["m1.2"] + R["m1.5"]))
 
 
 # ----------------------------------------------------------------------
@@ -498,6 +599,7 @@ def _source_drain(row):
     cell, w = row.cell, row.w
     track_vias = {net: [] for net in row.track_nets}
     row.rail_columns = []
+    row.drain_strips = []
     for region, left, right, center in row.pieces:
         half = CONTACT / 2
         contacts = cell.cuts("licon1", Box(center - half, R["licon.5c"], center + half, w - R["licon.5c"]),
@@ -508,13 +610,25 @@ def _source_drain(row):
             middle = (low + high) / 2
             low, high = middle - LI_SHORTEST / 2, middle + LI_SHORTEST / 2
         strip = cell.rect("li1", Box(center - half, tech.snap_down(low), center + half, tech.snap_up(high)))
-        mcons = cell.cuts("mcon", strip, R["ct.1_a"], R["ct.2"])
+        net = row.nets[region]
+        if row.port_layer == "met1":
+            # li1 carries the region, and met1 takes it from the one mcon at the
+            # strip's end: the rail's lowest, a drain's highest
+            first, last = _cut_span(strip.y0, strip.y1, R["ct.1_a"], R["ct.2"])
+            bottom = first if net == row.rail else tech.snap(last - R["ct.1_a"])
+            mcons = [cell.rect("mcon", Box(center - half, bottom, center + half, bottom + R["ct.1_a"]))]
+        else:
+            mcons = cell.cuts("mcon", strip, R["ct.1_a"], R["ct.2"])
         low = min(box.y0 for box in mcons) - R["m1.5"]
         high = max(box.y1 for box in mcons) + R["m1.5"]
         metal_half = SD_METAL / 2
-        net = row.nets[region]
         if net == row.rail:
             row.rail_columns.append((region, center, tech.snap_up(high)))
+            continue
+        if row.port_layer == "met1":
+            low, high = (low, row.bar_y[1]) if row.bar_y else _drain_metal(low, high)
+            row.drain_strips.append(cell.rect("met1", Box(center - metal_half, tech.snap_down(low),
+                                                          center + metal_half, tech.snap_up(high))))
             continue
         y = row.track_y[net]
         cut = via(cell, center, y)
@@ -544,8 +658,12 @@ def _source_bus(row):
 
 
 def _tracks(row, track_vias):
-    """One met2 track per S/D net off the rail, drawn once the joins have reached it."""
+    """One met2 track per S/D net off the rail, drawn once the joins have reached it;
+    with met1 ports the bar over the drain strips instead."""
     row.tracks = {}
+    if row.bar_y:
+        strips = row.drain_strips
+        row.bar = row.cell.rect("met1", Box(strips[0].x0, row.bar_y[0], strips[-1].x1, row.bar_y[1]))
     for net in row.track_nets:
         vias = track_vias[net]
         y = row.track_y[net]
@@ -623,6 +741,9 @@ def _gates(row):
         npc_span = span if npc_span is None else npc_span.union(span)
         gate_li = cell.rect("li1", Box(span.x0 - R["li.5"], span.y0, span.x1 + R["li.5"], span.y1))
         gate_mcons = cell.cuts("mcon", gate_li, R["ct.1_a"], R["ct.2"])
+        if row.port_layer == "met1" and gate != row.rail:
+            row.gate_pad = cell.rect("met1", _gate_pad(gate_mcons, contact_y))
+            continue
         middle = tech.snap((span.x0 + span.x1) / 2)
         pad_x0 = min(gate_mcons[0].x0 - R["m1.5"], middle - VIA_METAL / 2)
         pad_x1 = max(gate_mcons[-1].x1 + R["m1.5"], middle + VIA_METAL / 2)
@@ -642,11 +763,21 @@ def _gates(row):
         cell.rect("met1", Box(min(strip.x0, pad.x0), pad.y0, max(strip.x1, pad.x1), pad.y1))
 
     row.gate_tracks = {}
-    for net in row.gate_nets:
+    for net in row.gate_nets if row.port_layer == "met2" else ():
         vias = gate_vias[net]
         y = (vias[0].y0 + vias[0].y1) / 2
         row.gate_tracks[net] = Box(min(v.x0 for v in vias) - R["m2.5"], y - TRACK / 2,
                                    max(v.x1 for v in vias) + R["m2.5"], y + TRACK / 2)
+
+
+def _gate_pad(mcons, contact_y):
+    """The least met1 over a strap's mcons, grown along the strap to the met1 area."""
+    x0, x1 = mcons[0].x0 - R["m1.5"], mcons[-1].x1 + R["m1.5"]
+    y0, y1 = contact_y - R["m1.5"], contact_y + CONTACT + R["m1.5"]
+    if (x1 - x0) * (y1 - y0) < R["m1.6"]:
+        extra = R["m1.6"] / (y1 - y0) - (x1 - x0)
+        x0, x1 = x0 - extra / 2, x1 + extra / 2
+    return Box(tech.snap_down(x0), y0, tech.snap_up(x1), y1)
 
 
 # ----------------------------------------------------------------------
@@ -676,6 +807,9 @@ def _ports(row, order):
     for net in order:
         if net == row.rail:
             cell.add_port(net, "met1", row.bus)
+        elif row.port_layer == "met1":
+            gate = net not in row.nets
+            cell.add_port(net, "met1", row.gate_pad if gate else row.drain_strips[0])
         elif net in row.tracks:
             cell.add_port(net, "met2", row.tracks[net])
         else:

@@ -11,6 +11,8 @@ from spinel.primitives import Cell, matched_array, matched_pair, mim_array, mosf
 
 PORTS = ["VDD", "VSS", "UP", "DN", "IREF", "OUT", "DUM"]
 NAME = "charge_pump"
+CORE_PORTS = ["VDD", "VSS", "UP", "DN", "X", "Y", "OUT", "DUM"]
+BUFFER_PORTS = ["VDD", "VSS", "OUT", "DUM", "IREF", "PBIAS", "PCAS", "NCAS"]
 
 
 class Block:
@@ -68,7 +70,7 @@ def array(table, side, name=None):
 
 def build(table):
     block = Block()
-    mirror, generator, switch = table["mirror"], table["generator"], table["switch"]
+    mirror, generator = table["mirror"], table["generator"]
     fingers = mirror["fingers"]
     l, w_n, w_p = mirror["l"], mirror["w_n"], mirror["w_p"]
 
@@ -86,17 +88,10 @@ def build(table):
     block.device("PGEN", "pfet_01v8", generator["p"]["w"], generator["p"]["l"], fingers["n_generator_feed"],
                  "PCAS", "PCAS", "VDD", "VDD")
 
-    # steering switches: UP to OUT or DUM from X, DN from OUT or DUM into Y; the
-    # PMOS pair's body is the shared n-well at VDD
-    sp, sn = switch["p"], switch["n"]
-    block.device("SUP", "pfet_01v8", sp["finger_w"], sp["l"], sp["nf"], "OUT", "UPB", "X", "VDD")
-    block.device("SUPD", "pfet_01v8", sp["finger_w"], sp["l"], sp["nf"], "DUM", "UPD", "X", "VDD")
-    block.device("SDN", "nfet_01v8", sn["finger_w"], sn["l"], sn["nf"], "OUT", "DND", "Y", "VSS")
-    block.device("SDND", "nfet_01v8", sn["finger_w"], sn["l"], sn["nf"], "DUM", "DNB", "Y", "VSS")
-
-    _drivers(block, table["drivers"])
-
-    _buffer(block, table["buffer"], w_n, w_p, l, table["targets"]["finger_ua"])
+    # the steering core and the DUM buffer as subcircuits of their own, which their
+    # layouts are compared with
+    block.add("CORE", core(table).cell, CORE_PORTS)
+    block.add("BUF", buffer(table).cell, BUFFER_PORTS)
 
     # loop capacitor on OUT and the DUM capacitor, one bottom plate on VSS
     cap = table["capacitor"]
@@ -113,6 +108,35 @@ def build(table):
     block.device("STARTUP", startup["device"], startup["w"], startup["l"], startup["nf"], "IREF", "IREF", "NCAS",
                  "VSS")
     return block.cell
+
+
+# ----------------------------------------------------------------------
+# Steering core: both switch pairs and their drivers
+# ----------------------------------------------------------------------
+
+def core(table):
+    """cp_core: the PMOS pair from X and the NMOS pair into Y, with their drivers."""
+    block = Block("cp_core", CORE_PORTS)
+    switch = table["switch"]
+
+    # UP to OUT or DUM from X, DN from OUT or DUM into Y; the PMOS pair's body is
+    # the shared n-well at VDD
+    sp, sn = switch["p"], switch["n"]
+    block.device("SUP", "pfet_01v8", sp["finger_w"], sp["l"], sp["nf"], "OUT", "UPB", "X", "VDD")
+    block.device("SUPD", "pfet_01v8", sp["finger_w"], sp["l"], sp["nf"], "DUM", "UPD", "X", "VDD")
+    block.device("SDN", "nfet_01v8", sn["finger_w"], sn["l"], sn["nf"], "OUT", "DND", "Y", "VSS")
+    block.device("SDND", "nfet_01v8", sn["finger_w"], sn["l"], sn["nf"], "DUM", "DNB", "Y", "VSS")
+
+    _drivers(block, table["drivers"])
+    return block
+
+
+def buffer(table):
+    """cp_buffer: the two-stage DUM buffer on the block's bias nets."""
+    block = Block("cp_buffer", BUFFER_PORTS)
+    mirror = table["mirror"]
+    _buffer(block, table["buffer"], mirror["w_n"], mirror["w_p"], mirror["l"], table["targets"]["finger_ua"])
+    return block
 
 
 def _drivers(block, d):
