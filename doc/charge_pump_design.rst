@@ -38,7 +38,7 @@ The block's ports are listed in the following table.
      - output
      - dummy node, held at OUT by the buffer
 
-The schematic is built, with its switch drivers and its start-up circuit, and meets every row of the specification and every own row but ``skew_step_error`` at the eleven corners on the schematic (section 6). Of the layout, the two matched arrays are built and signed off as sweep cells (section 5). The rest of the layout and every row on the extracted netlist are still open.
+The schematic is built, with its switch drivers and its start-up circuit, and meets every row of the specification and every own row but ``skew_step_error`` at the eleven corners on the schematic (section 6). Of the layout, the two matched arrays are built and signed off as sweep cells, and the steering core and the DUM buffer as sub-cells, each with the block's benches run on its extracted netlist (section 5). The extracted buffer meets its rows. The extracted steering core misses the timing error, supply current and skew error rows. The rest of the layout and every row on the extracted block are still open.
 
 2. Circuit
 ==========
@@ -339,7 +339,7 @@ The static part is the 2.35% sigma of the current mismatch at 2 ps per 1%, as th
 5. Layout
 =========
 
-The layout is drawn in three steps, and the first is built: the two matched arrays at the centre of the block, each drawn by ``matched_array`` from the sizing table and signed off as a sweep cell of ``signoff/primitives.toml`` in its ring (``cp_array_n`` in a substrate ring at VSS, ``cp_array_p`` in an n-well ring at VDD). Each holds its source devices on one gate line with the cascode stacked on every finger, in two rows, the second the first turned by 180 degrees. The node under each cascode is one net for each device (nr, nf, ys and ng, pr, xs and pg), joined on a met2 track, as the schematic holds it. The netlist places both arrays as the subcircuits that ``matched_array`` writes, dummies included.
+The layout is drawn in three steps, and the first two are built. The first is the two matched arrays at the centre of the block, each drawn by ``matched_array`` from the sizing table and signed off as a sweep cell of ``signoff/primitives.toml`` in its ring (``cp_array_n`` in a substrate ring at VSS, ``cp_array_p`` in an n-well ring at VDD). Each holds its source devices on one gate line with the cascode stacked on every finger, in two rows, the second the first turned by 180 degrees. The node under each cascode is one net for each device (nr, nf, ys and ng, pr, xs and pg), joined on a met2 track, as the schematic holds it. The netlist places both arrays as the subcircuits that ``matched_array`` writes, dummies included.
 
 The arrays are listed in the following table with the plan's estimate for the floorplan's first column, which put one row of 16 stacked NMOS fingers at 44.1 by 5.6 um and one row of 14 stacked PMOS fingers at 39.1 by 9.6 um.
 
@@ -364,6 +364,78 @@ The arrays are listed in the following table with the plan's estimate for the fl
      - 41.85 by 21.20, 887.1
 
 NR and NG, and PG alone, have an odd count in each row. Their lone drains face each other, or a source, across one diffusion break. Both arrays are 40 to 44 um wide, as the plan's column is, and together 31.3 um tall without rings, against the plan's 30.4 um for both arrays' two rows. The column still holds the switch pairs and drivers, which the layout's second step draws. Every centroid of both arrays, source devices and cascodes alike, lies at the array's centre with 0 nm offset in the geometry check, and both cells are clean in signoff drc, lvs and pex.
+
+The second step draws the parts of the first column between the arrays and the buffer of the second column as sub-cells with subcircuits of their own. ``netlist.py`` writes the steering core ``cp_core`` (both switch pairs and their drivers) and the DUM buffer ``cp_buffer`` as subcircuits, and the block places them beside the arrays. The flattened block holds the same devices in the same order as before, so every figure of the schematic is unchanged. Each sub-cell is drawn by its own layout code (``core.py``, ``buffer.py``) with the router, compared in LVS with the subcircuit that ``netlist.py`` writes, and signed off in a configuration of its own. That configuration runs the block's benches with the extracted sub-cell in place of its subcircuit and the rest of the block on the schematic. ``make draw`` writes those benches into ``build/benches``, each the block's own deck with one include of the block's netlist without the sub-cell, so that signoff puts the extracted cell in its place.
+
+The sub-cells are listed in the following table, from the clean-clone CI run of commit 80c673c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 12 48
+
+   * - cell
+     - size (um)
+     - devices
+     - wiring
+     - floorplan
+   * - cp_core
+     - 17.21 by 19.24
+     - 28
+     - 64.2 fF
+     - four rings from the bottom: the DN chain's NMOS with the NMOS pair at its middle, the DN chain's PMOS, the UP chain's NMOS, the UP chain's PMOS with the PMOS pair at its middle. Y leaves at the bottom edge and X at the top edge on the pairs' axis, UP and DN enter on met2 at the left, OUT and DUM leave on met1 at the right. The DN chain is the UP chain mirrored.
+   * - cp_buffer
+     - 31.42 by 63.63
+     - 32 and 2 MIM units
+     - 312.3 fF
+     - an NMOS band in a substrate ring under a PMOS band in an n-well ring, each with a routing channel in its middle, and the two Miller units above the PMOS ring. Inside the bands only met1 and met2 are used, with no via2, so a plate can lie over either band. The inputs and DUM leave at the left edge.
+
+Both are clean in signoff drc, lvs and pex. The driver devices of ``cp_core`` use the mosfet primitive's met1-port drawing, which has no met2 and no via, and each driver net has one met2 crossing. With the default drawing the twelve driver nets held 19.90 fF of extracted wiring, and with the met1 drawing they hold 17.56 fF, because the router's via stacks cost about as much as the cells' own vias and tracks. Most of what remains lies in the devices' own contacts and gate pads, and in the sidewall coupling between neighbouring wires about 1 um apart.
+
+The rows on the extracted sub-cells are shown in the following table, from the same run, beside the schematic's worst figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 22 22
+
+   * - row
+     - limit
+     - extracted
+     - schematic
+     - configuration
+   * - timing_error
+     - 10 ps
+     - 20.62 ps, ss_hot, 1.35 V (3 of 33 out)
+     - 7.17 ps, ss_hot, 1.35 V
+     - charge_pump_core
+   * - supply_current
+     - 150 uA
+     - 165.09 uA, ff_hot, 1.35 V (33 of 33 out)
+     - 145.63 uA, ff_hot, 1.35 V
+     - charge_pump_core
+   * - skew_error
+     - 10 ps
+     - 20.76 ps, ss_cold, 0.45 V (7 of 33 out)
+     - 6.74 ps, sf_cold, 0.45 V
+     - charge_pump_core
+   * - tracking
+     - 5 mV
+     - 0.243 mV, ss_cold
+     - 0.258 mV, tt
+     - charge_pump_buffer
+   * - buffer_overshoot
+     - 15 %
+     - 13.55 %, sf_hot, 0.9 V
+     - 8.49 %, sf_hot, 0.9 V
+     - charge_pump_buffer
+   * - buffer_ringing
+     - 1 mV
+     - 0.083 mV, fs_hot, 0.45 V
+     - 0.083 mV, fs_hot, 0.45 V
+     - charge_pump_buffer
+
+The extracted buffer meets its rows, with 5 points more overshoot from the wire on the output gates and the folding nodes. The extracted core misses all three of its rows. Its supply rises by the charge of the driver nets' wiring (17.6 fF, about 20 uA at 1.125 uA per fF), and the late edges of the make-before-break drivers come from weak devices that slow with that load, so the UP pair's edges move against the DN pair's.
+
+The capacitance of X and Y that shares charge between OUT and DUM is read by the ``nodes`` bench of ``signoff/charge_pump_core.toml``. It takes the junction capacitance of every drain and source on X and Y from an operating point of the block with the extracted core (idle, OUT at 0.9 V) and adds the extracted core's wire on both nodes. The arrays' own wire on X and Y and the joins between the parts are drawn in the third step. Beside it a hand calculation takes the kit's typical junction parameters (area, sidewall and gate edge of the nshort and pshort cards, graded at each node's reverse bias) and the drawn metal of X and Y in ``cp_core`` with Magic's area and perimeter capacitance to the substrate. At tt the bench reads 77.21 fF (50.71 fF on X, 26.51 fF on Y, 6.18 fF of it wire) and the hand calculation 75.29 fF, a ratio of 1.026, against the plan's 65 fF. Over the corners it reads 69.19 to 85.38 fF (ss_cold). Most of it is the gate-edge sidewall of the cascode drains, twenty 8 um PSC fingers on X and twenty 4 um NSC fingers on Y, which no layout of these arrays can take away. ``tests/test_nodes.py`` compares the hand junction with ngspice's at one bias for each polarity (within 1%).
 
 6. Rows on the schematic
 ========================
@@ -490,8 +562,9 @@ Every transient bench prints no figure when its analysis ends before its stop ti
 The following are open and listed in ``signoff/pending``.
 
 - The skew error 8 ns after a step of the pattern (``skew_step_error``, 48.52 ps worst), which needs a buffer loop several times faster within the supply row. The steady figure meets its row.
-- The drivers' margin for wiring: in scratch runs with 1 fF more on each of the twelve driver nets the timing error reaches 11.79 ps at ss_hot, 1.35 V with the present drivers (6.77 ps with the 0.30 um DN device), so they are sized again on the extracted steering core.
-- The supply's margin for wiring: 4.37 uA under the row against the 10 uA that the plan keeps (section 4.2).
-- The layout beyond the two matched arrays, and every row on the extracted netlist. No figure of the block comes from an extracted netlist. ``startup_idle`` reads the diode by its schematic path, which an extracted netlist renumbers.
+- The rows on the extracted steering core: 20.62 ps of timing error, 165.09 uA of supply and 20.76 ps of steady skew error (section 5). The drivers were sized on the schematic and are to be sized again on the extracted core.
+- The supply's margin for wiring on the schematic: 4.37 uA under the row against the 10 uA that the plan keeps (section 4.2).
+- C_X + C_Y, a stretch row at the plan's 65 fF, which reads 77.21 fF at tt before the arrays' own wire is counted (section 5).
+- The layout of the whole block: the generators, the start-up diode, the capacitors over devices, the routing between the parts, and every row on the extracted block. ``startup_idle`` reads the diode by its schematic path, which an extracted netlist renumbers.
 - The fault ``no_dummy_switch``, the LEF, the Verilog-A model and its ``model_error`` row, and the datasheet.
 - The Monte Carlo stretch rows of the currents (8.10% against 6%) and of the buffer offset (11.17 mV against 3 mV), which together set the timing error over mismatch (section 4.7). ngspice draws each device's mismatch in netlist order, so the start-up diode is placed last. Placed before the switches, it gave every later device other samples, and the buffer offset rows read 8.48, 7.56 and 7.57 mV instead, which shows how loosely 40 samples fix a 3 sigma figure.

@@ -5,7 +5,7 @@ Design review: findings table
 1. Findings
 ===========
 
-The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. A third review read the landed primitives and a floorplan. Its findings 4.1 and 4.2 are M1 and M2 of section 3, and 4.3 and 4.4 stand at the end of this table. A fourth review read the layout plan, and its findings 5.1 and 5.3 follow them. A fifth review powered the schematic up and ran its benches again by other methods, and its findings 6.1 to 6.7 follow those. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
+The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. A third review read the landed primitives and a floorplan. Its findings 4.1 and 4.2 are M1 and M2 of section 3, and 4.3 and 4.4 stand at the end of this table. A fourth review read the layout plan, and its findings 5.1 to 5.4 follow them. A fifth review powered the schematic up and ran its benches again by other methods, and its findings 6.1 to 6.7 follow those. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -91,11 +91,21 @@ The plan of the charge pump and its library had two reviews before any design wo
      - serious
      - Every node under a cascode is contacted and joined for each device on a met2 track, lone drains stand beside breaks and dummies only at the rows' ends on the rail, and the netlist places the arrays as the subcircuits that ``matched_array`` writes.
      - ``cp_array_n`` and ``cp_array_p``, sweep cells of ``signoff/primitives.toml`` in their rings at the sizing table's counts, pass signoff lvs against the subcircuits that ``matched_array`` writes, with one node a device, and drc and pex, in the clean-clone CI run of commit 7c33e52. Each has one break a row (NR and NG, and PG alone, have an odd count in each row), and the geometry check puts every source and cascode centroid at the array's centre with 0 nm offset. ``tests/test_array.py`` refuses every count that no pattern centres, draws every other, and checks that no dummy touches a region off the rail and every lone drain stands beside a break. The block's layout is not built yet.
+   * - 5.2
+     - The sizing table left about 3 fF for the driver nets' wiring under the 150 uA supply row, at 1.125 uA per fF, and the same wire slows the 2 um NMOS switch gates more than the PMOS ones, so a timing error balanced on the schematic drifts after extraction.
+     - serious
+     - The schematic keeps 10 uA below the row, the drivers are sized again on the extracted steering core, and the timing error is measured there.
+     - Measured, not met. ``signoff/charge_pump_core.toml`` runs ``tran`` and ``skew`` at the eleven corners with the extracted ``cp_core`` in the block. In the clean-clone CI run of commit 80c673c the supply reads 165.09 uA (ff_hot, 1.35 V), the timing error 20.62 ps (ss_hot, 1.35 V) and the steady skew error 20.76 ps (ss_cold, 0.45 V), against 145.63 uA, 7.17 ps and 6.74 ps on the schematic. The twelve driver nets hold 17.6 fF of extracted wiring after the drivers took the met1-port mosfet drawing (19.9 fF before). All three rows are listed in ``signoff/pending``, and so is the schematic's margin of 4.37 uA (``checks:charge_pump:supply_margin``).
    * - 5.3
      - Every finger of the PMOS array has one W with its cascode stacked on it, so halving the W of PS alone cannot be drawn, and the planted run would stop at the build without showing I_UP near 25 uA.
      - serious
      - The fault halves the UP source's finger count in the sizing code (20 to 10), its cascode following from the same entry; the array takes the odd count of 5 a row beside a break.
      - The ``up_source_half_width`` fault of ``signoff/charge_pump.toml``. In the clean-clone CI run of commit 7c33e52 its faults check reports it caught by ``spec:updn_mismatch/schematic``, 66.99% against 4% at sf_cold and outside at all 11 corners. The ``dc`` runs of its record read I_UP 24.90 uA and I_DN 49.91 uA at tt (I_UP 24.87 to 24.92 uA over the corners), and its netlist holds PS and PSC at m = 10, so the row fails because I_UP is halved. It is judged on the schematic, since the block's layout is not built yet.
+   * - 5.4
+     - Under a plate met3 is barred and via2 kept out, while every ``finger_row`` cell holds met1 strips and met2 tracks of its own, so a met2 wire across the buffer band touches the cells' tracks and merges nets, and a detour lengthens X against Y.
+     - serious
+     - X and Y stay inside the first column, the buffer has a column of its own, nets between columns use a channel, and the router refuses a wire that touches or comes within spacing of another net's shape on its layer.
+     - The router half: ``tests/test_route.py`` refuses a wire across another net's met2 track by name, a wire into the keep-out of a MIM plate on met3, a wire one grid step inside a spacing rule (and accepts one at the rule), and two cuts of one net closer than their spacing rule. The sweep cell ``sweep_route_nfet_01v8_w1_l0p5_nf1`` (two devices in one ring, an L of met1 and met2 from one drain to the other gate) is clean in signoff drc and lvs in the clean-clone CI run of commit 80c673c, as are ``cp_core`` and ``cp_buffer``, whose every wire the router drew. ``cp_core`` keeps X and Y inside its column, and ``cp_buffer`` wires its bands on met2 and below with no via2. The LVS of the whole block comes with the layout's third step (``layout:charge_pump:cell``).
    * - 6.1
      - VDD, IREF and OUT ramped from 0 over 1 us or 100 us with UP and DN low leave the block with NCAS at 0.13 to 0.34 V, IREF's node at its source's compliance and DUM 96 to 186 mV under OUT, at tt, ss_cold, ff_hot, sf_cold and fs_hot. The bias loop holds a state with no current, and the operating points reach the live state only through gmin stepping.
      - serious

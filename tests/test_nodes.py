@@ -1,5 +1,5 @@
 # ======================================================================
-# test_nodes.py   capacitance of X and Y, simulated and by hand
+# test_nodes.py   capacitance of X and Y beside its hand calculation
 # ======================================================================
 
 import gdstk
@@ -112,7 +112,7 @@ def test_figures_need_every_printed_value():
 
 
 # ----------------------------------------------------------------------
-# Wire by hand from a drawing
+# Wire, hand calculation from a drawing
 # ----------------------------------------------------------------------
 
 def _drawing(path, label="X"):

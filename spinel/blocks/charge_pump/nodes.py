@@ -1,5 +1,5 @@
 # ======================================================================
-# nodes.py   capacitance of X and Y, simulated and by hand
+# nodes.py   capacitance of X and Y beside its hand calculation
 # ======================================================================
 
 import argparse
@@ -119,7 +119,7 @@ def flatten(cells, top, nets, path=""):
 
 
 # ----------------------------------------------------------------------
-# Junctions by hand
+# Junctions, hand calculation
 # ----------------------------------------------------------------------
 
 def junction_by_hand(model, area, perimeter, width, reverse, multiplier=1):
@@ -140,7 +140,7 @@ def junction_by_hand(model, area, perimeter, width, reverse, multiplier=1):
 
 
 # ----------------------------------------------------------------------
-# Wire by hand, from the drawn metal of each node
+# Wire, hand calculation from the drawn metal of each node
 # ----------------------------------------------------------------------
 
 def wire_by_hand(gds, label):

@@ -37,7 +37,7 @@ The tools the project needs are listed in the following table.
 | `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py` (MOSFETs, pairs, mirrors, matched arrays with the charge pump's two, via stacks, MIM arrays and lone rings, each device in its own ring), at tt, ss_cold and ff_hot, the library's rows (extracted 1:4 mirror ratio error, extracted ratio of the charge pump's arrays, extracted MIM net capacitance against the kit's expression) with their benches in `benches/primitives/`, and the two faults that the geometry check must catch (`abab_mirror`, `ring_gap`) |
 | `signoff/charge_pump.limits.toml` | the locked specification of the charge pump, copied unchanged |
 | `signoff/charge_pump.toml` | the charge pump on its schematic (no layout yet) at the eleven corners of the specification, with its benches in `benches/charge_pump/`, the project's own rows (slope, tracking, buffer step, buffer offset, DUM step, skew in steady pumping and after a step, the switch gates' crossings and the three start-up rows) and the `up_source_half_width` and `startup_removed` faults |
-| `signoff/charge_pump_core.toml` | the steering core `cp_core` drawn and signed off in drc, lvs and pex, and the block's `tran` and `skew` benches at the eleven corners with the extracted core in place of its subcircuit and the rest of the block on the schematic; rows at the bounds of the block's timing error, supply current and skew error, the capacitance of X and Y (a stretch row at the plan's 65 fF) and its ratio to a sum by hand at tt (`nodes` bench) |
+| `signoff/charge_pump_core.toml` | the steering core `cp_core` drawn and signed off in drc, lvs and pex, and the block's `tran` and `skew` benches at the eleven corners with the extracted core in place of its subcircuit and the rest of the block on the schematic; rows at the bounds of the block's timing error, supply current and skew error, the capacitance of X and Y (a stretch row at the plan's 65 fF) and its ratio to a hand calculation at tt (`nodes` bench) |
 | `signoff/charge_pump_buffer.toml` | the DUM buffer `cp_buffer` drawn and signed off in drc, lvs and pex, and the block's `buffer` and `buffer_step` benches at the eleven corners with the extracted buffer in place of its subcircuit; rows at the bounds of the block's tracking, overshoot and ringing |
 | `signoff/include/charge_pump_corners.toml` | the specification's eleven corners for both configurations of the parts, equal to the locked limits' (a test compares them) |
 
@@ -52,7 +52,7 @@ The tools the project needs are listed in the following table.
 | `spinel/checks/rings.py` | guard ring check (`make check-rings`): closed tap, implant, connection of port B to every tap; no tap or diffusion in a cell that declares no ring |
 | `spinel/checks/geometry.py` | geometry check (`make check-geometry`): finger counts and sizes of every declared device and dummy, centroids of matched groups, declared rings, MIM units |
 | `spinel/checks/hand.py` | hand figures from the kit's files beside the library benches at tt (`make check-hand`, after signoff) |
-| `spinel/blocks/charge_pump/` | `sizing.py` (device data at every corner, the sizing table `build/charge_pump/sizing.json`), `netlist.py` (the block's subcircuit from the primitives, with its two matched arrays `cp_array_n` and `cp_array_p`, the steering core `cp_core` and the DUM buffer `cp_buffer`), `core.py` and `buffer.py` (the layouts of `cp_core` and `cp_buffer`), `parts.py` (the block's benches with one sub-cell left to signoff, in `build/benches/`), `nodes.py` (the capacitance of X and Y, simulated and by hand) and `terms.py` (the timing error by term, `make terms`) |
+| `spinel/blocks/charge_pump/` | `sizing.py` (device data at every corner, the sizing table `build/charge_pump/sizing.json`), `netlist.py` (the block's subcircuit from the primitives, with its two matched arrays `cp_array_n` and `cp_array_p`, the steering core `cp_core` and the DUM buffer `cp_buffer`), `core.py` and `buffer.py` (the layouts of `cp_core` and `cp_buffer`), `parts.py` (the block's benches with one sub-cell left to signoff, in `build/benches/`), `nodes.py` (the capacitance of X and Y beside its hand calculation) and `terms.py` (the timing error by term, `make terms`) |
 | `spinel/spice.py` | ngspice runs of the project, each in its own folder with `benches/.spiceinit` |
 | `benches/.spiceinit` | the kit's ngspice behaviour (`ngbehavior=hsa`) and one thread, for every project run |
 | `benches/primitives/` | benches of the library's rows: `mirror.sp` (1:4 mirror ratio) and `mim.sp` (MIM net capacitance) |
