@@ -66,13 +66,14 @@ check-hand: signoff
 
 SAMPLES ?= 200
 
-# tran is run at the three output voltages of its rows, which signoff sim takes from --at
+# tran_ideal is run at the three output voltages of its rows, which signoff sim
+# takes from --at; the steady tran deck takes about ten times as long a run
 mc: draw
 	@status=0; \
 	for bench in dc buffer_mc; do \
 	  signoff sim signoff/charge_pump.toml $$bench --corner tt --samples $(SAMPLES) || status=1; \
 	done; \
-	signoff sim signoff/charge_pump.toml tran --corner tt --samples $(SAMPLES) --at vout=0.45,0.9,1.35 || status=1; \
+	signoff sim signoff/charge_pump.toml tran_ideal --corner tt --samples $(SAMPLES) --at vout=0.45,0.9,1.35 || status=1; \
 	exit $$status
 
 # the timing error split into its terms at one corner (default ss_hot, where the

@@ -27,6 +27,16 @@ def model_library():
     return path
 
 
+def cell_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise SpiceError(f"no standard cell netlist at {path}")
+    return path
+
+
 def run(deck, folder, name="deck"):
     """Run a deck in its own folder with the project's .spiceinit; returns its output."""
     ngspice = shutil.which("ngspice")

@@ -57,7 +57,11 @@ def edited(text, edits):
 
 def stand_in_deck(bench, block, params="", edits=()):
     title, body = edited((BENCHES / f"{bench}.sp").read_text(), edits).split("\n", 1)
-    return f"{title}\n.param vdd=1.8\n{params}{block}{body}"
+    # a bench whose drivers are the kit's standard cells runs them at tt
+    cells = ""
+    if "sky130_fd_sc_hd__" in body:
+        cells = f".lib {spice.model_library()} tt\n.include {spice.cell_library()}\n"
+    return f"{title}\n{cells}.param vdd=1.8\n{params}{block}{body}"
 
 
 def run_stand_in(folder, bench, block, names, params="", edits=()):

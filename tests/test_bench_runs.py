@@ -14,7 +14,9 @@ from spinel import spice
 from spinel.blocks.charge_pump import netlist, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(rf"^\s*\w+\s*=\s*{spice.NUMBER}", re.MULTILINE)
+FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*{spice.NUMBER}", re.MULTILINE)
+# the pulse trim's measures, printed before the pumping run starts
+TRIM = {"up_width", "dn_width"}
 AT_09 = ".param vout=0.9\n"
 SLOPE_KIT = ".param camimc=2e-15 cpmimc=0.19e-15 m3_dw=-0.025e-6 tol_m3=0\n"
 
@@ -24,6 +26,8 @@ RUNS = {
     "dc":          (decks.stand_in(50, 50), "", "mismatch_pct",
                     ".tran 0.2u 41u 0 20n", ".tran 0.2u 2u 0 20n"),
     "tran":        (decks.stand_in(50, 50), AT_09, "timing_error_ps",
+                    "tran 1p 192.2n 0 2p", "tran 1p 170n 0 2p"),
+    "tran_ideal":  (decks.stand_in(50, 50), AT_09, "timing_error_ps",
                     "tran 1p 16.2n 0 2p", "tran 1p 8n 0 2p"),
     "skew":        (decks.stand_in(50, 50), AT_09, "skew_error_ps",
                     "tran 1p 16.2n 0 2p", "tran 1p 8n 0 2p"),
@@ -63,22 +67,23 @@ def test_run_cut_before_its_first_window_prints_no_figure(tmp_path, bench):
     output, failed = _output(tmp_path, bench, block, params, [(whole, cut)])
     assert failed
     assert f"{bench} ended at" in output
-    assert FIGURE.findall(output) == []
+    assert set(FIGURE.findall(output)) <= TRIM
 
 
-def test_tran_stopped_by_too_small_a_time_step_prints_no_figure(tmp_path):
-    # a node that runs away from 12 ns on, inside the measured window, stops the
-    # run with "timestep too small" and no error status
-    block = decks.stand_in(50, 50).replace("Rref IREF VSS 100k\n", """Rref IREF VSS 100k
-Brun VSS RUN i = {time > 12e-9 ? 1e-3*exp(v(run)*20) : 0}
+@pytest.mark.parametrize("bench, start_ns", [("tran", 170), ("tran_ideal", 12)])
+def test_tran_stopped_by_too_small_a_time_step_prints_no_figure(tmp_path, bench, start_ns):
+    # a node that runs away inside the measured window stops the run with
+    # "timestep too small" and no error status
+    block = decks.stand_in(50, 50).replace("Rref IREF VSS 100k\n", f"""Rref IREF VSS 100k
+Brun VSS RUN i = {{time > {start_ns}e-9 ? 1e-3*exp(v(run)*20) : 0}}
 Crun RUN VSS 1p
 Rrun RUN VSS 1meg
 """)
-    output, failed = _output(tmp_path, "tran", block, AT_09)
+    output, failed = _output(tmp_path, bench, block, AT_09)
     assert re.search("timestep too small", output, re.IGNORECASE)
     assert failed
-    assert "tran ended at" in output
-    assert FIGURE.findall(output) == []
+    assert f"{bench} ended at" in output
+    assert set(FIGURE.findall(output)) <= TRIM
 
 
 def test_gates_without_a_time_point_prints_no_figure(tmp_path):
@@ -91,7 +96,7 @@ Rrun RUN VSS 1meg
     output, failed = _output(tmp_path, "gates", block, AT_09)
     assert failed
     assert "gates ended at" in output
-    assert FIGURE.findall(output) == []
+    assert set(FIGURE.findall(output)) <= TRIM
 
 
 def test_every_transient_bench_is_checked():
@@ -103,7 +108,7 @@ def test_every_transient_bench_is_checked():
 
 
 # ----------------------------------------------------------------------
-# The tran deck's own time step on the schematic
+# The tran_ideal deck's own time step on the schematic
 # ----------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -117,7 +122,7 @@ def test_tran_step_against_a_finer_step_at_ss_cold(tmp_path, block):
     steps = {"coarse": [], "fine": [("tran 1p 16.2n 0 2p", "tran 1p 16.2n 0 0.25p")]}
 
     def one(kind):
-        return kind, decks.run_schematic(tmp_path / kind, "tran", block, ["timing_error_ps"], steps[kind],
+        return kind, decks.run_schematic(tmp_path / kind, "tran_ideal", block, ["timing_error_ps"], steps[kind],
                                          "ss", -40, 1.35)["timing_error_ps"]
 
     with ThreadPoolExecutor(2) as pool:

@@ -405,37 +405,93 @@ def test_bench_without_its_figure_fails(tmp_path):
 TRAN = ["timing_error_ps", "supply_ua", "dum_step_mv", "net_charge_fc", "i_up_ua", "i_dn_ua"]
 
 
+# each pumping bench: the first measured leading edge (s) and the edges measured
+PUMPING = {"tran": (160.5e-9, 20), "tran_ideal": (8.5e-9, 5)}
+
+
+@pytest.mark.parametrize("bench", PUMPING)
 @pytest.mark.parametrize("i_up, i_dn", [(52.0, 48.0), (48.0, 52.0)])
-def test_tran_charge_both_orders(tmp_path, i_up, i_dn):
-    found = decks.run_stand_in(tmp_path, "tran", decks.stand_in(i_up, i_dn), TRAN, ".param vout=0.9\n")
-    # the stand-in switches at 0.9 V, the 50% points of 200 ps pulses
+def test_tran_charge_both_orders(tmp_path, bench, i_up, i_dn):
+    found = decks.run_stand_in(tmp_path, bench, decks.stand_in(i_up, i_dn), TRAN, ".param vout=0.9\n")
+    # the stand-in switches at 0.9 V, the 50% points of 200 ps pulses; the cells'
+    # pulses are trimmed to within 0.3 ps, 2% of the 4 uA difference's charge
     charge = (i_up - i_dn) * 1e-6 * 200e-12
-    assert found["net_charge_fc"] == pytest.approx(charge * 1e15, rel=2e-3)
-    assert found["timing_error_ps"] == pytest.approx(abs(charge) / 50e-6 * 1e12, rel=2e-3)
+    tolerance = 0.02 if bench == "tran" else 2e-3
+    assert found["net_charge_fc"] == pytest.approx(charge * 1e15, rel=tolerance)
+    assert found["timing_error_ps"] == pytest.approx(abs(charge) / 50e-6 * 1e12, rel=tolerance)
 
 
-def test_tran_timing_just_past_the_row(tmp_path):
+@pytest.mark.parametrize("bench", PUMPING)
+def test_tran_timing_just_past_the_row(tmp_path, bench):
     # 2.52 uA for 200 ps over the 50 uA mean is 10.08 ps
-    found = decks.run_stand_in(tmp_path, "tran", decks.stand_in(51.26, 48.74), TRAN, ".param vout=0.9\n")
+    found = decks.run_stand_in(tmp_path, bench, decks.stand_in(51.26, 48.74), TRAN, ".param vout=0.9\n")
     assert found["timing_error_ps"] > 10.0
 
 
-def test_tran_supply_just_past_the_row(tmp_path):
+@pytest.mark.parametrize("bench", PUMPING)
+def test_tran_supply_just_past_the_row(tmp_path, bench):
     block = decks.stand_in(50, 50).replace("Rref IREF VSS 100k", "Rref IREF VSS 100k\nIload VDD VSS 145.01u")
-    found = decks.run_stand_in(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
-    # the 5 uA of IREF comes from VDD too
+    found = decks.run_stand_in(tmp_path, bench, block, TRAN, ".param vout=0.9\n")
+    # the 5 uA of IREF comes from VDD too, and the cells' rail is not counted
     assert found["supply_ua"] == pytest.approx(150.01, abs=1e-3)
 
 
-@pytest.mark.parametrize("slope", [1.3, -1.3])
-def test_dum_step_takes_the_worst_edge_in_both_orders(tmp_path, slope):
-    # DUM drifts from OUT by slope mV a cycle from the first measured edge at 8.5 ns,
-    # so the worst edge is the last one or, with the sign turned, the first
-    start = 0.0 if slope > 0 else -4 * slope
+@pytest.mark.parametrize("bench", PUMPING)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dum_step_takes_the_worst_edge_in_both_orders(tmp_path, bench, sign):
+    # DUM drifts from OUT by a step a cycle from the first measured edge, so the
+    # worst edge is the last one or, with the sign turned, the first
+    first, edges = PUMPING[bench]
+    slope = sign * 5.2 / (edges - 1)
+    start = 0.0 if sign > 0 else 5.2
     block = decks.stand_in(50, 50).replace(
-        "Bdum DUM VSS v = {v(out) + ", f"Bdum DUM VSS v = {{v(out) + ({start} + {slope}*(time-8.5e-9)/1.6e-9)*1e-3 + ")
-    found = decks.run_stand_in(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
+        "Bdum DUM VSS v = {v(out) + ", f"Bdum DUM VSS v = {{v(out) + ({start} + {slope}*(time-{first})/1.6e-9)*1e-3 + ")
+    found = decks.run_stand_in(tmp_path, bench, block, TRAN, ".param vout=0.9\n")
     assert found["dum_step_mv"] == pytest.approx(5.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("loaded, other", [("UP", "DN"), ("DN", "UP")])
+def test_tran_trims_each_pin_to_200_ps(tmp_path, loaded, other):
+    # 30 fF on one pin cuts its untrimmed pulse to about 137 ps; the trim gives
+    # that source a flat top about 70 ps longer and both pins 200 ps again. The
+    # stand-in's step in current is placed within one time step on these slow
+    # edges, up to 2 ps of 52 uA, so the charge is judged within 0.1 fC, where
+    # the untrimmed pulse would read about -3.4 fC.
+    block = decks.stand_in(52, 48).replace("Rref IREF VSS 100k", f"Rref IREF VSS 100k\nCload {loaded} VSS 30f")
+    names = TRAN + ["up_top_ps", "dn_top_ps"]
+    found = decks.run_stand_in(tmp_path, "tran", block, names, ".param vout=0.9\n")
+    assert found[f"{loaded.lower()}_top_ps"] - found[f"{other.lower()}_top_ps"] > 50.0
+    assert found["net_charge_fc"] == pytest.approx(4e-6 * 200e-12 * 1e15, abs=0.1)
+
+
+@pytest.mark.parametrize("i_up, ratio", [(50, 0.95), (50, 1.05), (57.5, 0.95), (57.5, 1.05)])
+def test_tran_settling_just_inside_and_past_its_bound(tmp_path, i_up, ratio):
+    # a current into OUT that grows linearly, k A/s, moves the mean charge of the
+    # last 20 cycles from the 20 before by k (32 ns)^2 / 20, the settling figure
+    # d ps at the mean current, and adds k 176.1 ns 1.6 ns a cycle, 5.503 d ps.
+    # Equal currents read about 1.1 ps, where the bound is 0.2 ps; 57.5 and
+    # 50 uA read about 31.4 ps, where it is 2% of the figure, so d is found
+    # from d = ratio 0.02 (27.907 ps + 5.503 d).
+    current = (i_up + 50) / 2 * 1e-6
+    static_ps = (i_up - 50) * 1e-6 * 200e-12 / current * 1e12
+    added = 20 * 176.1e-9 * 1.6e-9 / 32e-9 ** 2
+    drift = ratio * 0.2 if static_ps == 0 else ratio * 0.02 * static_ps / (1 - ratio * 0.02 * added)
+    k = drift * 1e-12 * 20 * current / 32e-9 ** 2
+    block = decks.stand_in(i_up, 50).replace(
+        "Rref IREF VSS 100k", f"Rref IREF VSS 100k\nIdrift VSS OUT pwl(0 0 200n {k * 200e-9:.6e})")
+    if ratio < 1:
+        found = decks.run_stand_in(tmp_path, "tran", block, TRAN + ["settle_ps"], ".param vout=0.9\n")
+        assert found["settle_ps"] == pytest.approx(drift, rel=0.02)
+        assert found["timing_error_ps"] == pytest.approx(static_ps + added * drift, rel=0.02)
+    else:
+        with pytest.raises(spice.SpiceError, match="has not settled"):
+            decks.run_stand_in(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
+
+
+def test_tran_with_a_pin_that_never_rises_fails(tmp_path):
+    block = decks.stand_in(50, 50).replace("Rref IREF VSS 100k", "Rref IREF VSS 100k\nRshort UP VSS 10")
+    with pytest.raises(spice.SpiceError):
+        decks.run_stand_in(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
 
 
 SKEW = ("skew", "skew_step")
@@ -541,10 +597,11 @@ def test_skew_supply_reads_a_known_load(tmp_path):
     assert found["skew_supply_ua"] == pytest.approx(150.01, abs=1e-3)
 
 
-def test_tran_without_its_current_fails(tmp_path):
+@pytest.mark.parametrize("bench", PUMPING)
+def test_tran_without_its_current_fails(tmp_path, bench):
     block = decks.stand_in(50, 50).replace("Bout VSS OUT", "* Bout VSS OUT")
     with pytest.raises(spice.SpiceError):
-        decks.run_stand_in(tmp_path, "tran", block, TRAN, ".param vout=0.9\n")
+        decks.run_stand_in(tmp_path, bench, block, TRAN, ".param vout=0.9\n")
 
 
 GATES = ["p_cross_v", "n_cross_v"]
@@ -591,7 +648,7 @@ def _schematic_bench(tmp_path, bench, table, names, edits=(), process="tt", temp
 
 def test_short_form_against_forty_cycles(tmp_path, table):
     # one run of 40 cycles: the deck's own window (cycles 6 to 10) against cycles 36 to 40
-    found = _schematic_bench(tmp_path, "tran", table, ["timing_error_ps", "late_error_ps"], [
+    found = _schematic_bench(tmp_path, "tran_ideal", table, ["timing_error_ps", "late_error_ps"], [
         ("tran 1p 16.2n 0 2p", "tran 1p 64.2n 0 2p"),
         ("let net_charge_fc", "meas tran late integ vout#branch from=56.1n to=64.1n\n"
                               "let late_error_ps = abs(late / 5) / current * 1e12\nprint late_error_ps\n"
@@ -605,7 +662,7 @@ def test_supply_against_a_hand_sum(tmp_path, table, data):
     static = _idle_supply(tmp_path / "op", table)
     drivers = table["drivers"]["supply_ua_by_corner"]["tt"]
     hand = static + drivers["p"] + drivers["n"]
-    found = _schematic_bench(tmp_path / "tran", "tran", table, ["supply_ua"])
+    found = _schematic_bench(tmp_path / "tran", "tran_ideal", table, ["supply_ua"])
     assert found["supply_ua"] == pytest.approx(hand, rel=0.10)
 
 
@@ -613,7 +670,7 @@ def test_supply_against_a_hand_sum(tmp_path, table, data):
 def test_timing_against_a_known_charge(tmp_path, table, up_high, dn_high):
     # pulses of 240 and 200 ps at the 50% points: 40 ps of the longer current, less
     # the few picoseconds that the equal-pulse row allows
-    found = _schematic_bench(tmp_path, "tran", table, ["net_charge_fc", "timing_error_ps", "i_up_ua", "i_dn_ua"], [
+    found = _schematic_bench(tmp_path, "tran_ideal", table, ["net_charge_fc", "timing_error_ps", "i_up_ua", "i_dn_ua"], [
         ("Vup   up   uph pulse(0 {vdd} 0.5n 30p 30p 170p 1.6n)", f"Vup   up   uph pulse(0 {{vdd}} 0.5n 30p 30p {up_high} 1.6n)"),
         ("Vdn   dn   dnh pulse(0 {vdd} 0.5n 30p 30p 170p 1.6n)", f"Vdn   dn   dnh pulse(0 {{vdd}} 0.5n 30p 30p {dn_high} 1.6n)")])
     up_width = 240e-12 if up_high == "210p" else 200e-12
@@ -623,6 +680,17 @@ def test_timing_against_a_known_charge(tmp_path, table, up_high, dn_high):
     assert found["net_charge_fc"] == pytest.approx(hand, abs=0.4)
     mean = (found["i_up_ua"] + found["i_dn_ua"]) / 2 * 1e-6
     assert found["timing_error_ps"] == pytest.approx(abs(found["net_charge_fc"]) * 1e-15 / mean * 1e12, rel=1e-3)
+
+
+def test_cell_driven_timing_against_a_known_charge(tmp_path, table):
+    # the UP pin trimmed to 240 ps and DN to 200 ps: 40 ps of I_UP into OUT, less
+    # the few picoseconds that the equal-pulse row allows
+    found = _schematic_bench(tmp_path, "tran", table, ["net_charge_fc", "i_up_ua", "i_dn_ua", "settle_ps"], [
+        ("let up_miss = up_width - 200e-12", "let up_miss = up_width - 240e-12")])
+    hand = (found["i_up_ua"] * 240e-12 - found["i_dn_ua"] * 200e-12) * 1e-6 * 1e15
+    assert hand == pytest.approx(2.0, rel=0.05)
+    assert found["net_charge_fc"] == pytest.approx(hand, abs=0.4)
+    assert found["settle_ps"] <= 0.2
 
 
 # ----------------------------------------------------------------------
@@ -719,7 +787,7 @@ def test_terms_of_an_unknown_corner_fail(tmp_path, table):
 def test_static_term_against_the_dc_bench(tmp_path, table):
     # the held currents of the tran deck against the dc bench's signed mismatch at
     # tt and 0.9 V: 1% of mismatch is 2 ps of a 200 ps pulse
-    full = _schematic_bench(tmp_path / "tran", "tran", table, ["i_up_ua", "i_dn_ua"])
+    full = _schematic_bench(tmp_path / "tran", "tran_ideal", table, ["i_up_ua", "i_dn_ua"])
     dc = _schematic_bench(tmp_path / "dc", "dc", table, ["mismatch_mid_pct"])
     static_ps = (full["i_up_ua"] - full["i_dn_ua"]) * 200.0 / ((full["i_up_ua"] + full["i_dn_ua"]) / 2)
     assert static_ps == pytest.approx(2.0 * dc["mismatch_mid_pct"], abs=0.05)

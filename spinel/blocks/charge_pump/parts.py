@@ -8,7 +8,7 @@ from pathlib import Path
 
 # each sub-cell with the block's benches that judge it
 PARTS = {
-    "cp_core":   ("tran", "skew"),
+    "cp_core":   ("tran", "tran_ideal", "skew"),
     "cp_buffer": ("buffer", "buffer_step"),
 }
 CONFIGS = {"cp_core": "charge_pump_core", "cp_buffer": "charge_pump_buffer"}

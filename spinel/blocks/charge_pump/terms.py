@@ -1,7 +1,7 @@
 # ======================================================================
 # terms.py   the charge pump's timing error split into its terms
 # ======================================================================
-# Runs the tran bench on the schematic at one corner and three output
+# Runs the tran_ideal bench on the schematic at one corner and three output
 # voltages, four times each (full, held, offset, half), and splits the net
 # charge per cycle into the terms of the design note, section 4.6.
 
@@ -48,13 +48,15 @@ def bench_deck(bench, process, temp, vout, edits, block):
             raise TermsError(f"{path.name} has no line {old!r}, so it cannot be edited")
         text = text.replace(old, new, 1)
     title, body = text.split("\n", 1)
-    return (f"{title}\n.lib {spice.model_library()} {process}\n.temp {temp}\n"
+    # the kit's standard cells for a bench whose drivers are cells
+    cells = f".include {spice.cell_library()}\n" if "sky130_fd_sc_hd__" in body else ""
+    return (f"{title}\n.lib {spice.model_library()} {process}\n{cells}.temp {temp}\n"
             f".param vdd={sizing.VDD} vout={vout}\n{block}{body}")
 
 
 def deck(process, temp, vout, edits, block):
-    """The study's tran deck, which also prints the signed DUM offset."""
-    return bench_deck("tran", process, temp, vout, [("let net_charge_fc", SIGNED)] + edits, block)
+    """The study's tran_ideal deck, which also prints the signed DUM offset."""
+    return bench_deck("tran_ideal", process, temp, vout, [("let net_charge_fc", SIGNED)] + edits, block)
 
 
 def split(runs):
