@@ -24,10 +24,10 @@ The block's ports are listed in the following table.
      - ground and the only substrate tie
    * - UP
      - input
-     - 1.8 V CMOS, high steers I_UP to OUT
+     - 1.8 V CMOS, high steers I_UP to OUT; the timing error row holds with ideal 30 ps edges at the pin and misses at the ss corners when the kit's standard cells drive it (section 2.2)
    * - DN
      - input
-     - 1.8 V CMOS, high steers I_DN from OUT
+     - 1.8 V CMOS, high steers I_DN from OUT; driven as UP
    * - IREF
      - input
      - 5 uA reference current, sunk by the block into an NMOS diode
@@ -38,7 +38,7 @@ The block's ports are listed in the following table.
      - output
      - dummy node, held at OUT by the buffer
 
-The schematic is built, with its switch drivers and its start-up circuit, and meets every row of the specification and every own row but ``skew_step_error`` at the eleven corners on the schematic (section 6). Of the layout, the two matched arrays are built and signed off as sweep cells, and the steering core and the DUM buffer as sub-cells, each with the block's benches run on its extracted netlist (section 5). The extracted buffer meets its rows. The extracted steering core misses the timing error, supply current and skew error rows. The rest of the layout and every row on the extracted block are still open.
+The schematic is built, with its switch drivers and its start-up circuit. At the eleven corners it meets every row of the specification but ``timing_error`` and every own row but ``skew_step_error`` (section 6). The timing error row is read in steady pumping with UP and DN driven by the kit's standard cells (sky130_fd_sc_hd__inv_1 then inv_2, pulses of 200 ps at VDD/2 at the pins), and the schematic misses it at four points of the ss corners. With UP and DN from ideal sources with 30 ps edges, read in cycles 6 to 10 after a start from the idle operating point (the own row ``timing_error_ideal``), it meets 10 ps at all 33 points. Of the layout, the two matched arrays are built and signed off as sweep cells, and the steering core and the DUM buffer as sub-cells, each with the block's benches run on its extracted netlist (section 5). The extracted buffer meets its rows. The extracted steering core misses the timing error, supply current and skew error rows, in both forms of the timing error. The rest of the layout and every row on the extracted block are still open.
 
 2. Circuit
 ==========
@@ -58,6 +58,27 @@ The PMOS reference runs at a fifth of the output current rather than a tenth. It
 The PMOS switches are two fingers of 4 by 0.15 um in the n-well at VDD, and the NMOS switches one finger of 2 by 0.15 um. No finger is wider than 4 um, because a 0.15 um poly finger of 8 um is about 2.6 kOhm, which C-only extraction leaves out. The 8 um PMOS switch drops 50.5 mV at sf_cold, inside a 52 mV budget, and takes a fifth less gate charge than 10 um.
 
 Each input makes a true level A through two inverters and a complement B through a pass gate and an inverter, so A and B change at about the same time. Each switch gate follows A or B through one inverter: UPB (the OUT switch of the UP pair) from A, UPD (its DUM switch) from B, DND (the OUT switch of the DN pair) from B and DNB (its DUM switch) from A. The second inverters of the UP side have a long NMOS (0.42/0.32 um) and pass falling edges late; those of the DN side have a long PMOS (0.42/0.20 um) and pass rising edges late. So the gate that opens a switch moves after the gate that closes the other switch of its pair, and both switches conduct at the crossing (make before break). A gate that opens a switch moves on the same kind of edge at both ends of a pulse (UPD on a falling B when UP rises, UPB on a falling A when UP falls), so the late edges shift the start and the end of each current alike, and the widths of the UP and DN currents depend on the alignment of A and B rather than on the speed of either pair. The driver sizes are in ``DRIVERS`` of the sizing code.
+
+The two paths take the pin's edge differently. Path A switches at the first inverter's threshold, while the pass gate of path B hands on the pin's own waveform, so the alignment of A and B, and with it the width of each current, follows the shape and source impedance of the edge that drives the pin. The chains are balanced on ideal 30 ps ramps. The timing error in steady pumping at ss_hot, OUT = 1.35 V, for several drives each trimmed to 200 ps at the pins, is shown in the following table, from scratch ``signoff sim`` runs of the schematic with the kit's schematic netlists of the cells (the signoff run reads 14.45 ps for the first drive with signoff's extracted cells). DN's charge wins in each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - drive of UP and DN
+     - timing error (ps)
+   * - sky130_fd_sc_hd__inv_1 then inv_2
+     - 14.66
+   * - inv_1 then inv_1
+     - 20.68
+   * - inv_2 then inv_8
+     - 10.69
+   * - ideal source, 30 ps edges
+     - 9.26
+   * - ideal source, 100 ps edges
+     - 8.37
+
+The pins also load one driver unequally: from one inv_1 and inv_2 chain with equal source pulses, the DN pin's pulse comes out 2.2 ps wider than the UP pin's at ss_hot, OUT = 1.35 V, which the ``tran`` bench trims out. The timing error row therefore misses on the schematic when standard cells drive the block (section 6).
 
 The ``gates`` bench reads where each pair's gates cross: the PMOS gates at most 0.280 V (fs_hot, OUT = 1.35 V) against the 0.3 V row and the NMOS gates at least 1.575 V (ff_hot, 0.45 V) against the 1.5 V row, in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828.
 
@@ -155,7 +176,7 @@ The supply current by branch is shown in the following table. The drivers' line 
    * - total
      - 146.00
 
-The ``tran`` bench measured 145.63 uA at ff_hot and OUT = 1.35 V, the worst of 33 points, in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828. ``tests/test_charge_pump.py`` compares the ``tran`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 4.37 uA below the row on the schematic, 5.6 uA short of the 10 uA that the plan keeps for the extracted wiring. Before the arrays it left 9.0 uA, and the two-finger generator feeds took 5 uA of it. The start-up diode draws from IREF's node, not from VDD, and ``startup_idle`` reads at most 50 fA through it once started (sf_hot). The margin stays listed in ``signoff/pending`` (``checks:charge_pump:supply_margin``) until the drivers are sized again on the extracted steering core. The ``skew`` bench prints the supply of its pattern, 400 ps UP and 200 ps DN in steady pumping, which is not the row's condition: 150.48 uA at ff_hot, 1.35 V, because the buffer sources DN's mean current into DUM from VDD.
+The ``tran`` bench, in steady pumping with UP and DN from the kit's standard cells, measured 145.25 uA at ff_hot and OUT = 1.35 V, the worst of 33 points, in ``signoff run signoff/charge_pump.toml`` on the tree of commit 0344f25 (145.63 uA in cycles 6 to 10 from ideal sources on the tree of commit efc9828). The current of the cells' own rail is not counted. ``tests/test_charge_pump.py`` compares the ``tran_ideal`` figure at tt and 0.9 V with a hand sum of the idle operating point's supply current and the drivers' simulated charge at tt, within 10%. The design leaves 4.75 uA below the row on the schematic, 5.25 uA short of the 10 uA that the plan keeps for the extracted wiring. Before the arrays it left 9.0 uA, and the two-finger generator feeds took 5 uA of it. The start-up diode draws from IREF's node, not from VDD, and ``startup_idle`` reads at most 50 fA through it once started (sf_hot). The margin stays listed in ``signoff/pending`` (``checks:charge_pump:supply_margin``) until the drivers are sized again on the extracted steering core. The ``skew`` bench prints the supply of its pattern, 400 ps UP and 200 ps DN in steady pumping, which is not the row's condition: 150.48 uA at ff_hot, 1.35 V, because the buffer sources DN's mean current into DUM from VDD.
 
 4.3 Monte Carlo of the currents
 -------------------------------
@@ -242,7 +263,7 @@ The sizing code predicts a unity-gain frequency of 5.45 MHz from the pairs' gm o
 4.6 Timing error by term
 ------------------------
 
-``make terms`` (``spinel/blocks/charge_pump/terms.py``) runs the ``tran`` deck on the schematic at one corner, with the kit's process section and temperature of that corner (not signoff's resistor and capacitor corners), four times at each voltage. The first run is the bench as it is. The second holds DUM at OUT by an ideal source, and the third 5 mV above it. The fourth is the second with every current halved. From these it splits the net charge per cycle into five terms:
+``make terms`` (``spinel/blocks/charge_pump/terms.py``) runs the ``tran_ideal`` deck (ideal 30 ps sources, cycles 6 to 10) on the schematic at one corner, with the kit's process section and temperature of that corner (not signoff's resistor and capacitor corners), four times at each voltage. The first run is the bench as it is. The second holds DUM at OUT by an ideal source, and the third 5 mV above it. The fourth is the second with every current halved. From these it splits the net charge per cycle into five terms:
 
 - the static mismatch, (I_UP - I_DN) times 200 ps;
 - the drivers' share, the current times the difference of the two currents' effective widths;
@@ -302,12 +323,12 @@ The drivers' share and the residue are told apart on the assumption that neither
      - 1.07
      - 
 
-The table comes from ``make terms CORNER=ss_hot`` on the same commit as the signoff run. Its full run gives 7.38 ps at 1.35 V, where the signoff run's ``tran`` item reads 7.41 ps at the same point with the cap corner. The plan names no budget for the drivers, which it took to match; they take 1.2 to 3.8 ps here. The residue misses its budget at 1.35 V. There the PMOS switch that turns on holds about 9 fC of channel charge (1.39 V of gate drive over 8 by 0.15 um), so a few percent more of it going one way at one edge than the other way at the other edge is several picoseconds. The charge per volt of DUM offset is more than C_X + C_Y at both ends of the range, because the pair that conducts best there (NMOS at 0.45 V, PMOS at 1.35 V) joins OUT to DUM through both switches while they overlap. It has no hand check: the junction and overlap capacitances of X and Y alone would not include that path. ``tests/test_charge_pump.py`` checks the split on made-up runs (each term by hand, both signs of the static and shared terms, a missing run or figure and a half run without a smaller current) and the static term against the ``dc`` bench's signed mismatch at tt and 0.9 V (2 ps per 1%, within 0.05 ps).
+The table comes from ``make terms CORNER=ss_hot`` on the same commit as the signoff run. Its full run gives 7.38 ps at 1.35 V, where the signoff run's ``tran`` item (then the ideal-source deck, now ``tran_ideal``) reads 7.41 ps at the same point with the cap corner. The plan names no budget for the drivers, which it took to match; they take 1.2 to 3.8 ps here. The residue misses its budget at 1.35 V. There the PMOS switch that turns on holds about 9 fC of channel charge (1.39 V of gate drive over 8 by 0.15 um), so a few percent more of it going one way at one edge than the other way at the other edge is several picoseconds. The charge per volt of DUM offset is more than C_X + C_Y at both ends of the range, because the pair that conducts best there (NMOS at 0.45 V, PMOS at 1.35 V) joins OUT to DUM through both switches while they overlap. It has no hand check: the junction and overlap capacitances of X and Y alone would not include that path. ``tests/test_charge_pump.py`` checks the split on made-up runs (each term by hand, both signs of the static and shared terms, a missing run or figure and a half run without a smaller current) and the static term against the ``dc`` bench's signed mismatch at tt and 0.9 V (2 ps per 1%, within 0.05 ps).
 
 4.7 Timing error over mismatch
 ------------------------------
 
-``make mc SAMPLES=40`` runs ``tran`` at tt at 0.45, 0.9 and 1.35 V with 40 mismatch samples (``signoff sim signoff/charge_pump.toml tran --corner tt --samples 40 --at vout=0.45,0.9,1.35``, on the same commit). Its signed net charge per cycle, over each sample's mean current, is shown in the following table. The timing error is the absolute value of this figure, so its 3 sigma figure is the larger end of the mean plus or minus 3 sigma. The static part is (I_UP - I_DN) times 200 ps from the same samples.
+``make mc SAMPLES=40`` runs ``tran_ideal`` (named ``tran`` on that commit) at tt at 0.45, 0.9 and 1.35 V with 40 mismatch samples (``signoff sim signoff/charge_pump.toml tran --corner tt --samples 40 --at vout=0.45,0.9,1.35``, on the same commit). Its signed net charge per cycle, over each sample's mean current, is shown in the following table. The timing error is the absolute value of this figure, so its 3 sigma figure is the larger end of the mean plus or minus 3 sigma. The static part is (I_UP - I_DN) times 200 ps from the same samples.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +412,7 @@ The sub-cells are listed in the following table, from the clean-clone CI run of 
 
 Both are clean in signoff drc, lvs and pex. The driver devices of ``cp_core`` use the mosfet primitive's met1-port drawing, which has no met2 and no via, and each driver net has one met2 crossing. With the default drawing the twelve driver nets held 19.90 fF of extracted wiring, and with the met1 drawing they hold 17.56 fF, because the router's via stacks cost about as much as the cells' own vias and tracks. Most of what remains lies in the devices' own contacts and gate pads, and in the sidewall coupling between neighbouring wires about 1 um apart.
 
-The rows on the extracted sub-cells are shown in the following table, from the same run, beside the schematic's worst figures.
+The rows on the extracted sub-cells are shown in the following table beside the schematic's worst figures. The rows of ``charge_pump_core`` come from ``signoff run`` of ``signoff/charge_pump_core.toml`` and ``signoff/charge_pump.toml`` on the tree of commit 0344f25, those of ``charge_pump_buffer`` from the clean-clone CI run of commit 80c673c. ``timing_error`` is read in steady pumping with UP and DN from the kit's standard cells, ``timing_error_ideal`` in cycles 6 to 10 after a start from the idle operating point with UP and DN from ideal 30 ps sources.
 
 .. list-table::
    :header-rows: 1
@@ -404,13 +425,18 @@ The rows on the extracted sub-cells are shown in the following table, from the s
      - configuration
    * - timing_error
      - 10 ps
+     - 61.02 ps, ss_hot, 1.35 V (17 of 33 out)
+     - 14.45 ps, ss_hot, 1.35 V (4 of 33 out)
+     - charge_pump_core
+   * - timing_error_ideal
+     - 10 ps
      - 20.62 ps, ss_hot, 1.35 V (3 of 33 out)
      - 7.17 ps, ss_hot, 1.35 V
      - charge_pump_core
    * - supply_current
      - 150 uA
-     - 165.09 uA, ff_hot, 1.35 V (33 of 33 out)
-     - 145.63 uA, ff_hot, 1.35 V
+     - 163.54 uA, ff_hot, 1.35 V (27 of 33 out)
+     - 145.25 uA, ff_hot, 1.35 V
      - charge_pump_core
    * - skew_error
      - 10 ps
@@ -433,14 +459,14 @@ The rows on the extracted sub-cells are shown in the following table, from the s
      - 0.083 mV, fs_hot, 0.45 V
      - charge_pump_buffer
 
-The extracted buffer meets its rows, with 5 points more overshoot from the wire on the output gates and the folding nodes. The extracted core misses all three of its rows. Its supply rises by the charge of the driver nets' wiring (17.6 fF, about 20 uA at 1.125 uA per fF), and the late edges of the make-before-break drivers come from weak devices that slow with that load, so the UP pair's edges move against the DN pair's.
+The extracted buffer meets its rows, with 5 points more overshoot from the wire on the output gates and the folding nodes. The extracted core misses all four of its rows. In steady pumping the extracted core's timing error is larger than in cycles 6 to 10, and larger again with the standard cells, whose edges move the drivers' two paths apart (section 2.2). Its supply rises by the charge of the driver nets' wiring (17.6 fF, about 20 uA at 1.125 uA per fF), and the late edges of the make-before-break drivers come from weak devices that slow with that load, so the UP pair's edges move against the DN pair's.
 
 The capacitance of X and Y that shares charge between OUT and DUM is read by the ``nodes`` bench of ``signoff/charge_pump_core.toml``. It takes the junction capacitance of every drain and source on X and Y from an operating point of the block with the extracted core (idle, OUT at 0.9 V) and adds the extracted core's wire on both nodes. The arrays' own wire on X and Y and the joins between the parts are drawn in the third step. Beside it a hand calculation takes the kit's typical junction parameters (area, sidewall and gate edge of the nshort and pshort cards, graded at each node's reverse bias) and the drawn metal of X and Y in ``cp_core`` with Magic's area and perimeter capacitance to the substrate. At tt the bench reads 77.21 fF (50.71 fF on X, 26.51 fF on Y, 6.18 fF of it wire) and the hand calculation 75.29 fF, a ratio of 1.026, against the plan's 65 fF. Over the corners it reads 69.19 to 85.38 fF (ss_cold). Most of it is the gate-edge sidewall of the cascode drains, twenty 8 um PSC fingers on X and twenty 4 um NSC fingers on Y, which no layout of these arrays can take away. ``tests/test_nodes.py`` compares the hand junction with ngspice's at one bias for each polarity (within 1%).
 
 6. Rows on the schematic
 ========================
 
-The worst schematic figure of each row is shown in the following table, from ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828 (spec 158 s on 8 cores), with the start-up diode and the DN side's 0.20 um driver PMOS. One row misses and is listed in ``signoff/pending`` with its figure. Each row itself stays open in ``signoff/pending`` until the layout exists.
+The worst schematic figure of each row is shown in the following table, from ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828 (spec 158 s on 8 cores), with the start-up diode and the DN side's 0.20 um driver PMOS. The rows of the ``tran`` bench, which now pumps steadily from the kit's standard cells, and ``timing_error_ideal`` come from ``signoff run signoff/charge_pump.toml`` on the tree of commit 0344f25 (spec 421 s on 6 cores). Two rows miss and are listed in ``signoff/pending`` with their figures. Each row itself stays open in ``signoff/pending`` until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -489,18 +515,23 @@ The worst schematic figure of each row is shown in the following table, from ``s
    * - timing_error
      - tran.timing_error_ps
      - 10 ps
+     - 14.45 ps (missed)
+     - ss_hot, 1.35 V
+   * - timing_error_ideal
+     - tran_ideal.timing_error_ps
+     - 10 ps
      - 7.17 ps
      - ss_hot, 1.35 V
    * - supply_current
      - tran.supply_ua
      - 150 uA
-     - 145.63 uA
+     - 145.25 uA
      - ff_hot, 1.35 V
    * - dum_step
      - tran.dum_step_mv
      - 5 mV
-     - 0.988 mV
-     - ss_hot, 1.35 V
+     - 0.316 mV
+     - ff_hot, 1.35 V
    * - gate_cross_p
      - gates.p_cross_v
      - at most 0.3 V
@@ -537,7 +568,7 @@ The worst schematic figure of each row is shown in the following table, from ``s
      - 5.0e-8 uA (50 fA)
      - sf_hot, 1 us ramp
 
-The timing error passes at all 33 points, from 0.04 to 7.17 ps. The skew error in steady pumping passes at all 33 points, from 0.01 to 6.74 ps, where it read 13.47 ps at sf_cold, 0.45 V with the 0.30 um driver PMOS (section 2.2). The same pattern measured 8 ns after it starts from the idle operating point (``skew_step_error``) misses at 29 of 33 points (best 9.16 ps at ff_cold, 0.9 V). In that time DUM first gives up a mean 6.25 uA and the skew charge on top, which the buffer answers within 16 ns only through its output stage's conductance (about 0.27 mS; the loop's unity-gain frequency is 5.45 MHz), so DUM settles tens of millivolts under OUT before the loop takes the offset back over about 100 ns. A lock holds its pattern for far longer than that, so the steady figure is the one that sets the DLL's static phase error, and the 5-cycle figure is printed and listed. Twice the output stage's width gave 30.7 ps (sf_cold, 0.45 V) and 28.7 ps (ff_hot, 1.35 V) on the 5-cycle figure in scratch runs with the earlier drivers, for 10 uA more supply than the row leaves, and Miller units of 10 um instead of 14 um changed nothing.
+The timing error in steady pumping from the standard cells misses at 4 of 33 points: 14.45 ps at ss_hot, 1.35 V, 12.36 ps at ss_hot, 0.9 V, 11.37 ps at ss_cold, 1.35 V and 11.14 ps at ss_hot, 0.45 V, with DN's charge winning at each (section 2.2). It reads 2.10 ps at best (ff_cold, 0.9 V). With ideal 30 ps sources in cycles 6 to 10 after a start from the idle operating point it passes at all 33 points, from 0.04 to 7.17 ps. In steady pumping the same ideal sources read more, 9.26 ps against 7.17 ps at ss_hot, 1.35 V in a scratch run of 120 cycles, because DUM still stands about 1 mV above OUT in cycles 6 to 10 and the charge it shares cancels part of the error. The skew error in steady pumping passes at all 33 points, from 0.01 to 6.74 ps, where it read 13.47 ps at sf_cold, 0.45 V with the 0.30 um driver PMOS (section 2.2). The same pattern measured 8 ns after it starts from the idle operating point (``skew_step_error``) misses at 29 of 33 points (best 9.16 ps at ff_cold, 0.9 V). In that time DUM first gives up a mean 6.25 uA and the skew charge on top, which the buffer answers within 16 ns only through its output stage's conductance (about 0.27 mS; the loop's unity-gain frequency is 5.45 MHz), so DUM settles tens of millivolts under OUT before the loop takes the offset back over about 100 ns. A lock holds its pattern for far longer than that, so the steady figure is the one that sets the DLL's static phase error, and the 5-cycle figure is printed and listed. Twice the output stage's width gave 30.7 ps (sf_cold, 0.45 V) and 28.7 ps (ff_hot, 1.35 V) on the 5-cycle figure in scratch runs with the earlier drivers, for 10 uA more supply than the row leaves, and Miller units of 10 um instead of 14 um changed nothing.
 
 The start-up rows hold at every corner for both ramps and all three levels of OUT. The powered-up block differs from its operating points by at most 0.00024% in I_UP and I_DN, DUM stands within 0.038 mV of OUT 4 us after the ramp, and the diode carries at most 50 fA once started. The ``startup_removed`` fault of the same run leaves the diode out and is caught by ``startup_current`` at all 22 points (100.0%, worst 100.0038% at sf_hot, 1 us). Its ``startup`` runs read I_UP and I_DN of 1.3 nA or less after the power-up against about 50 uA in the operating points, and its netlist holds no start-up device, so the faulted block is dead because the diode is gone.
 
@@ -546,13 +577,13 @@ The supply of the skew pattern (``skew.skew_supply_ua``) is printed and is not a
 7. Benches
 ==========
 
-The benches in ``benches/charge_pump/`` feed IREF from an ideal 5 uA source and hold UP and DN at ideal levels. The ``dc`` and ``buffer`` benches ramp OUT instead of sweeping it. A DC sweep of this block falls back to gmin stepping at every point and takes about a minute a run. ``dc`` ramps at 50 mV/us, so the loop capacitor takes 0.1 uA from both currents alike, which leaves the mismatch and moves the current error by 0.2% at most. ``buffer`` ramps at 5 mV/us, where the buffer lags OUT by about 0.2 mV, which its figure keeps. ``leak`` and ``buffer_mc`` stay DC sweeps, of one corner and of three points.
+The benches in ``benches/charge_pump/`` feed IREF from an ideal 5 uA source and, but for ``tran``, drive UP and DN from ideal sources. The ``dc`` and ``buffer`` benches ramp OUT instead of sweeping it. A DC sweep of this block falls back to gmin stepping at every point and takes about a minute a run. ``dc`` ramps at 50 mV/us, so the loop capacitor takes 0.1 uA from both currents alike, which leaves the mismatch and moves the current error by 0.2% at most. ``buffer`` ramps at 5 mV/us, where the buffer lags OUT by about 0.2 mV, which its figure keeps. ``leak`` and ``buffer_mc`` stay DC sweeps, of one corner and of three points.
 
-``tests/test_charge_pump.py`` runs ``dc``, ``buffer``, ``leak``, ``buffer_step`` and ``slope`` on a stand-in block of behavioural sources with known currents and offsets. It covers each worst-of pick in both orders, values just past each limit, and a stand-in without its output current, which must fail. ``make mc SAMPLES=N`` runs the two Monte Carlo benches and ``tran`` at tt with N samples, ``tran`` at its three voltages. ``make terms CORNER=name`` runs the study of section 4.6.
+``tests/test_charge_pump.py`` runs ``dc``, ``buffer``, ``leak``, ``buffer_step`` and ``slope`` on a stand-in block of behavioural sources with known currents and offsets. It covers each worst-of pick in both orders, values just past each limit, and a stand-in without its output current, which must fail. ``make mc SAMPLES=N`` runs the two Monte Carlo benches and ``tran_ideal`` at tt with N samples, ``tran_ideal`` at its three voltages. ``make terms CORNER=name`` runs the study of section 4.6.
 
-``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and pumps with 200 ps UP and DN pulses (30 ps edges) every 1.6 ns from the idle operating point. It measures cycles 6 to 10 and takes I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew_step`` is the same with a 400 ps UP pulse. ``skew`` holds the same pattern in steady pumping: its pumping operating point is taken with a bench-only current drawn out of DUM, released over the first leading edge, and the value of that current is found in three passes of the same 16 ns deck. The first draws I_DN 200 ps / 1.6 ns, the second OUT's mean current in the first pass, and the third the point where the straight line through both passes gives OUT's mean current back, since in steady pumping DUM gives up over a cycle exactly the charge that OUT takes. The first value alone leaves the skew charge out and read 9.42 ps at sf_cold, 0.45 V with the earlier drivers, against 13.91 ps after 150 cycles. ``tests/test_charge_pump.py`` compares the three-pass form at that point with 150 settling cycles of ``skew_step`` (6.74 against 7.08 ps, within 0.5 ps). A point takes about 25 s against about 90 s for 150 cycles. ``gates`` pumps as ``tran`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle, in windows that part at 15.15 ns between the leading crossings (15.00 to 15.08 ns in scratch runs of these drivers at the eleven corners) and the trailing ones (15.20 to 15.27 ns). Where the windows part, both pairs must stand near their rails (the upper PMOS gate over 1.2 V, the lower NMOS gate under 0.6 V), or both figures read the far rail and fail, so a crossing that moves to the edge of a window cannot pass unseen. The tests run ``tran`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge) and run ``tran`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels 150 ps after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, a stand-in whose crossings fall where the windows part, whose figures must read the far rails, and a stand-in without DNB, which must fail.
+``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and drives UP and DN each through sky130_fd_sc_hd__inv_1 then inv_2 on a 1.8 V rail of their own, whose current is not counted. signoff supplies the cells from their extracted layouts. Short runs of 3.8 ns trim each source's flat top until its pin is high for 200 ps at VDD/2 within 0.3 ps, at most eight times. The block then pumps every 1.6 ns for 120 cycles from the idle operating point. The deck measures cycles 101 to 120 and quits with no figure unless cycles 81 to 100 agree with them within 2% of the figure or 0.2 ps, whichever is larger, because the DUM buffer's loop settles with about 40 ns. In a scratch profile of one run at ss_hot, 1.35 V, the error of successive 10-cycle blocks rose from 12.13 ps to 14.68 ps, and 1 ps, 2 ps and 4 ps maximum steps read 14.71, 14.66 and 14.48 ps, so the deck keeps 2 ps. A point takes about 45 s. ``tran_ideal`` pumps from ideal sources with 30 ps edges and measures cycles 6 to 10. Both take I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew_step`` is ``tran_ideal`` with a 400 ps UP pulse. ``skew`` holds the same pattern in steady pumping: its pumping operating point is taken with a bench-only current drawn out of DUM, released over the first leading edge, and the value of that current is found in three passes of the same 16 ns deck. The first draws I_DN 200 ps / 1.6 ns, the second OUT's mean current in the first pass, and the third the point where the straight line through both passes gives OUT's mean current back, since in steady pumping DUM gives up over a cycle exactly the charge that OUT takes. The first value alone leaves the skew charge out and read 9.42 ps at sf_cold, 0.45 V with the earlier drivers, against 13.91 ps after 150 cycles. ``tests/test_charge_pump.py`` compares the three-pass form at that point with 150 settling cycles of ``skew_step`` (6.74 against 7.08 ps, within 0.5 ps). A point takes about 25 s against about 90 s for 150 cycles. ``gates`` pumps as ``tran_ideal`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle, in windows that part at 15.15 ns between the leading crossings (15.00 to 15.08 ns in scratch runs of these drivers at the eleven corners) and the trailing ones (15.20 to 15.27 ns). Where the windows part, both pairs must stand near their rails (the upper PMOS gate over 1.2 V, the lower NMOS gate under 0.6 V), or both figures read the far rail and fail, so a crossing that moves to the edge of a window cannot pass unseen. The tests run ``tran``, ``tran_ideal`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge). On ``tran`` alone they load either pin with 30 fF, which the trim takes out, set a slowly growing current into OUT just inside and just past the settling bound at about 0 and 30 ps, short a pin so that it never rises, and run the schematic at tt and 0.9 V with the UP pin trimmed to 240 ps against the hand charge of 2 fC (within 0.4 fC). The tests' stand-in and schematic runs take the kit's schematic netlists of the cells, since signoff's extracted copies exist only inside its runs. They run ``tran_ideal`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels 150 ps after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, a stand-in whose crossings fall where the windows part, whose figures must read the far rails, and a stand-in without DNB, which must fail.
 
-Every transient bench prints no figure when its analysis ends before its stop time or before the end of a window, because ngspice ends an aborted transient without an error status and an ``integ`` over a window past the end reads 0. Each compares the last time point with both and quits with an error, and the ``startup`` bench also quits where an operating point carries no current. ``tests/test_bench_runs.py`` cuts each transient deck's stop time short of its first window on a stand-in and expects no figure, runs each deck whole and expects its figure, and stops ``tran`` on a stand-in with a real "timestep too small". It also runs ``tran`` on the schematic at ss_cold and 1.35 V with a 0.25 ps maximum step against the deck's 2 ps step: 5.638 against 5.702 ps.
+Every transient bench prints no figure when its analysis ends before its stop time or before the end of a window, because ngspice ends an aborted transient without an error status and an ``integ`` over a window past the end reads 0. Each compares the last time point with both and quits with an error, and the ``startup`` bench also quits where an operating point carries no current. ``tests/test_bench_runs.py`` cuts each transient deck's stop time short of its first window on a stand-in and expects no figure, runs each deck whole and expects its figure, and stops ``tran`` and ``tran_ideal`` on a stand-in with a real "timestep too small". It also runs ``tran_ideal`` on the schematic at ss_cold and 1.35 V with a 0.25 ps maximum step against the deck's 2 ps step: 5.638 against 5.702 ps.
 
 ``startup`` ramps VDD, OUT and the reference of a 1:1 pfet_01v8 mirror that feeds IREF from 0 over 1 us or 100 us (the rows' ``ramp``), with UP and DN low, for three instances at OUT = 0.45, 0.9 and 1.35 V. The mirror keeps IREF's node under VDD. After 4 us more it reads DUM against OUT, then holds UP alone high for 2 us and DN alone for 2 us and compares the mean current of the second microsecond of each with the same state's operating point, which the sources' DC values give. ``startup_idle`` repeats the power-up and reads the start-up diode's drain current by its path in the schematic. ``tests/test_startup.py`` runs both on stand-in blocks: one dead after the power-up (100%), one whose start-up device draws 2.6 uA and passes the other two rows, values of 1.01 and 0.99 against each limit with the worst level first or last, stand-ins without output current or without the start-up device, and runs cut short of a window or of the stop time, which print no figure.
 
@@ -561,9 +592,10 @@ Every transient bench prints no figure when its analysis ends before its stop ti
 
 The following are open and listed in ``signoff/pending``.
 
+- The timing error on the schematic with UP and DN from the kit's standard cells (14.45 ps worst, 4 of 33 points), which needs drivers whose two paths start from one regenerated edge. One input inverter a side meets the row in scratch runs but takes the supply over 150 uA and misses the gate crossing and skew rows (``signoff/pending``).
 - The skew error 8 ns after a step of the pattern (``skew_step_error``, 48.52 ps worst), which needs a buffer loop several times faster within the supply row. The steady figure meets its row.
-- The rows on the extracted steering core: 20.62 ps of timing error, 165.09 uA of supply and 20.76 ps of steady skew error (section 5). The drivers were sized on the schematic and are to be sized again on the extracted core.
-- The supply's margin for wiring on the schematic: 4.37 uA under the row against the 10 uA that the plan keeps (section 4.2).
+- The rows on the extracted steering core: 61.02 ps of timing error in steady pumping from the standard cells (20.62 ps in cycles 6 to 10 from ideal sources), 163.54 uA of supply and 20.76 ps of steady skew error (section 5). The drivers were sized on the schematic and are to be sized again on the extracted core.
+- The supply's margin for wiring on the schematic: 4.75 uA under the row against the 10 uA that the plan keeps (section 4.2).
 - C_X + C_Y, a stretch row at the plan's 65 fF, which reads 77.21 fF at tt before the arrays' own wire is counted (section 5).
 - The layout of the whole block: the generators, the start-up diode, the capacitors over devices, the routing between the parts, and every row on the extracted block. ``startup_idle`` reads the diode by its schematic path, which an extracted netlist renumbers.
 - The fault ``no_dummy_switch``, the LEF, the Verilog-A model and its ``model_error`` row, and the datasheet.

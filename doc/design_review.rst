@@ -5,7 +5,7 @@ Design review: findings table
 1. Findings
 ===========
 
-The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. A third review read the landed primitives and a floorplan. Its findings 4.1 and 4.2 are M1 and M2 of section 3, and 4.3 and 4.4 stand at the end of this table. A fourth review read the layout plan, and its findings 5.1 to 5.4 follow them. A fifth review powered the schematic up and ran its benches again by other methods, and its findings 6.1 to 6.7 follow those. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
+The plan of the charge pump and its library had two reviews before any design work. The first is the plan's own review, whose findings are numbered 1.1 to 1.10 below as there. The second is a later review of the plan and the specification, whose cases are numbered R2.1 and R2.2. A third review read the landed primitives and a floorplan. Its findings 4.1 and 4.2 are M1 and M2 of section 3, and 4.3 and 4.4 stand at the end of this table. A fourth review read the layout plan, and its findings 5.1 to 5.4 follow them. A fifth review powered the schematic up and ran its benches again by other methods, and its findings 6.1 to 6.7 follow those. Finding 7.1 came from driving UP and DN with the kit's standard cells. Each row gives the failing case, its severity, the fix, and the test or signoff run that covers it now. A finding whose part is not built yet says so, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The plan of the charge pump and its library had two reviews before any design wo
      - The sizing table left about 3 fF for the driver nets' wiring under the 150 uA supply row, at 1.125 uA per fF, and the same wire slows the 2 um NMOS switch gates more than the PMOS ones, so a timing error balanced on the schematic drifts after extraction.
      - serious
      - The schematic keeps 10 uA below the row, the drivers are sized again on the extracted steering core, and the timing error is measured there.
-     - Measured, not met. ``signoff/charge_pump_core.toml`` runs ``tran`` and ``skew`` at the eleven corners with the extracted ``cp_core`` in the block. In the clean-clone CI run of commit 80c673c the supply reads 165.09 uA (ff_hot, 1.35 V), the timing error 20.62 ps (ss_hot, 1.35 V) and the steady skew error 20.76 ps (ss_cold, 0.45 V), against 145.63 uA, 7.17 ps and 6.74 ps on the schematic. The twelve driver nets hold 17.6 fF of extracted wiring after the drivers took the met1-port mosfet drawing (19.9 fF before). All three rows are listed in ``signoff/pending``, and so is the schematic's margin of 4.37 uA (``checks:charge_pump:supply_margin``).
+     - Measured, not met. ``signoff/charge_pump_core.toml`` runs ``tran``, ``tran_ideal`` and ``skew`` at the eleven corners with the extracted ``cp_core`` in the block. In the clean-clone CI run of commit 80c673c the timing error read 20.62 ps (ss_hot, 1.35 V), in cycles 6 to 10 after a start from the idle operating point with UP and DN from ideal 30 ps sources (now ``timing_error_ideal``). In ``signoff run`` on the tree of commit 0344f25, in steady pumping with UP and DN from the kit's standard cells, the extracted core reads 61.02 ps and the schematic 14.45 ps (both ss_hot, 1.35 V), and the supply 163.54 uA against 145.25 uA (ff_hot, 1.35 V). The steady skew error reads 20.76 ps (ss_cold, 0.45 V) against 6.74 ps. The twelve driver nets hold 17.6 fF of extracted wiring after the drivers took the met1-port mosfet drawing (19.9 fF before). All four rows are listed in ``signoff/pending``, and so is the schematic's margin of 4.75 uA (``checks:charge_pump:supply_margin``).
    * - 5.3
      - Every finger of the PMOS array has one W with its cascode stacked on it, so halving the W of PS alone cannot be drawn, and the planted run would stop at the build without showing I_UP near 25 uA.
      - serious
@@ -141,6 +141,11 @@ The plan of the charge pump and its library had two reviews before any design wo
      - serious
      - The start-up circuit's own current once started is a row of at most 1 uA at every corner.
      - ``startup_idle`` reads the diode's drain current after the power-up, at most 50 fA (sf_hot) in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828. ``tests/test_startup.py`` runs it on a stand-in whose start-up device draws 2.6 uA, which passes ``startup_gap`` and ``startup_current`` and fails ``startup_idle``, and on values of 1.01 and 0.99 uA with the worst level first or last. On an extracted netlist the bench needs a probe that the extraction keeps (listed with the row).
+   * - 7.1
+     - With UP and DN from sky130_fd_sc_hd__inv_1 then inv_2, 200 ps at each pin, steady pumping reads 14.45 ps at ss_hot, 1.35 V: path B's pass gate hands on the pin's own edge, and the chains were balanced on ideal ramps.
+     - serious
+     - Drivers whose two paths start from one regenerated edge; not built.
+     - ``tran`` reads the row this way at the eleven corners; unmet, listed in ``signoff/pending``.
 
 2. Review of the landed primitives
 ==================================

@@ -2,16 +2,11 @@ tran: charge pump in steady pumping at 625 MHz, UP and DN from standard cells wi
 * ======================================================================
 * tran.sp   timing error, supply current and DUM step in steady pumping
 * ======================================================================
-* UP and DN are each driven by sky130_fd_sc_hd__inv_1 then inv_2 on a
-* logic rail of their own. The pins load the drivers unequally, so short
-* runs trim each source's flat top until its pin is high for 200 ps at
-* VDD/2 within 0.3 ps. The block then pumps for 120 cycles from the idle
-* operating point: cycles 101 to 120 are measured and cycles 81 to 100
-* must agree with them within 2% of the figure or 0.2 ps, whichever is
-* larger, since the DUM buffer settles over about 100 ns. I_UP and I_DN come from two operating points of the same
-* instance, held through the series hold sources. IREF is fed from VDD,
-* so the VDD source carries it and the logic rail's current is left out.
-* A charge into OUT reads positive.
+* UP and DN come from inv_1 then inv_2 on a rail of their own, each source
+* trimmed until its pin is high for 200 ps at VDD/2. The block pumps for 120
+* cycles from the idle operating point; cycles 101 to 120 are measured and
+* cycles 81 to 100 must agree with them. IREF is fed from VDD, so the VDD
+* source carries it. A charge into OUT reads positive.
 
 .csparam high = 'vdd'
 

@@ -8,7 +8,7 @@ On a fresh machine, from the project's root:
 
     make          # installs the Python packages into .venv, draws every sweep cell into build/gds, build/spice and build/geometry, sizes the charge pump, writes build/spice/charge_pump.spice and its sub-cells' netlists, draws cp_core and cp_buffer and writes the benches of the parts' configurations
     make test     # pytest, the ring and geometry checks on every sweep cell, signoff run on every configuration in signoff/, then the hand figures
-    make mc SAMPLES=N   # the charge pump's Monte Carlo rows and timing error at tt with N samples (default 200)
+    make mc SAMPLES=N   # the charge pump's Monte Carlo rows and its timing error from ideal sources (tran_ideal) at tt with N samples (default 200)
     make terms CORNER=C # the charge pump's timing error split into its terms at corner C (default ss_hot)
 
 `make` creates a virtual environment in `.venv` inside the checkout and installs there the packages that `pyproject.toml` lists. The package itself is not installed, and every Python step runs from the checkout's root, so each checkout imports its own `spinel`. CI runs `.ci/run`, which runs the same two commands and prints `signoff/pending`.
@@ -36,8 +36,8 @@ The tools the project needs are listed in the following table.
 |---|---|
 | `signoff/primitives.toml` | the fixed primitive sweep of `spinel/sweep.py` (MOSFETs, pairs, mirrors, matched arrays with the charge pump's two, via stacks, MIM arrays and lone rings, each device in its own ring), at tt, ss_cold and ff_hot, the library's rows (extracted 1:4 mirror ratio error, extracted ratio of the charge pump's arrays, extracted MIM net capacitance against the kit's expression) with their benches in `benches/primitives/`, and the two faults that the geometry check must catch (`abab_mirror`, `ring_gap`) |
 | `signoff/charge_pump.limits.toml` | the locked specification of the charge pump, copied unchanged |
-| `signoff/charge_pump.toml` | the charge pump on its schematic (no layout yet) at the eleven corners of the specification, with its benches in `benches/charge_pump/`, the project's own rows (slope, tracking, buffer step, buffer offset, DUM step, skew in steady pumping and after a step, the switch gates' crossings and the three start-up rows) and the `up_source_half_width` and `startup_removed` faults |
-| `signoff/charge_pump_core.toml` | the steering core `cp_core` drawn and signed off in drc, lvs and pex, and the block's `tran` and `skew` benches at the eleven corners with the extracted core in place of its subcircuit and the rest of the block on the schematic; rows at the bounds of the block's timing error, supply current and skew error, the capacitance of X and Y (a stretch row at the plan's 65 fF) and its ratio to a hand calculation at tt (`nodes` bench) |
+| `signoff/charge_pump.toml` | the charge pump on its schematic (no layout yet) at the eleven corners of the specification, with its benches in `benches/charge_pump/` (the timing error, supply and DUM step rows in steady pumping with UP and DN from the kit's standard cells, `tran`), the project's own rows (the timing error from ideal 30 ps sources in cycles 6 to 10, slope, tracking, buffer step, buffer offset, DUM step, skew in steady pumping and after a step, the switch gates' crossings and the three start-up rows) and the `up_source_half_width` and `startup_removed` faults |
+| `signoff/charge_pump_core.toml` | the steering core `cp_core` drawn and signed off in drc, lvs and pex, and the block's `tran`, `tran_ideal` and `skew` benches at the eleven corners with the extracted core in place of its subcircuit and the rest of the block on the schematic; rows at the bounds of the block's timing error (both forms), supply current and skew error, the capacitance of X and Y (a stretch row at the plan's 65 fF) and its ratio to a hand calculation at tt (`nodes` bench) |
 | `signoff/charge_pump_buffer.toml` | the DUM buffer `cp_buffer` drawn and signed off in drc, lvs and pex, and the block's `buffer` and `buffer_step` benches at the eleven corners with the extracted buffer in place of its subcircuit; rows at the bounds of the block's tracking, overshoot and ringing |
 | `signoff/include/charge_pump_corners.toml` | the specification's eleven corners for both configurations of the parts, equal to the locked limits' (a test compares them) |
 
@@ -56,7 +56,7 @@ The tools the project needs are listed in the following table.
 | `spinel/spice.py` | ngspice runs of the project, each in its own folder with `benches/.spiceinit` |
 | `benches/.spiceinit` | the kit's ngspice behaviour (`ngbehavior=hsa`) and one thread, for every project run |
 | `benches/primitives/` | benches of the library's rows: `mirror.sp` (1:4 mirror ratio) and `mim.sp` (MIM net capacitance) |
-| `benches/charge_pump/` | `dc`, `leak`, `slope`, `buffer`, `buffer_step`, `buffer_mc`, `tran`, `skew`, `skew_step`, `gates`, `startup` and `startup_idle` |
+| `benches/charge_pump/` | `dc`, `leak`, `slope`, `buffer`, `buffer_step`, `buffer_mc`, `tran`, `tran_ideal`, `skew`, `skew_step`, `gates`, `startup` and `startup_idle` |
 | `signoff/` | configurations, the locked limits copy, the pending list |
 | `doc/` | primitives datasheet, design review table, charge pump design note |
 | `tests/` | pytest files, `cases/` for inputs written here, `faults/` for the planted faults of both configurations |
