@@ -34,8 +34,9 @@ draw: $(VENV)/.installed
 
 test: pytest check-rings check-geometry signoff check-hand
 
+# one worker a core; each test runs ngspice in a folder of its own
 pytest: draw
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 
 check-rings: draw
 	$(PYTHON) -m spinel.checks.rings --sweep build/gds

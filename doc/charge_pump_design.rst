@@ -78,7 +78,7 @@ The two paths take the pin's edge differently. Path A switches at the first inve
    * - ideal source, 100 ps edges
      - 8.37
 
-The pins also load one driver unequally: from one inv_1 and inv_2 chain with equal source pulses, the DN pin's pulse comes out 2.2 ps wider than the UP pin's at ss_hot, OUT = 1.35 V, which the ``tran`` bench trims out. The timing error row therefore misses on the schematic when standard cells drive the block (section 6).
+The pins also load one driver unequally: from one inv_1 and inv_2 chain with equal source pulses, the DN pin's pulse comes out 2.8 ps wider than the UP pin's at ss_hot, OUT = 1.35 V, in the first trim run of ``tran`` in the signoff run on the tree of commit 0344f25. The bench trims it out, and in a scratch rerun of that deck the trimmed widths of cycle 2 read the same in cycle 110 to 0.01 ps. The timing error row therefore misses on the schematic when standard cells drive the block (section 6).
 
 The ``gates`` bench reads where each pair's gates cross: the PMOS gates at most 0.280 V (fs_hot, OUT = 1.35 V) against the 0.3 V row and the NMOS gates at least 1.575 V (ff_hot, 0.45 V) against the 1.5 V row, in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828.
 

@@ -21,7 +21,7 @@ The tools the project needs are listed in the following table.
 |---|---|---|
 | gdstk | PyPI | drawing the layouts |
 | klayout (Python module) | PyPI | reading GDS in the checks and tests |
-| numpy, pytest | PyPI | tests |
+| numpy, pytest, pytest-xdist | PyPI | tests, one worker a core |
 | Magic, netgen | the machine | extraction, DRC and LVS inside `signoff` |
 | ngspice | the machine | benches |
 | OpenVAF | the machine | Verilog-A models (not used yet) |
