@@ -459,7 +459,7 @@ The rows on the extracted sub-cells are shown in the following table beside the 
      - 0.083 mV, fs_hot, 0.45 V
      - charge_pump_buffer
 
-The extracted buffer meets its rows, with 5 points more overshoot from the wire on the output gates and the folding nodes. The extracted core misses all four of its rows. In steady pumping the extracted core's timing error is larger than in cycles 6 to 10, and larger again with the standard cells, whose edges move the drivers' two paths apart (section 2.2). Its supply rises by the charge of the driver nets' wiring (17.6 fF, about 20 uA at 1.125 uA per fF), and the late edges of the make-before-break drivers come from weak devices that slow with that load, so the UP pair's edges move against the DN pair's.
+The extracted buffer meets its rows, with 5 points more overshoot from the wire on the output gates and the folding nodes. The extracted core misses all four of its rows. In steady pumping the extracted core's timing error is larger than in cycles 6 to 10: at ss_hot, OUT = 1.35 V the ideal 30 ps sources read 27.64 ps there (a scratch rerun of the signoff run's ``tran`` deck with the cells replaced by the sources), against 20.62 ps in cycles 6 to 10 and 61.02 ps with the standard cells, whose edges move the drivers' two paths apart (section 2.2). Its supply rises by the charge of the driver nets' wiring (17.6 fF, about 20 uA at 1.125 uA per fF), and the late edges of the make-before-break drivers come from weak devices that slow with that load, so the UP pair's edges move against the DN pair's.
 
 The capacitance of X and Y that shares charge between OUT and DUM is read by the ``nodes`` bench of ``signoff/charge_pump_core.toml``. It takes the junction capacitance of every drain and source on X and Y from an operating point of the block with the extracted core (idle, OUT at 0.9 V) and adds the extracted core's wire on both nodes. The arrays' own wire on X and Y and the joins between the parts are drawn in the third step. Beside it a hand calculation takes the kit's typical junction parameters (area, sidewall and gate edge of the nshort and pshort cards, graded at each node's reverse bias) and the drawn metal of X and Y in ``cp_core`` with Magic's area and perimeter capacitance to the substrate. At tt the bench reads 77.21 fF (50.71 fF on X, 26.51 fF on Y, 6.18 fF of it wire) and the hand calculation 75.29 fF, a ratio of 1.026, against the plan's 65 fF. Over the corners it reads 69.19 to 85.38 fF (ss_cold). Most of it is the gate-edge sidewall of the cascode drains, twenty 8 um PSC fingers on X and twenty 4 um NSC fingers on Y, which no layout of these arrays can take away. ``tests/test_nodes.py`` compares the hand junction with ngspice's at one bias for each polarity (within 1%).
 
