@@ -592,7 +592,7 @@ Every transient bench prints no figure when its analysis ends before its stop ti
 
 The following are open and listed in ``signoff/pending``.
 
-- The timing error on the schematic with UP and DN from the kit's standard cells (14.45 ps worst, 4 of 33 points), which needs drivers whose two paths start from one regenerated edge. One input inverter a side meets the row in scratch runs but takes the supply over 150 uA and misses the gate crossing and skew rows (``signoff/pending``).
+- The timing error on the schematic with UP and DN from the kit's standard cells (14.45 ps worst, 4 of 33 points), which needs drivers whose two paths start from one regenerated edge. One input inverter a side meets the row in scratch runs but takes the supply over 150 uA, unless the PMOS reference drops to 2 fingers (5 uA), which in scratch runs left 0.7 uA of supply margin, raised the predicted Monte Carlo mismatch from 7.46% to 10.11% and needs both arrays redrawn and a seventh column a chain in ``cp_core`` (``signoff/pending``).
 - The skew error 8 ns after a step of the pattern (``skew_step_error``, 48.52 ps worst), which needs a buffer loop several times faster within the supply row. The steady figure meets its row.
 - The rows on the extracted steering core: 61.02 ps of timing error in steady pumping from the standard cells (20.62 ps in cycles 6 to 10 from ideal sources), 163.54 uA of supply and 20.76 ps of steady skew error (section 5). The drivers were sized on the schematic and are to be sized again on the extracted core.
 - The supply's margin for wiring on the schematic: 4.75 uA under the row against the 10 uA that the plan keeps (section 4.2).
