@@ -27,13 +27,15 @@ def gates_stand_in(p_lead, p_trail, n_lead, n_trail, late_ps=150):
     """The stand-in charge_pump with internal switch gates that cross at known
     levels: the PMOS gates UPB and UPD at p_lead on UP's leading edge and p_trail
     on its trailing edge, the NMOS gates DND and DNB at n_lead and n_trail (V).
-    The gates follow a copy of UP and DN late_ps late, as the drivers do; at
-    150 ps the last measured cycle's crossings lie at 15.065 and 15.265 ns,
-    either side of the bench's 15.15 ns. On the copy's edges the two gates of a
-    pair move alike and meet at the set level; once the copy is high, the gate
-    that opens a switch is at its rail too."""
-    p = f"(time < 15.15e-9 ? {p_lead} : {p_trail})"
-    n = f"(time < 15.15e-9 ? {n_lead} : {n_trail})"
+    The gates follow a copy of UP and DN late_ps late, as the drivers do. On
+    the copy's edges the two gates of a pair move alike and meet at the set
+    level, and once the copy is high, the gate that opens a switch is at its
+    rail too. The level turns from lead to trail 100 ps into the copy's pulse
+    in the last measured cycle (UP rises at 14.9 ns), between that pulse's
+    edges for any late_ps."""
+    switch = (14.9e3 + late_ps + 100) * 1e-12
+    p = f"(time < {switch:.6g} ? {p_lead} : {p_trail})"
+    n = f"(time < {switch:.6g} ? {n_lead} : {n_trail})"
     # the gates inside an instance XCORE, as the block places its steering core
     core = f""".subckt cp_core VSS
 Vlate LATE VSS pulse(0 1.8 {(500 + late_ps) * 1e-3:g}n 30p 30p 170p 1.6n)

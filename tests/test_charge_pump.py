@@ -622,13 +622,48 @@ def test_gates_take_the_lower_nmos_crossing_in_both_orders(tmp_path, n_lead, n_t
     assert found["n_cross_v"] < 1.5
 
 
-def test_gates_with_a_crossing_at_the_window_edge_fail(tmp_path):
-    # 235 ps late, the leading crossings fall at 15.15 ns, where the windows part:
-    # both figures read the far rail and fail their rows
-    block = decks.gates_stand_in(0.1, 0.1, 1.7, 1.7, late_ps=235)
-    found = decks.run_stand_in(tmp_path, "gates", block, GATES, ".param vout=0.9\n")
-    assert found["p_cross_v"] == pytest.approx(1.8)
-    assert found["n_cross_v"] == pytest.approx(0.0)
+@pytest.mark.parametrize("late_ps", [235, 400])
+@pytest.mark.parametrize("levels", [(0.31, 0.1, 1.49, 1.7), (0.1, 0.31, 1.7, 1.49)])
+def test_gates_follow_slow_drivers(tmp_path, late_ps, levels):
+    # the leading crossings lie past 15.15 ns, as from slow drivers. Each split
+    # sits halfway between the copy's edges at VDD/2, 115 ps into its pulse.
+    block = decks.gates_stand_in(*levels, late_ps=late_ps)
+    found = decks.run_stand_in(tmp_path, "gates", block, GATES + ["p_split", "n_split"], ".param vout=0.9\n")
+    assert found["p_cross_v"] == pytest.approx(0.31, abs=0.03)
+    assert found["p_cross_v"] > 0.3
+    assert found["n_cross_v"] == pytest.approx(1.49, abs=0.03)
+    assert found["n_cross_v"] < 1.5
+    for split in ("p_split", "n_split"):
+        assert found[split] == pytest.approx((14.9e3 + late_ps + 115) * 1e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("old, new, p_cross, n_cross", [(" : 1.8}", " : 0.9}", 1.8, 1.7),
+                                                       (" : 0}", " : 0.9}", 0.1, 0.0)], ids=["upd", "dnb"])
+def test_gates_of_a_pair_off_its_rails_read_the_far_rail(tmp_path, old, new, p_cross, n_cross):
+    # one pair's opening gate stays at mid-rail while the copy is high, so that
+    # pair reads its far rail and the other its own crossing
+    block = decks.gates_stand_in(0.1, 0.1, 1.7, 1.7)
+    assert block.count(old) == 1
+    found = decks.run_stand_in(tmp_path, "gates", block.replace(old, new), GATES, ".param vout=0.9\n")
+    assert found["p_cross_v"] == pytest.approx(p_cross, abs=0.05)
+    assert found["n_cross_v"] == pytest.approx(n_cross, abs=0.05)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Bupb UPB VSS v = {1.8 - v(late)}", "Bupb UPB VSS v = {1.8}"),
+    ("Bdnd DND VSS v = {v(late)}", "Bdnd DND VSS v = {0}"),
+    ("Bupb UPB VSS v = {1.8 - v(late)}", "Bupb UPB VSS v = {time > 15e-9 ? 0 : 1.8 - v(late)}"),
+    ("Bdnd DND VSS v = {v(late)}", "Bdnd DND VSS v = {time > 15e-9 ? 1.8 : v(late)}"),
+], ids=["upb_high", "dnd_low", "upb_stays_low", "dnd_stays_high"])
+def test_gates_with_a_gate_that_misses_half_vdd_fail(tmp_path, old, new):
+    # stuck at a rail, or stuck after its first crossing in the last measured cycle
+    block = decks.gates_stand_in(0.1, 0.1, 1.7, 1.7)
+    assert old in block
+    with pytest.raises(spice.SpiceError):
+        decks.run_stand_in(tmp_path, "gates", block.replace(old, new), GATES, ".param vout=0.9\n")
+    output = (tmp_path / "gates.out").read_text()
+    assert "gates found no VDD/2 crossing" in output
+    assert not re.search(r"^\s*[pn]_cross_v\s*=", output, re.MULTILINE)
 
 
 def test_gates_without_the_gate_nets_fail(tmp_path):
