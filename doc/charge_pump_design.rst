@@ -581,7 +581,7 @@ The benches in ``benches/charge_pump/`` feed IREF from an ideal 5 uA source and,
 
 ``tests/test_charge_pump.py`` runs ``dc``, ``buffer``, ``leak``, ``buffer_step`` and ``slope`` on a stand-in block of behavioural sources with known currents and offsets. It covers each worst-of pick in both orders, values just past each limit, and a stand-in without its output current, which must fail. ``make mc SAMPLES=N`` runs the two Monte Carlo benches and ``tran_ideal`` at tt with N samples, ``tran_ideal`` at its three voltages. ``make terms CORNER=name`` runs the study of section 4.6.
 
-``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and drives UP and DN each through sky130_fd_sc_hd__inv_1 then inv_2 on a 1.8 V rail of their own, whose current is not counted. signoff supplies the cells from their extracted layouts. Short runs of 3.8 ns trim each source's flat top until its pin is high for 200 ps at VDD/2 within 0.3 ps, at most eight times. The block then pumps every 1.6 ns for 120 cycles from the idle operating point. The deck measures cycles 101 to 120 and quits with no figure unless cycles 81 to 100 agree with them within 2% of the figure or 0.2 ps, whichever is larger, because the DUM buffer's loop settles with about 40 ns. In a scratch profile of one run at ss_hot, 1.35 V, the error of successive 10-cycle blocks rose from 12.13 ps to 14.68 ps, and 1 ps, 2 ps and 4 ps maximum steps read 14.71, 14.66 and 14.48 ps, so the deck keeps 2 ps. A point takes about 45 s. ``tran_ideal`` pumps from ideal sources with 30 ps edges and measures cycles 6 to 10. Both take I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew_step`` is ``tran_ideal`` with a 400 ps UP pulse. ``skew`` holds the same pattern in steady pumping: its pumping operating point is taken with a bench-only current drawn out of DUM, released over the first leading edge, and the value of that current is found in three passes of the same 16 ns deck. The first draws I_DN 200 ps / 1.6 ns, the second OUT's mean current in the first pass, and the third the point where the straight line through both passes gives OUT's mean current back, since in steady pumping DUM gives up over a cycle exactly the charge that OUT takes. The first value alone leaves the skew charge out and read 9.42 ps at sf_cold, 0.45 V with the earlier drivers, against 13.91 ps after 150 cycles. ``tests/test_charge_pump.py`` compares the three-pass form at that point with 150 settling cycles of ``skew_step`` (6.74 against 7.08 ps, within 0.5 ps). A point takes about 25 s against about 90 s for 150 cycles. ``gates`` pumps as ``tran_ideal`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle. Each pair's two windows part halfway between the VDD/2 crossings of its OUT switch's gate (UPB falling, then rising; DND rising, then falling), so the split follows the drivers' delay: 15.109 to 15.159 ns for the PMOS pair and 15.091 to 15.136 ns for the NMOS pair in ``signoff sim signoff/charge_pump.toml gates`` on the tree of this deck's commit. At its split each pair must stand near its rails (the upper PMOS gate over 1.2 V, the lower NMOS gate under 0.6 V), or its figure reads the far rail and fails, and a gate that does not cross VDD/2 both ways by 15.9 ns stops the deck with no figure. The same run read the crossings of section 2.2 again, 0.280 V and 1.575 V. The tests run ``tran``, ``tran_ideal`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge). On ``tran`` alone they load either pin with 30 fF, which the trim takes out, set a slowly growing current into OUT just inside and just past the settling bound at about 0 and 30 ps, short a pin so that it never rises, and run the schematic at tt and 0.9 V with the UP pin trimmed to 240 ps against the hand charge of 2 fC (within 0.4 fC). The tests' stand-in and schematic runs take the kit's schematic netlists of the cells, since signoff's extracted copies exist only inside its runs. They run ``tran_ideal`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, with the gates 150, 235 and 400 ps after the pins (the splits checked against the stand-in's edges), a stand-in one of whose pairs leaves its opening gate at mid-rail (that pair reads its far rail, the other its crossing), four whose OUT switch gate misses VDD/2 one way or both, which must give no figure, and a stand-in without DNB, which must fail.
+``tran`` holds OUT at each of 0.45, 0.9 and 1.35 V and drives UP and DN each through sky130_fd_sc_hd__inv_1 then inv_2 on a 1.8 V rail of their own, whose current is not counted. signoff supplies the cells from their extracted layouts. Short runs of 3.8 ns trim each source's flat top until its pin is high for 200 ps at VDD/2 within 0.3 ps, at most eight times. The block then pumps every 1.6 ns for 120 cycles from the idle operating point. The deck measures cycles 101 to 120 and quits with no figure unless cycles 81 to 100 agree with them within 2% of the figure or 0.2 ps, whichever is larger, because the DUM buffer's loop settles with about 40 ns. In a scratch profile of one run at ss_hot, 1.35 V, the error of successive 10-cycle blocks rose from 12.13 ps to 14.68 ps, and 1 ps, 2 ps and 4 ps maximum steps read 14.71, 14.66 and 14.48 ps, so the deck keeps 2 ps. A point takes about 45 s. ``tran_ideal`` pumps from ideal sources with 30 ps edges and measures cycles 6 to 10. Both take I_UP and I_DN from two operating points of the same instance, so a mismatch sample is the same part in all three. ``skew_step`` is ``tran_ideal`` with a 400 ps UP pulse. ``skew`` holds the same pattern in steady pumping: its pumping operating point is taken with a bench-only current drawn out of DUM, released over the first leading edge, and the value of that current is found in three passes of the same 16 ns deck. The first draws I_DN 200 ps / 1.6 ns, the second OUT's mean current in the first pass, and the third the point where the straight line through both passes gives OUT's mean current back, since in steady pumping DUM gives up over a cycle exactly the charge that OUT takes. The first value alone leaves the skew charge out and read 9.42 ps at sf_cold, 0.45 V with the earlier drivers, against 13.91 ps after 150 cycles. ``tests/test_charge_pump.py`` compares the three-pass form at that point with 150 settling cycles of ``skew_step`` (6.74 against 7.08 ps, within 0.5 ps). A point takes about 25 s against about 90 s for 150 cycles. ``gates`` pumps as ``tran_ideal`` does and reads the block's internal gate nets UPB, UPD, DND and DNB at both edges of the last measured cycle. Each pair's two windows part halfway between the VDD/2 crossings of its OUT switch's gate (UPB falling, then rising; DND rising, then falling), so the split follows the drivers' delay: 15.109 to 15.159 ns for the PMOS pair and 15.091 to 15.136 ns for the NMOS pair in ``signoff sim signoff/charge_pump.toml gates`` on the tree of commit 63efdb8. At its split each pair must stand near its rails (the upper PMOS gate over 1.2 V, the lower NMOS gate under 0.6 V), or its figure reads the far rail and fails, and a gate that does not cross VDD/2 both ways by 15.9 ns stops the deck with no figure. The same run read the crossings of section 2.2 again, 0.280 V and 1.575 V. The tests run ``tran``, ``tran_ideal`` and ``skew`` on the stand-in (both signs of the charge, values just past 10 ps, 150 uA and a DUM step worst at the first or at the last edge). On ``tran`` alone they load either pin with 30 fF, which the trim takes out, set a slowly growing current into OUT just inside and just past the settling bound at about 0 and 30 ps, short a pin so that it never rises, and run the schematic at tt and 0.9 V with the UP pin trimmed to 240 ps against the hand charge of 2 fC (within 0.4 fC). The tests' stand-in and schematic runs take the kit's schematic netlists of the cells, since signoff's extracted copies exist only inside its runs. They run ``tran_ideal`` three times on the schematic at tt and 0.9 V: 40 cycles against the deck's own window (within 0.5 ps), the supply against the hand sum, and pulses of 240 and 200 ps in both orders against the hand charge of 2 fC (within 0.4 fC). They run ``gates`` on a stand-in whose gates cross at set levels after each edge: 0.31 V and 1.49 V, just past the rows, at the leading or the trailing edge, with the gates 150, 235 and 400 ps after the pins (the splits checked against the stand-in's edges), a stand-in one of whose pairs leaves its opening gate at mid-rail (that pair reads its far rail, the other its crossing), four whose OUT switch gate misses VDD/2 one way or both, which must give no figure, and a stand-in without DNB, which must fail.
 
 Every transient bench prints no figure when its analysis ends before its stop time or before the end of a window, because ngspice ends an aborted transient without an error status and an ``integ`` over a window past the end reads 0. Each compares the last time point with both and quits with an error, and the ``startup`` bench also quits where an operating point carries no current. ``tests/test_bench_runs.py`` cuts each transient deck's stop time short of its first window on a stand-in and expects no figure, runs each deck whole and expects its figure, and stops ``tran`` and ``tran_ideal`` on a stand-in with a real "timestep too small". It also runs ``tran_ideal`` on the schematic at ss_cold and 1.35 V with a 0.25 ps maximum step against the deck's 2 ps step: 5.638 against 5.702 ps.
 
