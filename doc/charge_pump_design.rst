@@ -459,7 +459,7 @@ The rows on the extracted sub-cells are shown in the following table beside the 
      - 0.083 mV, fs_hot, 0.45 V
      - charge_pump_buffer
 
-The extracted buffer meets its rows, with 5 points more overshoot from the wire on the output gates and the folding nodes. The extracted core misses all four of its rows. In steady pumping the extracted core's timing error is larger than in cycles 6 to 10: at ss_hot, OUT = 1.35 V the ideal 30 ps sources read 27.64 ps there (a scratch rerun of the signoff run's ``tran`` deck with the cells replaced by the sources), against 20.62 ps in cycles 6 to 10 and 61.02 ps with the standard cells, whose edges move the drivers' two paths apart (section 2.2). Its supply rises by the charge of the driver nets' wiring (17.6 fF, about 20 uA at 1.125 uA per fF), and the late edges of the make-before-break drivers come from weak devices that slow with that load, so the UP pair's edges move against the DN pair's.
+The extracted buffer meets its rows, with 5 points more overshoot from the wire on the output gates and the folding nodes. The extracted core misses all four of its rows. At ss_cold, OUT = 0.45 V its drivers do not complete their swings in the measured cycles: UPD peaks at 0.55 V and DNB bottoms at 0.97 V in a rerun of the ``tran`` deck of the clean-clone CI run of commit 1448f78 with the switch gates probed, so the six points where its supply holds (the ss corners) count drivers that do not switch. In steady pumping the extracted core's timing error is larger than in cycles 6 to 10: at ss_hot, OUT = 1.35 V the ideal 30 ps sources read 27.64 ps there (a scratch rerun of the signoff run's ``tran`` deck with the cells replaced by the sources), against 20.62 ps in cycles 6 to 10 and 61.02 ps with the standard cells, whose edges move the drivers' two paths apart (section 2.2). Its supply rises by the charge of the driver nets' wiring (17.6 fF, about 20 uA at 1.125 uA per fF), and the late edges of the make-before-break drivers come from weak devices that slow with that load, so the UP pair's edges move against the DN pair's.
 
 The capacitance of X and Y that shares charge between OUT and DUM is read by the ``nodes`` bench of ``signoff/charge_pump_core.toml``. It takes the junction capacitance of every drain and source on X and Y from an operating point of the block with the extracted core (idle, OUT at 0.9 V) and adds the extracted core's wire on both nodes. The arrays' own wire on X and Y and the joins between the parts are drawn in the third step. Beside it a hand calculation takes the kit's typical junction parameters (area, sidewall and gate edge of the nshort and pshort cards, graded at each node's reverse bias) and the drawn metal of X and Y in ``cp_core`` with Magic's area and perimeter capacitance to the substrate. At tt the bench reads 77.21 fF (50.71 fF on X, 26.51 fF on Y, 6.18 fF of it wire) and the hand calculation 75.29 fF, a ratio of 1.026, against the plan's 65 fF. Over the corners it reads 69.19 to 85.38 fF (ss_cold). Most of it is the gate-edge sidewall of the cascode drains, twenty 8 um PSC fingers on X and twenty 4 um NSC fingers on Y, which no layout of these arrays can take away. ``tests/test_nodes.py`` compares the hand junction with ngspice's at one bias for each polarity (within 1%).
 
@@ -592,7 +592,7 @@ Every transient bench prints no figure when its analysis ends before its stop ti
 
 The following are open and listed in ``signoff/pending``.
 
-- The timing error on the schematic with UP and DN from the kit's standard cells (14.45 ps worst, 4 of 33 points), which needs drivers whose two paths start from one regenerated edge. One input inverter a side ahead of both paths met every row on the schematic but ``skew_step_error`` in a signoff run, with 0.74 uA of supply to spare and a 2-finger PMOS reference (predicted Monte Carlo 3 sigma 10.11% against 7.46%), but in ``cp_core`` its output runs the chain's length to the pass gate, and the extracted core then missed ``timing_error_ideal`` and ``skew_error`` at more points than as built. Two input inverters a side, one for each path, keep that wire on the input, and need the drivers sized again and about 2 uA of supply freed (``signoff/pending``).
+- The timing error on the schematic with UP and DN from the kit's standard cells (14.45 ps worst, 4 of 33 points), which needs drivers whose two paths start from one regenerated edge. One input inverter a side ahead of both paths met every row on the schematic but ``skew_step_error`` in a signoff run, with 0.74 uA of supply to spare and a 2-finger PMOS reference (predicted Monte Carlo 3 sigma 10.11% against 7.46%), but in ``cp_core`` its output runs the chain's length to the pass gate, and the extracted core then missed ``timing_error_ideal`` and ``skew_error`` at more points than as built. Two input inverters a side, one for each path, keep that wire on the input. Sized again, they met every timing, skew and gate-crossing row on the schematic with 1.22 uA of supply over the row, and on the extracted core they met the timing error at 29 of 33 points (16 as built) but lost 8 points of ``skew_error`` and the 6 points where its supply holds as built. A regenerated input charges from VDD what the pin's driver charged before, so the extracted supply needs 16 to 20 uA freed elsewhere in the block (``signoff/pending``).
 - The skew error 8 ns after a step of the pattern (``skew_step_error``, 48.52 ps worst), which needs a buffer loop several times faster within the supply row. The steady figure meets its row.
 - The rows on the extracted steering core: 61.02 ps of timing error in steady pumping from the standard cells (20.62 ps in cycles 6 to 10 from ideal sources), 163.54 uA of supply and 20.76 ps of steady skew error (section 5). The drivers were sized on the schematic and are to be sized again on the extracted core.
 - The supply's margin for wiring on the schematic: 4.75 uA under the row against the 10 uA that the plan keeps (section 4.2).
