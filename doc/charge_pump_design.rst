@@ -59,7 +59,7 @@ The PMOS switches are two fingers of 4 by 0.15 um in the n-well at VDD, and the 
 
 Each input makes a true level A through two inverters and a complement B through a pass gate and an inverter, so A and B change at about the same time. Each switch gate follows A or B through one inverter: UPB (the OUT switch of the UP pair) from A, UPD (its DUM switch) from B, DND (the OUT switch of the DN pair) from B and DNB (its DUM switch) from A. The second inverters of the UP side have a long NMOS (0.42/0.32 um) and pass falling edges late; those of the DN side have a long PMOS (0.42/0.20 um) and pass rising edges late. So the gate that opens a switch moves after the gate that closes the other switch of its pair, and both switches conduct at the crossing (make before break). A gate that opens a switch moves on the same kind of edge at both ends of a pulse (UPD on a falling B when UP rises, UPB on a falling A when UP falls), so the late edges shift the start and the end of each current alike, and the widths of the UP and DN currents depend on the alignment of A and B rather than on the speed of either pair. The driver sizes are in ``DRIVERS`` of the sizing code.
 
-The two paths take the pin's edge differently. Path A switches at the first inverter's threshold, while the pass gate of path B hands on the pin's own waveform, so the alignment of A and B, and with it the width of each current, follows the shape and source impedance of the edge that drives the pin. The chains are balanced on ideal 30 ps ramps. The timing error in steady pumping at ss_hot, OUT = 1.35 V, for several drives each trimmed to 200 ps at the pins, is shown in the following table, from scratch ``signoff sim`` runs of the schematic with the kit's schematic netlists of the cells (the signoff run reads 14.45 ps for the first drive with signoff's extracted cells). DN's charge wins in each.
+The two paths take the pin's edge differently. Path A switches at the first inverter's threshold, while the pass gate of path B hands on the pin's own waveform, so the alignment of A and B, and with it the width of each current, follows the shape and source impedance of the edge that drives the pin. The UP and DN pins also meet unlike first stages, because each pin drives its side's second inverter through the pass gate, the long-NMOS one on UP and the long-PMOS one on DN, so an edge that moves both currents moves them by different amounts. With the cells below, every switch gate moves 15 to 20 ps later at the leading edge and 5 to 9 ps later at the trailing edge than with ideal 30 ps ramps (cycle 9 of scratch runs at ss_hot, OUT = 1.35 V). The chains are balanced on ideal 30 ps ramps. The timing error in steady pumping at ss_hot, OUT = 1.35 V, for several drives each trimmed to 200 ps at the pins, is shown in the following table, from scratch ``signoff sim`` runs of the schematic with the kit's schematic netlists of the cells (the signoff run reads 14.45 ps for the first drive with signoff's extracted cells). DN's charge wins in each.
 
 .. list-table::
    :header-rows: 1
@@ -592,7 +592,7 @@ Every transient bench prints no figure when its analysis ends before its stop ti
 
 The following are open and listed in ``signoff/pending``.
 
-- The timing error on the schematic with UP and DN from the kit's standard cells (14.45 ps worst, 4 of 33 points), which needs drivers whose two paths start from one regenerated edge. One input inverter a side ahead of both paths met every row on the schematic but ``skew_step_error`` in a signoff run, with 0.74 uA of supply to spare and a 2-finger PMOS reference (predicted Monte Carlo 3 sigma 10.11% against 7.46%), but in ``cp_core`` its output runs the chain's length to the pass gate, and the extracted core then missed ``timing_error_ideal`` and ``skew_error`` at more points than as built. Two input inverters a side, one for each path, keep that wire on the input. Sized again, they met every timing, skew and gate-crossing row on the schematic with 1.22 uA of supply over the row, and on the extracted core they met the timing error at 29 of 33 points (16 as built) but lost 8 points of ``skew_error`` and the 6 points where its supply holds as built. A regenerated input charges from VDD what the pin's driver charged before, so the extracted supply needs 16 to 20 uA freed elsewhere in the block (``signoff/pending``).
+- The timing error on the schematic with UP and DN from the kit's standard cells (14.45 ps worst, 4 of 33 points). Drivers that give both pins the same first stage take the dependence on the pin's edge away, but every such form draws 6 to 13 uA more at ff_hot on the schematic, where the row leaves 4.75 uA, so the row waits on driver supply freed elsewhere in the block (``signoff/pending``).
 - The skew error 8 ns after a step of the pattern (``skew_step_error``, 48.52 ps worst), which needs a buffer loop several times faster within the supply row. The steady figure meets its row.
 - The rows on the extracted steering core: 61.02 ps of timing error in steady pumping from the standard cells (20.62 ps in cycles 6 to 10 from ideal sources), 163.54 uA of supply and 20.76 ps of steady skew error (section 5). The drivers were sized on the schematic and are to be sized again on the extracted core.
 - The supply's margin for wiring on the schematic: 4.75 uA under the row against the 10 uA that the plan keeps (section 4.2).

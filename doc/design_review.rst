@@ -142,10 +142,10 @@ The plan of the charge pump and its library had two reviews before any design wo
      - The start-up circuit's own current once started is a row of at most 1 uA at every corner.
      - ``startup_idle`` reads the diode's drain current after the power-up, at most 50 fA (sf_hot) in ``signoff run signoff/charge_pump.toml`` on the tree of commit efc9828. ``tests/test_startup.py`` runs it on a stand-in whose start-up device draws 2.6 uA, which passes ``startup_gap`` and ``startup_current`` and fails ``startup_idle``, and on values of 1.01 and 0.99 uA with the worst level first or last. On an extracted netlist the bench needs a probe that the extraction keeps (listed with the row).
    * - 7.1
-     - With UP and DN from sky130_fd_sc_hd__inv_1 then inv_2, 200 ps at each pin, steady pumping reads 14.45 ps at ss_hot, 1.35 V: path B's pass gate hands on the pin's own edge, and the chains were balanced on ideal ramps.
+     - With inv_1 then inv_2 driving 200 ps pins the schematic reads 14.45 ps (ss_hot, 1.35 V), because the pins meet unlike first stages.
      - serious
-     - Drivers whose two paths start from one regenerated edge; not built.
-     - ``tran`` reads the row this way at the eleven corners; unmet, listed in ``signoff/pending``.
+     - Not met: equal first stages cost 6 to 13 uA more supply.
+     - ``tran``; listed.
 
 2. Review of the landed primitives
 ==================================
